@@ -1,0 +1,43 @@
+megcharge ac response
+.include benches/fixture.spice
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 100n
+Rsettle vdd settle_n 1k
+Vplate plate 0 dc 0 ac 1
+
+.control
+set num_threads=1
+
+* OPERATING POINT AT TWO GMIN VALUES
+option gmin=1e-15
+op
+let out_high = v(out)
+let vcm_high = v(xdut.vcm)
+set out_high = $&out_high
+set vcm_high = $&vcm_high
+option gmin=1e-18
+op
+let out_vcm = (v(out) - v(xdut.vcm))*1000
+let vcm_div = (v(xdut.vcm) - 0.4*v(vdd))*1000
+echo "out_vcm_mv = $&out_vcm"
+echo "vcm_div_mv = $&vcm_div"
+let shift = 1000*abs(v(out) - $out_high)
+let shift_vcm = 1000*abs(v(xdut.vcm) - $vcm_high)
+if shift_vcm > shift
+  let shift = shift_vcm
+end
+echo "gmin_shift_mv = $&shift"
+
+* RESPONSE
+ac dec 40 10m 10meg
+let gain = db(v(out))
+meas ac m_gain_db find gain at=1k
+let edge = m_gain_db - 3
+meas ac m_f_low_hz when gain=$&edge rise=1
+meas ac m_f_high_hz when gain=$&edge fall=last
+echo "m_gain_db = $&m_gain_db"
+echo "m_f_low_hz = $&m_f_low_hz"
+echo "m_f_high_hz = $&m_f_high_hz"
+.endc
+.end

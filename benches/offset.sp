@@ -1,0 +1,19 @@
+megcharge output dc level
+.include benches/fixture.spice
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 100n
+Rsettle vdd settle_n 1k
+Vplate plate 0 0
+
+.control
+set num_threads=1
+op
+let out_vcm = (v(out) - v(xdut.vcm))*1000
+let vcm_div = (v(xdut.vcm) - 0.4*v(vdd))*1000
+echo "out_vcm_mv = $&out_vcm"
+echo "vcm_div_mv = $&vcm_div"
+let out_dc = (v(out) - 0.4*v(vdd))*1000
+echo "m_out_dc_mv = $&out_dc"
+.endc
+.end

@@ -1,0 +1,12 @@
+* WELL DIODES
+* Drawn-area estimates for the wells on signal nodes. They stay out of the blocks so
+* that the schematics match a layout from which Magic extracts no well diode.
+Xwell_div 0 xdut.vdiv sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=80
+Xwell_out 0 out sky130_fd_pr__model__parasitic__diode_pd2nw area=15 perim=20
+Xwell_pair 0 xdut.xota.tail sky130_fd_pr__model__parasitic__diode_pd2nw area=120 perim=50
+
+* WIRE LOADS
+* Estimates until extraction replaces them
+Cwire_inn inn 0 20f
+Cwire_out out 0 20f
+Cwire_vcm xdut.vcm 0 10f

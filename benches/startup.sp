@@ -1,0 +1,51 @@
+megcharge power-up from 0 V
+.include benches/fixture.spice
+
+* SUPPLY RAMP AND SETTLE PULSE
+* settle_n is held low through power-up, as the control logic must, and released
+* with a 1 us edge once the supply has been valid for 1.9 ms.
+Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+Ibias vdd ibias dc 100n pwl(0 0 100u 100n)
+Vsettle settle_drive 0 dc {vdd} pwl(0 0 2m 0 2.001m {vdd})
+Rsettle settle_drive settle_n 1k
+Vplate plate 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let out_vcm = (v(out) - v(xdut.vcm))*1000
+let vcm_div = (v(xdut.vcm) - 0.4*v(vdd))*1000
+echo "out_vcm_mv = $&out_vcm"
+echo "vcm_div_mv = $&vcm_div"
+let op_vcm = v(xdut.vcm)
+let op_out = v(out)
+let op_vbp = v(xdut.vbp)
+let op_vbpc = v(xdut.vbpc)
+let op_vbn = v(xdut.vbn)
+let op_vbnc = v(xdut.vbnc)
+let op_vgr = v(xdut.vgr)
+echo "op_vcm = $&op_vcm"
+echo "op_out = $&op_out"
+echo "op_vbp = $&op_vbp"
+echo "op_vbpc = $&op_vbpc"
+echo "op_vbn = $&op_vbn"
+echo "op_vbnc = $&op_vbnc"
+echo "op_vgr = $&op_vgr"
+
+* RAMP FROM ZERO
+tran 5u 150m 0 100u uic
+linearize v(xdut.vcm) v(out) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vgr)
+let vcm = v(xdut.vcm)
+let out = v(out)
+let vbp = v(xdut.vbp)
+let vbpc = v(xdut.vbpc)
+let vbn = v(xdut.vbn)
+let vbnc = v(xdut.vbnc)
+let vgr = v(xdut.vgr)
+wrdata startup_wave.txt vcm out vbp vbpc vbn vbnc vgr
+.endc
+.end

@@ -1,0 +1,55 @@
+.subckt megcharge_feedback fb_out inn vgr vdiv vsink settle_n vss
+
+* FEEDBACK CAPACITOR
+* 6.92 um square with its share of the out-to-inn wiring gives 100 fF
+XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* PSEUDO-RESISTOR, INPUT HALF
+* Gates sit on the replica line, so VSG is fixed while inn is the source.
+* The well goes to vdiv, a quiet copy of vcm, because a well on inn would leak its
+* hot junction current through Rf.
+XRA1 ra1 vgr inn vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
+XRA2 ra2 vgr ra1 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRA3 ra3 vgr ra2 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRA4 ra4 vgr ra3 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRA5 ra5 vgr ra4 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRA6 mid vgr ra5 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
+
+* PSEUDO-RESISTOR, OUTPUT HALF
+* Gates follow the output through XCC and the well is the output, so VSG and VBS
+* stay fixed while fb_out is the source. The 0.3 V swing then appears as VSD only.
+XRB1 rb1 gf fb_out fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
+XRB2 rb2 gf rb1 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRB3 rb3 gf rb2 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRB4 rb4 gf rb3 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRB5 rb5 gf rb4 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRB6 mid gf rb5 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
+
+* GATE FOLLOWER
+* A copy of the replica hung from the output: twenty units at 1 pA each hold
+* fb_out - gf at the replica's VSG, junction leakage included, so gf tracks the output
+* at DC. XCC carries the swing above a few kHz.
+XGF gf gf fb_out fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=20 mult=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCC gf fb_out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* FOLLOWER SINK
+* Same ten-unit stack as the replica's sink, from the same gate line
+XGS1 gf vsink gs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS2 gs1 vsink gs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS3 gs2 vsink gs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS4 gs3 vsink gs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS5 gs4 vsink gs5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS6 gs5 vsink gs6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS7 gs6 vsink gs7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS8 gs7 vsink gs8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS9 gs8 vsink gs9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS10 gs9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* SETTLE SWITCH
+* Two lvt PMOS in series conduct with settle_n at vss even at 1.62 V and -40 C. The
+* inner one's well on vdiv keeps the junction on inn at zero bias, and the outer one's
+* well on fb_out keeps the output swing from forward biasing a junction into vdiv.
+* At 85 C a 0.12 um^2 junction leaks 0.3 pA, which Rf would turn into 90 mV.
+XSF1 inn settle_n sx vdiv sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSF2 sx settle_n fb_out fb_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+.ends

@@ -1,0 +1,394 @@
+# SPECTRUM HELPERS
+
+# Spectrum from 0 to 10 kHz in 100 Hz bins, with tones given as bin amplitude pairs
+proc spectrum {tones {spacing 100.0} {bins 101}} {
+    set freqs [list]
+    set mags [list]
+    for {set i 0} {$i < $bins} {incr i} {
+        lappend freqs [expr {$i * $spacing}]
+        lappend mags 1e-9
+    }
+    foreach {bin amplitude} $tones {
+        lset mags $bin $amplitude
+    }
+    return [list $freqs $mags]
+}
+
+# FIGURES
+
+set log_text {Circuit: megcharge ac
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+m_gain_db = 19.87
+No. of Data Rows : 301
+m_gain_db = 20.01
+m_bad = nan
+vcm_div_mv = -1.5e+00
+}
+
+case figures_last_wins {
+    set path [file join [new_folder] run.log]
+    write $path $::log_text
+    set figures [measure::read_figures $path]
+    near [measure::figure $figures m_gain_db] 20.01 1e-12 m_gain_db
+    near [measure::figure $figures vcm_div_mv] -1.5 1e-12 vcm_div_mv
+}
+
+case figures_garbled_value_fails {
+    set path [file join [new_folder] run.log]
+    write $path $::log_text
+    fails {measure::figure [measure::read_figures $path] m_bad} "*m_bad*not a number*"
+}
+
+case figures_missing_name_fails {
+    set path [file join [new_folder] run.log]
+    write $path $::log_text
+    fails {measure::figure [measure::read_figures $path] m_f_high_hz} "*m_f_high_hz*missing*"
+}
+
+case figures_missing_file_fails {
+    fails {measure::read_figures [file join [new_folder] run.log]} "missing file*"
+}
+
+case figures_empty_file_fails {
+    set path [file join [new_folder] run.log]
+    write $path " \n\n"
+    fails {measure::read_figures $path} "empty file*"
+}
+
+# TABLES
+
+case table_reads_columns {
+    set path [file join [new_folder] wave.txt]
+    write $path " time  out \n 0.00000000e+00  7.2e-01 \n 1.0e-06  -7.3e-01\n"
+    set table [measure::read_table $path]
+    same [dict get $table names] {time out} names
+    same [measure::column $table out] {0.72 -0.73} out
+    near [lindex [measure::column $table time] 1] 1e-6 1e-18 time
+}
+
+case table_missing_column_fails {
+    set path [file join [new_folder] wave.txt]
+    write $path "time out\n0 1\n"
+    fails {measure::column [measure::read_table $path] vcm} "*column vcm*"
+}
+
+case table_missing_header_fails {
+    set path [file join [new_folder] wave.txt]
+    write $path "0 1\n1 2\n"
+    fails {measure::read_table $path} "*no header*"
+}
+
+case table_short_row_fails {
+    set path [file join [new_folder] wave.txt]
+    write $path "time out\n0 1\n1\n"
+    fails {measure::read_table $path} "*row 3 has 1 fields*"
+}
+
+case table_garbled_field_fails {
+    set path [file join [new_folder] wave.txt]
+    write $path "time out\n0 1\n1e-6 abc\n"
+    fails {measure::read_table $path} "*not a number*"
+}
+
+case table_nan_field_fails {
+    set path [file join [new_folder] wave.txt]
+    write $path "time out\n0 nan\n"
+    fails {measure::read_table $path} "*not a number*"
+}
+
+case table_header_only_fails {
+    set path [file join [new_folder] wave.txt]
+    write $path "time out\n"
+    fails {measure::read_table $path} "*no data rows*"
+}
+
+case table_missing_file_fails {
+    fails {measure::read_table [file join [new_folder] wave.txt]} "missing file*"
+}
+
+case table_empty_file_fails {
+    set path [file join [new_folder] wave.txt]
+    write $path ""
+    fails {measure::read_table $path} "empty file*"
+}
+
+# HARMONICS AND THD
+
+case thd_6mv_third_harmonic {
+    lassign [spectrum {10 0.300 30 0.006}] freqs mags
+    set amplitudes [measure::harmonics $freqs $mags 1000 9]
+    same [llength $amplitudes] 9 count
+    near [lindex $amplitudes 0] 0.300 1e-12 fundamental
+    near [lindex $amplitudes 2] 0.006 1e-12 third
+    near [measure::thd_db $amplitudes] -33.979 0.01 thd
+}
+
+case thd_two_harmonics_add_as_power {
+    lassign [spectrum {10 0.300 20 0.003 40 0.004}] freqs mags
+    near [measure::thd_db [measure::harmonics $freqs $mags 1000 9]] -35.563 0.01 thd
+}
+
+case harmonics_wrong_bin_not_counted {
+    lassign [spectrum {10 0.300 30 0.006 35 0.030 22 0.030 58 0.030}] freqs mags
+    set amplitudes [measure::harmonics $freqs $mags 1000 9]
+    near [lindex $amplitudes 1] 1e-9 1e-12 second
+    near [measure::thd_db $amplitudes] -33.979 0.01 thd
+}
+
+case harmonics_neighbour_bin_counted {
+    lassign [spectrum {10 0.300 41 0.006 69 0.002}] freqs mags
+    set amplitudes [measure::harmonics $freqs $mags 1000 9]
+    near [lindex $amplitudes 3] 0.006 1e-12 fourth
+    near [lindex $amplitudes 6] 0.002 1e-12 seventh
+}
+
+# 1 kHz lies at bin 16.7 of 60 Hz bins, so bins 16 to 18 are searched
+case harmonics_nearest_bin_rounds {
+    lassign [spectrum {18 0.300} 60.0 200] freqs mags
+    near [lindex [measure::harmonics $freqs $mags 1000 2] 0] 0.300 1e-12 "bin 18"
+    lassign [spectrum {15 0.300} 60.0 200] freqs mags
+    near [lindex [measure::harmonics $freqs $mags 1000 2] 0] 1e-9 1e-12 "bin 15"
+}
+
+case harmonics_coarse_bins_fail {
+    lassign [spectrum {3 0.3} 300.0 40] freqs mags
+    fails {measure::harmonics $freqs $mags 1000 9} "*too coarse*"
+}
+
+case harmonics_beyond_spectrum_fail {
+    lassign [spectrum {10 0.3} 100.0 51] freqs mags
+    fails {measure::harmonics $freqs $mags 1000 9} "*harmonic 6*beyond*"
+}
+
+case harmonics_mismatched_lists_fail {
+    lassign [spectrum {10 0.3}] freqs mags
+    fails {measure::harmonics $freqs [lrange $mags 1 end] 1000 9} "*each with a magnitude*"
+}
+
+case thd_order_of_amplitudes {
+    near [measure::thd_db {0.300 0.006}] -33.979 0.01 "fundamental first"
+    near [measure::thd_db {0.006 0.300}] 33.979 0.01 "fundamental last"
+}
+
+case thd_zero_fundamental_fails {
+    fails {measure::thd_db {0.0 0.006}} "*fundamental amplitude*"
+    fails {measure::thd_db {-0.3 0.006}} "*fundamental amplitude*"
+}
+
+# CYCLE MEANS AND DRIFT
+
+case cycle_means_whole_cycles_only {
+    lassign [samples 0 3.5e-3 1e-6 {0.5 + 0.3 * sin(2 * $pi * 1000 * $t)}] times values
+    set cycles [measure::cycle_means $times $values 1e-3 0.0]
+    same [llength [dict get $cycles means]] 3 "cycle count"
+    foreach mean [dict get $cycles means] centre [dict get $cycles times] expected {0.5e-3 1.5e-3 2.5e-3} {
+        near $mean 0.5 1e-9 mean
+        near $centre $expected 1e-12 centre
+    }
+}
+
+case cycle_means_of_a_ramp {
+    lassign [samples 0 3e-3 1e-6 {2.0 * $t}] times values
+    set cycles [measure::cycle_means $times $values 1e-3 0.25e-3]
+    same [llength [dict get $cycles means]] 2 "cycle count"
+    near [lindex [dict get $cycles times] 0] 0.75e-3 1e-12 "first centre"
+    near [lindex [dict get $cycles means] 0] 1.5e-3 1e-9 "first mean"
+    near [lindex [dict get $cycles means] 1] 3.5e-3 1e-9 "second mean"
+}
+
+case cycle_means_short_record_fails {
+    lassign [samples 0 0.5e-3 1e-6 {$t}] times values
+    fails {measure::cycle_means $times $values 1e-3 0.0} "*no whole period*"
+}
+
+case cycle_means_time_backwards_fails {
+    fails {measure::cycle_means {0 1e-3 0.5e-3 2e-3} {0 0 0 0} 1e-3 0.0} "*does not increase*"
+}
+
+case drift_ramp_under_tone {
+    lassign [samples 0 10e-3 1e-6 {0.6 + 2.0 * $t + 0.3 * sin(2 * $pi * 1000 * $t)}] times values
+    set cycles [measure::cycle_means $times $values 1e-3 0.0]
+    set drift [measure::drift [dict get $cycles times] [dict get $cycles means] 0.5]
+    near [dict get $drift slope] 2.0 0.02 slope
+    near [dict get $drift shift] 1.0 0.01 shift
+}
+
+case drift_falling_ramp {
+    lassign [samples 0 10e-3 1e-6 {0.6 - 2.0 * $t + 0.3 * sin(2 * $pi * 1000 * $t)}] times values
+    set cycles [measure::cycle_means $times $values 1e-3 0.0]
+    set drift [measure::drift [dict get $cycles times] [dict get $cycles means] 0.25]
+    near [dict get $drift slope] -2.0 0.02 slope
+    near [dict get $drift shift] -0.5 0.005 shift
+}
+
+case drift_one_cycle_fails {
+    fails {measure::drift {0.5e-3} {0.6} 0.5} "*two or more*"
+}
+
+# SETTLING
+
+case settle_rising_exponential {
+    lassign [samples 0 10e-3 1e-6 {1.0 - exp(-$t / 1e-3)}] times values
+    near [measure::settle_time $times $values 1.0 0.01] [expr {1e-3 * log(100)}] 1.5e-6 settle
+}
+
+case settle_falling_exponential {
+    lassign [samples 0 20e-3 1e-6 {1.0 + 0.5 * exp(-$t / 2e-3)}] times values
+    near [measure::settle_time $times $values 1.0 0.01] [expr {2e-3 * log(50)}] 1.5e-6 settle
+}
+
+case settle_never_out_is_zero {
+    lassign [samples 0 1e-3 1e-6 {1.0 + 0.001 * sin(2 * $pi * 1000 * $t)}] times values
+    same [measure::settle_time $times $values 1.0 0.01] 0.0 settle
+}
+
+case settle_ending_outside_fails {
+    lassign [samples 0 10e-3 1e-6 {1.0 - exp(-$t / 1e-3)}] times values
+    fails {measure::settle_time $times $values 1.1 0.01} "never settles*"
+}
+
+case settle_counted_from_start {
+    lassign [samples 0 5e-3 1e-6 {($t > 0.9995e-3 && $t < 1.0005e-3) ? 0.5 : 1.0}] times values
+    near [measure::settle_time $times $values 1.0 0.01 0.5e-3] 1e-3 1e-9 "from 0.5 ms"
+    near [measure::settle_time $times $values 1.0 0.01 2e-3] 2e-3 1e-12 "from 2 ms"
+}
+
+case settle_latest_in_both_orders {
+    lassign [samples 0 20e-3 1e-6 {1.0 - exp(-$t / 1e-3)}] times fast
+    lassign [samples 0 20e-3 1e-6 {0.5 + exp(-$t / 2e-3)}] times slow
+    set finals {fast 1.0 slow 0.5}
+    set expected [expr {2e-3 * log(100)}]
+    lassign [measure::settle_latest $times [dict create fast $fast slow $slow] $finals 0.01] time name
+    near $time $expected 1.5e-6 "latest, fast first"
+    same $name slow "name, fast first"
+    lassign [measure::settle_latest $times [dict create slow $slow fast $fast] $finals 0.01] time name
+    near $time $expected 1.5e-6 "latest, slow first"
+    same $name slow "name, slow first"
+}
+
+case settle_latest_names_unsettled_signal {
+    lassign [samples 0 20e-3 1e-6 {1.0 - exp(-$t / 1e-3)}] times fast
+    fails {measure::settle_latest $times [dict create fast $fast late $fast] {fast 1.0 late 0.9} 0.01} \
+        "late: never settles*"
+}
+
+case settle_latest_missing_final_fails {
+    lassign [samples 0 20e-3 1e-6 {1.0}] times flat
+    fails {measure::settle_latest $times [dict create vcm $flat out $flat] {vcm 1.0} 0.01} \
+        "*out has no final*"
+}
+
+# LOOP GAIN
+
+proc two_pole_gain {f} {
+    set denominator [measure::cmul [list 1.0 [expr {$f / 10.0}]] [list 1.0 [expr {$f / 1e4}]]]
+    return [measure::cdiv {1000.0 0.0} $denominator]
+}
+
+proc log_sweep {start decades points} {
+    set freqs [list]
+    for {set i 0} {$i <= $decades * $points} {incr i} {
+        lappend freqs [expr {$start * 10 ** (double($i) / $points)}]
+    }
+    return $freqs
+}
+
+case phase_margin_two_poles {
+    set freqs [log_sweep 1.0 6 100]
+    set gains [lmap f $freqs { two_pole_gain $f }]
+
+    # |T| = 1 from the quadratic in f^2
+    set a [expr {1.0 / (10.0 ** 2 * 1e4 ** 2)}]
+    set b [expr {1.0 / 10.0 ** 2 + 1.0 / 1e4 ** 2}]
+    set c [expr {1.0 - 1000.0 ** 2}]
+    set unity [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+    set margin [expr {180.0 - (atan($unity / 10.0) + atan($unity / 1e4)) * 180.0 / $::pi}]
+
+    set result [measure::phase_margin $freqs $gains]
+    near [dict get $result margin] $margin 0.5 "phase margin"
+    near [dict get $result frequency] $unity [expr {0.01 * $unity}] "unity frequency"
+    near [measure::db_at $freqs $gains 100.0] [expr {20 * log10([measure::cabs [two_pole_gain 100.0]])}] \
+        0.01 "gain at 100 Hz"
+}
+
+case phase_margin_unwraps_past_180 {
+    set freqs [log_sweep 1.0 6 100]
+    set gains [lmap f $freqs {
+        set pole [list 1.0 [expr {$f / 100.0}]]
+        measure::cdiv {1000.0 0.0} [measure::cmul [measure::cmul $pole $pole] $pole]
+    }]
+
+    # Three equal poles: |T| = 1 at 100 Hz * sqrt(1000^(2/3) - 1)
+    set unity [expr {100.0 * sqrt(1000.0 ** (2.0 / 3.0) - 1.0)}]
+    set margin [expr {180.0 - 3.0 * atan($unity / 100.0) * 180.0 / $::pi}]
+    holds {$margin < -60} "unstable loop"
+    near [dict get [measure::phase_margin $freqs $gains] margin] $margin 0.5 "phase margin"
+}
+
+case phase_margin_sign_of_gain {
+    set freqs [log_sweep 1.0 6 100]
+    set gains [lmap f $freqs { two_pole_gain $f }]
+    set inverted [lmap gain $gains { measure::cmul {-1.0 0.0} $gain }]
+    set margin [dict get [measure::phase_margin $freqs $gains] margin]
+    set wrong [dict get [measure::phase_margin $freqs $inverted] margin]
+    near [expr {abs($wrong - $margin)}] 180.0 0.5 "margin moved by inverting T"
+}
+
+case phase_margin_without_crossing_fails {
+    set freqs [log_sweep 1.0 6 100]
+    set gains [lmap f $freqs { measure::cmul {0.0001 0.0} [two_pole_gain $f] }]
+    fails {measure::phase_margin $freqs $gains} "*never falls through 0 dB*"
+}
+
+case db_at_between_points {
+    set freqs {10.0 100.0 1000.0}
+    set gains [lmap f $freqs { list 0.0 [expr {-1e4 / $f}] }]
+    near [measure::db_at $freqs $gains 150.0] [expr {20 * log10(1e4 / 150.0)}] 1e-9 "gain at 150 Hz"
+    near [measure::db_at $freqs $gains 10.0] 60.0 1e-9 "gain at the first point"
+}
+
+# A band-pass loop rises through 0 dB near 0.1 Hz and falls through it near 10 kHz
+case phase_margin_skips_rising_crossing {
+    set freqs [log_sweep 0.001 9 100]
+    set gains [lmap f $freqs {
+        set zero [list 0.0 [expr {$f / 10.0}]]
+        measure::cdiv [measure::cmul {100.0 0.0} $zero]  [measure::cmul [list 1.0 [expr {$f / 10.0}]] [list 1.0 [expr {$f / 1e3}]]]
+    }]
+    set result [measure::phase_margin $freqs $gains]
+    near [dict get $result frequency] 1e5 2e3 "unity frequency"
+    near [dict get $result margin] 90.0 1.0 "phase margin"
+}
+
+case db_at_outside_sweep_fails {
+    set freqs [log_sweep 10.0 3 10]
+    set gains [lmap f $freqs { two_pole_gain $f }]
+    fails {measure::db_at $freqs $gains 1.0} "*outside*"
+    fails {measure::db_at $freqs $gains 1e5} "*outside*"
+}
+
+# An ideal probe gives v1 = T/(1 + T) and nothing else
+case tian_ideal_probe {
+    set freqs {10.0 100.0 1000.0}
+    set gains [lmap f $freqs { two_pole_gain $f }]
+    set v1 [lmap gain $gains { measure::cdiv $gain [measure::cadd {1.0 0.0} $gain] }]
+    set zeros {{0.0 0.0} {0.0 0.0} {0.0 0.0}}
+    foreach result [measure::tian $freqs $v1 $zeros $zeros $zeros] gain $gains {
+        near [lindex $result 0] [lindex $gain 0] 1e-6 "real part"
+        near [lindex $result 1] [lindex $gain 1] 1e-6 "imaginary part"
+    }
+}
+
+case tian_short_vector_fails {
+    fails {measure::tian {1.0 2.0} {{1 0} {1 0}} {{0 0}} {{0 0} {0 0}} {{0 0} {0 0}}} "*differ in length*"
+}
+
+# ARITHMETIC
+
+case rss_known_answer {
+    near [measure::rss {3e-4 4e-4}] 5e-4 1e-15 rss
+    near [measure::rss {-3.0 0.0}] 3.0 1e-15 "rss with zero"
+}
+
+case rss_of_nothing_fails {
+    fails {measure::rss {}} "*nothing*"
+}

@@ -1,0 +1,430 @@
+package require Tcl 8.6
+
+namespace eval measure {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable pi [expr {acos(-1.0)}]
+}
+
+# NUMBERS
+
+# Only plain decimal numbers count, so nan, inf and hexadecimal text from a
+# failed measure never pass as a value.
+proc measure::is_number {text} {
+    variable number_pattern
+    return [regexp $number_pattern $text]
+}
+
+proc measure::number {text what} {
+    if {![is_number $text]} {
+        error "$what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+proc measure::read_text {path} {
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "empty file $path"
+    }
+    return $text
+}
+
+# FIGURES
+
+proc measure::read_figures {path} {
+    set figures [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc measure::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "figure $name is missing"
+    }
+    return [number [dict get $figures $name] "figure $name"]
+}
+
+# TABLES
+
+proc measure::read_table {path} {
+    set lines [list]
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[is_number $name] || ![regexp {^[A-Za-z_]} $name]} {
+            error "$path has no header of vector names"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$path repeats a name in its header"
+    }
+    if {[llength $lines] < 2} {
+        error "$path has no data rows"
+    }
+
+    set count [llength $names]
+    set columns [lrepeat $count {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "$path row $row has [llength $fields] fields, not $count"
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            lset columns $i end+1 [number [lindex $fields $i] "$path row $row field [expr {$i + 1}]"]
+        }
+    }
+
+    set table [dict create names $names columns [dict create]]
+    foreach name $names values $columns {
+        dict set table columns $name $values
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table columns $name]} {
+        error "column $name is missing (have [dict get $table names])"
+    }
+    return [dict get $table columns $name]
+}
+
+# SPECTRUM
+
+proc measure::harmonics {freqs mags f0 count} {
+    set n [llength $freqs]
+    if {$n != [llength $mags] || $n < 2} {
+        error "spectrum needs two or more frequencies, each with a magnitude"
+    }
+    if {$f0 <= 0} {
+        error "fundamental must be positive, not $f0"
+    }
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    set spacing [expr {($last - $first) / ($n - 1)}]
+    if {$spacing <= 0 || $spacing > $f0 / 4.0} {
+        error "bin spacing $spacing Hz is too coarse for $f0 Hz"
+    }
+
+    set amplitudes [list]
+    for {set k 1} {$k <= $count} {incr k} {
+        set target [expr {$k * $f0}]
+        if {$target > $last + $spacing / 2.0} {
+            error "harmonic $k at $target Hz lies beyond the spectrum ($last Hz)"
+        }
+        set bin [expr {round(($target - $first) / $spacing)}]
+        set low [expr {max(0, $bin - 1)}]
+        set high [expr {min($n - 1, $bin + 1)}]
+        lappend amplitudes [tcl::mathfunc::max {*}[lrange $mags $low $high]]
+    }
+    return $amplitudes
+}
+
+proc measure::thd_db {amplitudes} {
+    if {[llength $amplitudes] < 2} {
+        error "distortion needs the fundamental and one harmonic or more"
+    }
+    set fundamental [lindex $amplitudes 0]
+    if {$fundamental <= 0} {
+        error "fundamental amplitude is $fundamental"
+    }
+    set sum 0.0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        set sum [expr {$sum + $amplitude * $amplitude}]
+    }
+    if {$sum <= 0} {
+        error "every harmonic is zero"
+    }
+    return [expr {20.0 * log10(sqrt($sum) / $fundamental)}]
+}
+
+# WAVEFORMS
+
+proc measure::check_wave {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "waveform needs two or more samples, each with a time"
+    }
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time <= $previous} {
+            error "time does not increase at $time"
+        }
+        set previous $time
+    }
+}
+
+# Running trapezoid integral, read at any time by linear interpolation
+proc measure::integral_at {times values running time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set v0 [lindex $values $low]
+    set slope [expr {([lindex $values $high] - $v0) / ([lindex $times $high] - $t0)}]
+    set value [expr {$v0 + $slope * ($time - $t0)}]
+    return [expr {[lindex $running $low] + ($time - $t0) * ($v0 + $value) / 2.0}]
+}
+
+proc measure::cycle_means {times values period t0} {
+    check_wave $times $values
+    if {$period <= 0} {
+        error "period must be positive, not $period"
+    }
+    if {$t0 < [lindex $times 0]} {
+        error "start $t0 lies before the record"
+    }
+
+    set running [list 0.0]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set step [expr {[lindex $times $i] - [lindex $times $i-1]}]
+        set area [expr {$step * ([lindex $values $i] + [lindex $values $i-1]) / 2.0}]
+        lappend running [expr {[lindex $running end] + $area}]
+    }
+
+    # A cycle that ends within a millionth of a period of the record still counts
+    set end [lindex $times end]
+    set centres [list]
+    set means [list]
+    set start $t0
+    set before [integral_at $times $values $running $start]
+    for {set k 1} {$t0 + $k * $period <= $end + 1e-6 * $period} {incr k} {
+        set stop [expr {min($t0 + $k * $period, $end)}]
+        set after [integral_at $times $values $running $stop]
+        lappend centres [expr {$t0 + ($k - 0.5) * $period}]
+        lappend means [expr {($after - $before) / $period}]
+        set before $after
+    }
+    if {[llength $means] == 0} {
+        error "record holds no whole period of $period s"
+    }
+    return [dict create times $centres means $means]
+}
+
+proc measure::drift {times means tau} {
+    set n [llength $times]
+    if {$n != [llength $means] || $n < 2} {
+        error "drift needs two or more cycle means"
+    }
+    set time_sum 0.0
+    set mean_sum 0.0
+    foreach time $times mean $means {
+        set time_sum [expr {$time_sum + $time}]
+        set mean_sum [expr {$mean_sum + $mean}]
+    }
+    set time_average [expr {$time_sum / $n}]
+    set mean_average [expr {$mean_sum / $n}]
+    set covariance 0.0
+    set variance 0.0
+    foreach time $times mean $means {
+        set covariance [expr {$covariance + ($time - $time_average) * ($mean - $mean_average)}]
+        set variance [expr {$variance + ($time - $time_average) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+    return [dict create slope $slope shift [expr {$slope * $tau}]]
+}
+
+# Returns start when the signal never leaves the band after it
+proc measure::settle_time {times values final tol {start ""}} {
+    check_wave $times $values
+    if {$tol <= 0} {
+        error "tolerance must be positive, not $tol"
+    }
+    set error_end [expr {[lindex $values end] - $final}]
+    if {abs($error_end) > $tol} {
+        error "never settles: ends [format %.4g $error_end] from $final"
+    }
+    if {$start eq ""} {
+        set start [lindex $times 0]
+        set latest 0.0
+    } else {
+        set latest $start
+    }
+    foreach time $times value $values {
+        if {$time >= $start && abs($value - $final) > $tol} {
+            set latest $time
+        }
+    }
+    return $latest
+}
+
+# Signals is a dict of name -> values and finals a dict of name -> final value
+proc measure::settle_latest {times signals finals tol} {
+    if {[dict size $signals] == 0} {
+        error "no signal to settle"
+    }
+    set latest -Inf
+    set last_name ""
+    dict for {name values} $signals {
+        if {![dict exists $finals $name]} {
+            error "signal $name has no final value"
+        }
+        if {[catch {settle_time $times $values [dict get $finals $name] $tol} time]} {
+            error "$name: $time"
+        }
+        if {$time > $latest} {
+            set latest $time
+            set last_name $name
+        }
+    }
+    return [list $latest $last_name]
+}
+
+# COMPLEX
+
+proc measure::cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc measure::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "complex division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc measure::cabs {a} {
+    lassign $a re im
+    return [expr {hypot($re, $im)}]
+}
+
+# LOOP GAIN
+
+proc measure::tian {freqs v1 i1 v2 i2} {
+    set n [llength $freqs]
+    foreach vector [list $v1 $i1 $v2 $i2] {
+        if {[llength $vector] != $n} {
+            error "probe vectors and frequencies differ in length"
+        }
+    }
+    if {$n == 0} {
+        error "probe holds no frequency"
+    }
+    set one {1.0 0.0}
+    set gains [list]
+    foreach a $v1 b $i1 c $v2 d $i2 {
+        set cross [csub [cmul $b $c] [cmul $a $d]]
+        set sum [cadd [cadd [cmul {2.0 0.0} $cross] $a] $d]
+        set gain [cdiv {-1.0 0.0} [csub $one [cdiv $one $sum]]]
+        lappend gains $gain
+    }
+    return $gains
+}
+
+proc measure::phases_unwrapped {gains} {
+    variable pi
+    set phases [list]
+    set previous 0.0
+    foreach gain $gains {
+        lassign $gain re im
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {[llength $phases] > 0} {
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    return $phases
+}
+
+proc measure::check_sweep {freqs gains} {
+    if {[llength $freqs] != [llength $gains] || [llength $freqs] < 2} {
+        error "sweep needs two or more frequencies, each with a gain"
+    }
+    set previous 0.0
+    foreach f $freqs {
+        if {$f <= $previous} {
+            error "frequency does not increase at $f Hz"
+        }
+        set previous $f
+    }
+}
+
+# The crossing taken is the first where |T| falls through 1
+proc measure::phase_margin {freqs gains} {
+    check_sweep $freqs $gains
+    set phases [phases_unwrapped $gains]
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set before [expr {20.0 * log10([cabs [lindex $gains $i-1]])}]
+        set after [expr {20.0 * log10([cabs [lindex $gains $i]])}]
+        if {$before >= 0 && $after < 0} {
+            set share [expr {$before / ($before - $after)}]
+            set f0 [expr {log10([lindex $freqs $i-1])}]
+            set f1 [expr {log10([lindex $freqs $i])}]
+            set p0 [lindex $phases $i-1]
+            set p1 [lindex $phases $i]
+            return [dict create \
+                margin [expr {180.0 + $p0 + $share * ($p1 - $p0)}] \
+                frequency [expr {10 ** ($f0 + $share * ($f1 - $f0))}]]
+        }
+    }
+    error "loop gain never falls through 0 dB"
+}
+
+proc measure::db_at {freqs gains f} {
+    check_sweep $freqs $gains
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error "$f Hz lies outside [lindex $freqs 0] to [lindex $freqs end] Hz"
+    }
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set f1 [lindex $freqs $i]
+        if {$f <= $f1} {
+            set f0 [lindex $freqs $i-1]
+            set d0 [expr {20.0 * log10([cabs [lindex $gains $i-1]])}]
+            set d1 [expr {20.0 * log10([cabs [lindex $gains $i]])}]
+            set share [expr {log10($f / $f0) / log10($f1 / $f0)}]
+            return [expr {$d0 + $share * ($d1 - $d0)}]
+        }
+    }
+}
+
+# ARITHMETIC
+
+proc measure::rss {values} {
+    if {[llength $values] == 0} {
+        error "root sum of squares of nothing"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}

@@ -1,0 +1,219 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {
+    # bench -> {log name, figure name, check} for benches that pass figures on
+    variable passed_on {
+        ac {
+            {m_gain_db gain_db any}
+            {m_f_high_hz f_high_hz positive}
+            {m_f_low_hz f_low_hz positive}
+        }
+        offset {{m_out_dc_mv out_dc_mv any}}
+        idle {{m_power_uw power_uw positive}}
+        psrr {{m_rejection_db rejection_db any}}
+    }
+    variable benches {ac noise tone offset idle psrr loop startup overload}
+
+    variable run_folder
+    variable log
+}
+
+# OUTPUT
+
+proc post::emit {name value} {
+    puts "$name = [format %.6g $value]"
+}
+
+proc post::no_figures {text} {
+    puts "no figures: $text"
+}
+
+proc post::positive {name value} {
+    if {$value <= 0} {
+        error "$name must be positive, not $value"
+    }
+    return $value
+}
+
+proc post::logged {name} {
+    variable log
+    return [measure::figure $log $name]
+}
+
+proc post::table {file} {
+    variable run_folder
+    return [measure::read_table [file join $run_folder $file]]
+}
+
+proc post::complex_column {table name} {
+    return [lmap re [measure::column $table ${name}re] im [measure::column $table ${name}im] {
+        list $re $im
+    }]
+}
+
+# DC WINDOW
+
+proc post::dc_window_holds {} {
+    set out [logged out_vcm_mv]
+    set vcm [logged vcm_div_mv]
+    if {abs($out) > 20} {
+        no_figures "out - vcm is [format %.3g $out] mV, outside 20 mV"
+        return 0
+    }
+    if {abs($vcm) > 10} {
+        no_figures "vcm - 0.4 VDD is [format %.3g $vcm] mV, outside 10 mV"
+        return 0
+    }
+    return 1
+}
+
+# BENCHES
+
+proc post::bench_noise {} {
+    set out [positive m_out_vrms [logged m_out_vrms]]
+    set divider [logged m_divider_vrms]
+    if {$divider < 0} {
+        error "m_divider_vrms is negative: $divider"
+    }
+    emit out_uvrms [expr {[measure::rss [list $out $divider]] * 1e6}]
+}
+
+proc post::bench_tone {} {
+    set plate [positive plate_peak_v [logged plate_peak_v]]
+    set tau [positive tau_s [logged tau_s]]
+
+    set spectrum [table tone_spectrum.txt]
+    set amplitudes [measure::harmonics [measure::column $spectrum frequency] \
+        [measure::column $spectrum mag] 1000.0 9]
+    set fundamental [lindex $amplitudes 0]
+    emit fund_peak_v $fundamental
+    if {abs($fundamental - 0.300) <= 0.003} {
+        emit gain_db [expr {20.0 * log10($fundamental / $plate)}]
+        emit thd_db [measure::thd_db $amplitudes]
+    } else {
+        no_figures "fundamental [format %.4g $fundamental] V is outside 1% of 0.300 V"
+    }
+
+    set wave [table tone_wave.txt]
+    set times [measure::column $wave time]
+    set cycles [measure::cycle_means $times [measure::column $wave out] 1e-3 [lindex $times 0]]
+    set drift [measure::drift [dict get $cycles times] [dict get $cycles means] $tau]
+    emit drift_mv [expr {[dict get $drift shift] * 1e3}]
+}
+
+proc post::bench_loop {} {
+    set probe [table loop_probe.txt]
+    set freqs [measure::column $probe frequency]
+    set gains [measure::tian $freqs [complex_column $probe v1] [complex_column $probe i1] \
+        [complex_column $probe v2] [complex_column $probe i2]]
+    set margin [measure::phase_margin $freqs $gains]
+    set errors [lmap gain $gains {
+        measure::cdiv $gain [measure::cadd {1.0 0.0} $gain]
+    }]
+
+    emit phase_margin_deg [dict get $margin margin]
+    emit unity_hz [dict get $margin frequency]
+    emit loop_gain_db [measure::db_at $freqs $gains 1000.0]
+    emit closed_loop_error_db [measure::db_at $freqs $errors 1000.0]
+}
+
+proc post::bench_startup {} {
+    set wave [table startup_wave.txt]
+    set times [measure::column $wave time]
+    set signals [dict create]
+    set finals [dict create]
+    foreach name [lrange [dict get $wave names] 1 end] {
+        dict set signals $name [measure::column $wave $name]
+        dict set finals $name [logged op_$name]
+    }
+    if {[dict size $signals] == 0} {
+        error "startup_wave.txt holds no signal"
+    }
+
+    # Report the signal that ends farthest out of its band
+    set worst ""
+    set worst_error 0.0
+    dict for {name values} $signals {
+        set error_end [expr {[lindex $values end] - [dict get $finals $name]}]
+        if {abs($error_end) > 0.010 && abs($error_end) > abs($worst_error)} {
+            set worst $name
+            set worst_error $error_end
+        }
+    }
+    if {$worst ne ""} {
+        no_figures "$worst ends [format %.4g [expr {$worst_error * 1e3}]] mV from its operating point"
+        return
+    }
+
+    lassign [measure::settle_latest $times $signals $finals 0.010] latest name
+    emit settle_ms [expr {$latest * 1e3}]
+    puts "settle_last = $name"
+}
+
+proc post::bench_overload {} {
+    set wave [table overload_wave.txt]
+    set times [measure::column $wave time]
+    set out [measure::column $wave out]
+    set final [logged op_out]
+    set knock_end [logged knock_end_s]
+    if {$knock_end < [lindex $times 0] || $knock_end >= [lindex $times end]} {
+        error "knock_end_s $knock_end lies outside the record"
+    }
+
+    set error_end [expr {[lindex $out end] - $final}]
+    if {abs($error_end) > 0.010} {
+        no_figures "out ends [format %.4g [expr {$error_end * 1e3}]] mV from its operating point"
+        return
+    }
+    set settled [measure::settle_time $times $out $final 0.010 $knock_end]
+    emit recover_ms [expr {($settled - $knock_end) * 1e3}]
+}
+
+proc post::bench_passed_on {rows} {
+    foreach row $rows {
+        lassign $row log_name name check
+        set value [logged $log_name]
+        if {$check eq "positive"} {
+            positive $log_name $value
+        }
+        emit $name $value
+    }
+}
+
+# MAIN
+
+proc post::main {arguments} {
+    variable passed_on
+    variable benches
+    variable run_folder
+    variable log
+
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh tools/post.tcl BENCH"
+    }
+    set bench [lindex $arguments 0]
+    if {$bench ni $benches} {
+        error "unknown bench '$bench'"
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set run_folder $::env(SIGNOFF_DIR)
+    set log [measure::read_figures [file join $run_folder run.log]]
+
+    if {![dc_window_holds]} {
+        return
+    }
+    if {[dict exists $passed_on $bench]} {
+        bench_passed_on [dict get $passed_on $bench]
+    } else {
+        bench_$bench
+    }
+}
+
+if {[catch {post::main $argv} message]} {
+    puts stderr "post [lindex $argv 0]: $message"
+    exit 1
+}
