@@ -12,13 +12,13 @@ XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58
 XMSN srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCPN vbn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCNN vbn vbnc casn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMDN casn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMDN casn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * VBNC
 * A standard-VT diode against the lvt cascodes puts the fold near 0.25 V.
 * The offset is the VT difference of the two types, which tracks over corners.
 XMSNC vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMDNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; l above 16 fails the ss model check
+XMDNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=16 as=0.49 ad=0.49 ps=4.2 pd=4.2 ; l above 16 fails the ss model check
 
 * VBPC
 * same VT-difference scheme, about 0.4 V across the top mirror

@@ -11,8 +11,8 @@ XMINN fold_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1.2 m=8 mult=8 as
 * FOLD SINKS
 * Long and narrow so their thermal and flicker noise stay near the pair's.
 * Any lower gm costs output swing, because their VDSAT sets the fold level.
-XMSINKR fold_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=15 m=25 mult=25 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XMSINKO fold_out vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=15 m=25 mult=25 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMSINKR fold_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=15 m=25 mult=25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSINKO fold_out vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=15 m=25 mult=25 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * NMOS CASCODES
 * long for output resistance

@@ -182,6 +182,9 @@ case post_loop_known_loop {
     near [figure_of $output phase_margin_deg] $margin 0.5 phase_margin_deg
     near [figure_of $output unity_hz] $unity [expr {0.01 * $unity}] unity_hz
     near [figure_of $output loop_gain_db] [expr {20 * log10([measure::cabs $gain])}] 0.1 loop_gain_db
+    set low_gain [known_loop_gain 10.0]
+    near [figure_of $output loop_gain_10hz_db] [expr {20 * log10([measure::cabs $low_gain])}] 0.1 \
+        loop_gain_10hz_db
     near [figure_of $output closed_loop_error_db] [expr {20 * log10([measure::cabs $error])}] 0.1 \
         closed_loop_error_db
 }
@@ -208,13 +211,13 @@ proc startup_folder {taus {ends {}}} {
 case post_startup_vcm_last {
     set output [post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}] startup 0]
     near [figure_of $output settle_ms] [expr {5.0 * log(72)}] 0.1 settle_ms
-    holds {[string match "*settle_last = vcm*" $output]} "vcm named last"
+    holds {[string match "*settled last: vcm*" $output]} "vcm named last"
 }
 
 case post_startup_out_last {
     set output [post_output [startup_folder {vcm 3e-3 out 8e-3 vbp 1e-3}] startup 0]
     near [figure_of $output settle_ms] [expr {8.0 * log(72)}] 0.1 settle_ms
-    holds {[string match "*settle_last = out*" $output]} "out named last"
+    holds {[string match "*settled last: out*" $output]} "out named last"
 }
 
 case post_startup_never_settles {

@@ -116,6 +116,7 @@ proc post::bench_loop {} {
     emit phase_margin_deg [dict get $margin margin]
     emit unity_hz [dict get $margin frequency]
     emit loop_gain_db [measure::db_at $freqs $gains 1000.0]
+    emit loop_gain_10hz_db [measure::db_at $freqs $gains 10.0]
     emit closed_loop_error_db [measure::db_at $freqs $errors 1000.0]
 }
 
@@ -149,7 +150,7 @@ proc post::bench_startup {} {
 
     lassign [measure::settle_latest $times $signals $finals 0.010] latest name
     emit settle_ms [expr {$latest * 1e3}]
-    puts "settle_last = $name"
+    puts "settled last: $name"
 }
 
 proc post::bench_overload {} {
