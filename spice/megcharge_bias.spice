@@ -48,8 +48,8 @@ XMGN10 gr_n9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.12
 
 * PSEUDO-RESISTOR REPLICA
 * Twenty units of the pseudo-resistor's own geometry at 1 pA each, with source and
-* well on the divider tap, put vgr one VSG below vcm. An Rf half of six units in series
-* then carries about a sixth of that at the same VSG.
+* well on the divider tap, put vgr one VSG below vcm. An Rf half of three units in series
+* then carries about a third of that at the same VSG.
 XMREP vgr vgr vdiv vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=20 mult=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 .ends megcharge_bias

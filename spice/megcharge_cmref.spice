@@ -10,7 +10,7 @@ XRD1 vdiv rd1 vss sky130_fd_pr__res_xhigh_po_1p41 l=610
 XRD2 rd1 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=610
 
 * PSEUDO-RESISTOR
-* One unit on each side, a sixth of the Rf halves, puts Rref near 5e10 Ohm
+* One unit on each side, a third of the Rf halves, puts Rref near 5e10 Ohm
 XRR1 rr1 vgr vdiv vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRR2 vcm vgr rr1 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 

@@ -10,20 +10,14 @@ XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * hot junction current through Rf.
 XRA1 ra1 vgr inn vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
 XRA2 ra2 vgr ra1 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRA3 ra3 vgr ra2 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRA4 ra4 vgr ra3 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRA5 ra5 vgr ra4 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRA6 mid vgr ra5 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
+XRA3 mid vgr ra2 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
 
 * PSEUDO-RESISTOR, OUTPUT HALF
-* Gates follow the output through XCC and the well is the output, so VSG and VBS
+* Gates follow the output through the follower below and the well is the output, so VSG and VBS
 * stay fixed while fb_out is the source. The 0.3 V swing then appears as VSD only.
 XRB1 rb1 gf fb_out fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
 XRB2 rb2 gf rb1 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRB3 rb3 gf rb2 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRB4 rb4 gf rb3 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRB5 rb5 gf rb4 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRB6 mid gf rb5 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
+XRB3 mid gf rb2 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
 
 * GATE FOLLOWER
 * A copy of the replica hung from the output: twenty units at 1 pA each hold
