@@ -57,3 +57,18 @@ case tian_minus_side_injection_caught {
     lassign [probe_gains $folder] freqs gains
     holds {[caught $freqs $gains]} "injection on the - side gives a wrong loop gain"
 }
+
+# DIVIDER NOISE
+# The noise bench adds the divider's thermal noise as an estimate because the kit's
+# res_xhigh_po body is noiseless in ngspice. This case fails once the kit gives it noise.
+
+case xhigh_po_body_is_noiseless {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set probe [run_deck xhigh_po_noise.sp [list @KIT@ $kit @RIDEAL@ 1]]
+    set value [figure_of [slurp [file join $probe run.log]] kit_ohm]
+    set folder [run_deck xhigh_po_noise.sp [list @KIT@ $kit @RIDEAL@ $value]]
+    set log [slurp [file join $folder run.log]]
+    set thermal [expr {sqrt(4 * 1.380649e-23 * 300.15 * $value)}]
+    near [figure_of $log ideal_density] $thermal [expr {0.02 * $thermal}] "ideal resistor noise"
+    holds {[figure_of $log kit_density] < 0.1 * $thermal} "kit resistor below a tenth of 4kTR"
+}
