@@ -53,8 +53,8 @@ First review
    * - R8
      - The MIM spread puts the high-C corners 0.17 dB from the gain limit, with no budget for loop gain.
      - minor
-     - 70 dB or more of open-loop gain. Cf is a 6.92 um square.
-     - gain row (18.74 dB worst). The loop post prints the loop gain at 10 Hz and 1 kHz.
+     - The budget asks 70 dB or more of open-loop gain. Cf is a 6.92 um square.
+     - gain row (18.74 dB worst). Loop gain at 10 Hz is 40.5 to 42.2 dB over the corners, which with a feedback factor near -31 dB puts the open-loop gain near 72 dB.
    * - R9
      - An lvt pair gives about 20 uS at 85 C, fH near 37 kHz and about 330 uV of thermal noise.
      - minor
