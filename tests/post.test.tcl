@@ -36,7 +36,14 @@ m_f_low_hz = 12.5}
 
 case post_ac_figures {
     set output [post_output [run_folder $::ac_figures] ac 0]
-    same $output "gain_db = 20.1\nf_high_hz = 45000\nf_low_hz = 12.5" output
+    same $output "gain_db = 20.1\nf_high_hz = 45000\nf_low_hz = 12.5\ncf_ff = 98.8553" output
+}
+
+case post_ac_feedback_capacitor {
+    set folder [run_folder "m_gain_db = 26.0206\nm_f_high_hz = 4.5e4\nm_f_low_hz = 12.5"]
+    near [figure_of [post_output $folder ac 0] cf_ff] 50.0 0.01 "cf_ff at twice the gain"
+    set folder [run_folder "m_gain_db = 20\nm_f_high_hz = 4.5e4\nm_f_low_hz = 12.5"]
+    near [figure_of [post_output $folder ac 0] cf_ff] 100.0 0.01 "cf_ff at 20 dB"
 }
 
 case post_dc_out_outside {

@@ -5,11 +5,6 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval post {
     # bench -> {log name, figure name, check} for benches that pass figures on
     variable passed_on {
-        ac {
-            {m_gain_db gain_db any}
-            {m_f_high_hz f_high_hz positive}
-            {m_f_low_hz f_low_hz positive}
-        }
         offset {{m_out_dc_mv out_dc_mv any}}
         idle {{m_power_uw power_uw positive}}
         psrr {{m_rejection_db rejection_db any}}
@@ -170,6 +165,16 @@ proc post::bench_overload {} {
     }
     set settled [measure::settle_time $times $out $final 0.010 $knock_end]
     emit recover_ms [expr {($settled - $knock_end) * 1e3}]
+}
+
+# The sensor's 1 pF over the mid-band gain, which carries the loop-gain error of about 1%
+proc post::bench_ac {} {
+    bench_passed_on {
+        {m_gain_db gain_db any}
+        {m_f_high_hz f_high_hz positive}
+        {m_f_low_hz f_low_hz positive}
+    }
+    emit cf_ff [expr {1000.0 / pow(10.0, [logged m_gain_db] / 20.0)}]
 }
 
 proc post::bench_passed_on {rows} {
