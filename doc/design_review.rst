@@ -29,7 +29,7 @@ First review
      - From a 0 V supply, vcm and inn settle in seconds hot and hours cold, and a startup row on the bias lines alone passed with out at a rail.
      - serious
      - settle_n (active low) closes lvt switches across Rf and Rref during power-up.
-     - startup row on vcm, out and every bias line at every corner (1.11 ms at slow_cold).
+     - startup row on vcm, out and every bias line at every corner (1.12 ms at slow_cold).
    * - R4
      - A fixed 30 mV plate tone misses 0.3 V peak output by up to 15% at the capacitor corners.
      - serious
@@ -64,7 +64,7 @@ First review
      - A 0.35 um res_xhigh_po divider gives 3.1 mV of vcm mismatch.
      - minor
      - The divider uses 1.41 um segments.
-     - offset_sigma (1.93 mV at tt, 30 samples).
+     - offset_sigma (2.00 mV at tt, 30 samples).
 
 Second review
 -------------
@@ -86,8 +86,8 @@ Second review
    * - S2
      - After a knock of three times full scale, a pseudo-resistor with a static gate empties Cf at the rail and then needs about 30 s to refill it, with nothing to trigger settling.
      - serious
-     - Rf saturates at the rail as well, so a 5 ms knock moves little charge. settle_n is the documented trigger for faster recovery.
-     - overload_recovery row at every corner, knocks of both signs. Met at three corners (0.005 ms at slow_cold). Missed at fast_hot_low_supply (143 ms) and listed as pending.
+     - Rf saturates at the rail as well, so a 5 ms knock moves little charge, and a clamp keeps the open settle switch from leaking into inn while the output sits at a rail. settle_n remains the trigger at power-up.
+     - overload_recovery row at every corner with knocks of both signs (0.005 ms at slow_cold, 38.2 ms worst at fast_hot).
    * - S3
      - A replica that fixes the element current makes Rf proportional to absolute temperature, so the lower edge is highest when cold, where no row looks.
      - moderate
@@ -97,4 +97,4 @@ Second review
      - Pulling pfet_01v8 gates to vss leaves 0.648 V of VSG at 1.62 V, far below threshold at slow_cold, so the 10 pF reference needs seconds to charge.
      - serious
      - The settle switches are pfet_01v8_lvt, which conduct with their gate at vss at slow_cold.
-     - startup row at slow_cold (1.11 ms).
+     - startup row at slow_cold (1.12 ms).

@@ -46,4 +46,9 @@ XGS10 gs9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 p
 * At 85 C a 0.12 um^2 junction leaks 0.3 pA, which Rf would turn into 90 mV.
 XSF1 inn settle_n sx vdiv sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSF2 sx settle_n fb_out fb_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* SWITCH MIDPOINT CLAMP
+* Holds sx at vdiv while the switches are open. Without it the output at a rail drags
+* sx along, and the inner switch then leaks about 3 pA into inn at 85 C.
+XSC sx settle_n vdiv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends

@@ -27,23 +27,23 @@ Schematic figures from `signoff run signoff/megcharge.toml`, run on 2026-12-22 o
 
 | Figure | Limit | tt | slow_cold | fast_hot | fast_hot_low_supply |
 |---|---|---|---|---|---|
-| Gain at 1 kHz (dB) | 18.5 to 21.5 | 19.91 | 18.75 | 21.14 | 18.74 |
-| Upper -3 dB edge (kHz) | 20 or more | 54.0 | 64.0 | 45.9 | 58.1 |
+| Gain at 1 kHz (dB) | 18.5 to 21.5 | 19.91 | 18.74 | 21.14 | 18.74 |
+| Upper -3 dB edge (kHz) | 20 or more | 54.0 | 64.1 | 45.9 | 58.1 |
 | Lower -3 dB edge at 70 C (Hz) | 20 or less | 9.0 | 7.3 | 11.1 | 8.1 |
 | Lower -3 dB edge at 85 C (Hz) | 40 or less | 7.0 | 5.6 | 8.7 | 6.3 |
 | Lower -3 dB edge at -40 C and 27 C (Hz, project row) | 20 or less | 10.0 | 8.0 | 12.6 | 9.1 |
 | Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 388 | 303 | 485 | 379 |
-| THD at 0.3 V peak out (dB) | -50 or less | -65.5 | -66.8 | -66.6 | -65.3 |
+| THD at 0.3 V peak out (dB) | -50 or less | -65.5 | -66.8 | -66.5 | -64.7 |
 | Tone gain in transient (dB) | 18.5 to 21.5 | 19.90 | 18.73 | 21.14 | 18.73 |
 | Phase margin (deg) | 60 or more | 88.4 | 88.3 | 88.7 | 88.0 |
-| Start-up from a 100 us ramp (ms) | 100 or less | 0.63 | 1.11 | 0.39 | 0.41 |
-| Supply rejection at 1 kHz (dB) | 40 (stretch) | 49.7 | 50.6 | 48.3 | 47.9 |
+| Start-up from a 100 us ramp (ms) | 100 or less | 0.64 | 1.12 | 0.39 | 0.41 |
+| Supply rejection at 1 kHz (dB) | 40 (stretch) | 49.6 | 50.5 | 48.2 | 47.8 |
 | out - vcm at the operating point (mV, project row) | within 20 | 0.13 | 0.04 | 0.88 | 0.68 |
 | vcm - 0.4 VDD (mV, project row) | within 10 | 0.18 | 0.15 | 0.22 | 0.13 |
 | Tone drift still to come (mV, project row) | within 30 | -0.1 | 7.6 | -4.0 | -4.4 |
-| Recovery after a 5 ms knock (ms, project row) | 100 or less | 4.8 | 0.005 | 51.1 | **143, missed** |
+| Recovery after 5 ms knocks of both signs (ms, project row) | 100 or less | 3.6 | 0.005 | 38.2 | 0.005 |
 
-At tt only: quiescent power 10.85 uW (limit 14), output offset sigma 1.93 mV over 30 fixed-seed mismatch samples (limit 5). The model's gain agreement is not measured, because the model is not written yet.
+At tt only: quiescent power 10.85 uW (limit 14), output offset sigma 2.00 mV over 30 fixed-seed mismatch samples (limit 5). The model's gain agreement is not measured, because the model is not written yet.
 
 ## Ports of the top cell
 
@@ -55,7 +55,7 @@ At tt only: quiescent power 10.85 uW (limit 14), output offset sigma 1.93 mV ove
 | out | analog | output, 0.4 VDD at rest, 0.3 V peak full scale |
 | settle_n | input | active low, held low through power-up and then driven to VDD |
 
-With settle_n low, lvt PMOS switches short inn to out and vcm to the divider tap, so every slow node starts at its operating point. The startup bench holds it low until 2 ms after the supply ramp starts (1.9 ms after VDD is valid) and releases it with a 1 us edge through 1 kOhm. Shorter holds were not run. After an overload the output returns by itself within 51 ms except at fast_hot_low_supply (see the open items). In a design run at that corner, a 1 ms settle_n pulse after the knock put the output within 9 mV of its operating point.
+With settle_n low, lvt PMOS switches short inn to out and vcm to the divider tap. With it high, an NMOS clamp holds the midpoint of the inn-to-out switch pair at vdiv, so every slow node starts at its operating point. The startup bench holds it low until 2 ms after the supply ramp starts (1.9 ms after VDD is valid) and releases it with a 1 us edge through 1 kOhm. Shorter holds were not run. After an overload the output returns within 10 mV by itself, in 38 ms at worst (fast_hot), and settle_n is not needed.
 
 ## Use
 
@@ -72,7 +72,6 @@ make test
 
 signoff/pending lists what is not met or not built, and CI prints it. At present:
 
-- The overload recovery row misses at fast_hot_low_supply (143 ms against 100 ms).
 - The core layout, its extraction and the extracted benches, the real-number model and its bench, the sweeps and the datasheet are not built.
 - The planted faults for the model and the layout wait for those parts.
 - The headroom print of every device and the crossing runs of each block are not committed benches yet.

@@ -20,6 +20,12 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Cause.** On each positive peak the p+ junction on fb_out was forward biased into the vdiv well, which lifted vdiv and so reverse biased the junctions on inn.
 - **Fix.** Two switches in series, the inner one in the vdiv well and the outer one in the fb_out well. The drift fell to -6.4 mV over the same record.
 
+## Recovery after a knock at 85 C
+
+- **Failure.** With six units in each half of Rf, the overload bench (plate stepped by -0.1 V, then +0.1 V, for 5 ms each) gave no recovery within its record at fast_hot. With three units a half it took 51 ms at fast_hot and 143 ms at fast_hot_low_supply, against 100 ms.
+- **Cause.** While the output sat near its upper rail, the midpoint of the two series settle switches followed the output, and the inner switch, open but with 0.3 to 0.4 V across it, passed 1 to 3 pA into inn (ngspice device currents at fast_hot_low_supply). That moved 29 fC in 5 ms, which Rf then returned with a time constant of about 60 ms.
+- **Fix.** An nfet_01v8 clamp, on whenever settle_n is high, holds the midpoint at vdiv. Recovery is now 0.005 ms at fast_hot_low_supply and 38 ms at fast_hot.
+
 ## Device multiplicity in the kit's models
 
 - **Failure.** The first OTA drew 0.65 uA instead of 5.5 uA.
