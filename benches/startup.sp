@@ -28,6 +28,8 @@ let op_vbpc = v(xdut.vbpc)
 let op_vbn = v(xdut.vbn)
 let op_vbnc = v(xdut.vbnc)
 let op_vgr = v(xdut.vgr)
+let op_vsink = v(xdut.vsink)
+let op_vdiv = v(xdut.vdiv)
 echo "op_vcm = $&op_vcm"
 echo "op_out = $&op_out"
 echo "op_vbp = $&op_vbp"
@@ -35,10 +37,12 @@ echo "op_vbpc = $&op_vbpc"
 echo "op_vbn = $&op_vbn"
 echo "op_vbnc = $&op_vbnc"
 echo "op_vgr = $&op_vgr"
+echo "op_vsink = $&op_vsink"
+echo "op_vdiv = $&op_vdiv"
 
 * RAMP FROM ZERO
 tran 5u 150m 0 100u uic
-linearize v(xdut.vcm) v(out) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vgr)
+linearize v(xdut.vcm) v(out) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vgr) v(xdut.vsink) v(xdut.vdiv)
 let vcm = v(xdut.vcm)
 let out = v(out)
 let vbp = v(xdut.vbp)
@@ -46,6 +50,8 @@ let vbpc = v(xdut.vbpc)
 let vbn = v(xdut.vbn)
 let vbnc = v(xdut.vbnc)
 let vgr = v(xdut.vgr)
-wrdata startup_wave.txt vcm out vbp vbpc vbn vbnc vgr
+let vsink = v(xdut.vsink)
+let vdiv = v(xdut.vdiv)
+wrdata startup_wave.txt vcm out vbp vbpc vbn vbnc vgr vsink vdiv
 .endc
 .end

@@ -59,7 +59,7 @@ First review
      - An lvt pair gives about 20 uS at 85 C, fH near 37 kHz and about 330 uV of thermal noise.
      - minor
      - Tail at 2.5 uA.
-     - upper_edge (45.9 kHz at fast_hot) and noise (485 uVrms at fast_hot).
+     - upper_edge (45.8 kHz at fast_hot) and noise (485 uVrms at fast_hot).
    * - R10
      - A 0.35 um res_xhigh_po divider gives 3.1 mV of vcm mismatch.
      - minor

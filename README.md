@@ -28,7 +28,7 @@ Schematic figures from `signoff run signoff/megcharge.toml`, run on 2026-12-22 o
 | Figure | Limit | tt | slow_cold | fast_hot | fast_hot_low_supply |
 |---|---|---|---|---|---|
 | Gain at 1 kHz (dB) | 18.5 to 21.5 | 19.91 | 18.74 | 21.14 | 18.74 |
-| Upper -3 dB edge (kHz) | 20 or more | 54.0 | 64.1 | 45.9 | 58.1 |
+| Upper -3 dB edge (kHz) | 20 or more | 53.9 | 64.0 | 45.8 | 58.0 |
 | Lower -3 dB edge at 70 C (Hz) | 20 or less | 9.0 | 7.3 | 11.1 | 8.1 |
 | Lower -3 dB edge at 85 C (Hz) | 40 or less | 7.0 | 5.6 | 8.7 | 6.3 |
 | Lower -3 dB edge at -40 C and 27 C (Hz, project row) | 20 or less | 10.0 | 8.0 | 12.6 | 9.1 |
@@ -36,10 +36,11 @@ Schematic figures from `signoff run signoff/megcharge.toml`, run on 2026-12-22 o
 | THD at 0.3 V peak out (dB) | -50 or less | -65.5 | -66.8 | -66.5 | -64.7 |
 | Tone gain in transient (dB) | 18.5 to 21.5 | 19.90 | 18.73 | 21.14 | 18.73 |
 | Phase margin (deg) | 60 or more | 88.4 | 88.3 | 88.7 | 88.0 |
-| Start-up from a 100 us ramp (ms) | 100 or less | 0.64 | 1.12 | 0.39 | 0.41 |
-| Supply rejection at 1 kHz (dB) | 40 (stretch) | 49.6 | 50.5 | 48.2 | 47.8 |
+| Start-up from a 100 us ramp (ms) | 100 or less | 0.64 | 1.12 | 2.03 | 0.41 |
+| Supply rejection at 1 kHz (dB) | 40 (stretch) | 49.7 | 50.5 | 48.0 | 47.9 |
 | out - vcm at the operating point (mV, project row) | within 20 | 0.13 | 0.04 | 0.88 | 0.68 |
 | vcm - 0.4 VDD (mV, project row) | within 10 | 0.18 | 0.15 | 0.22 | 0.13 |
+| Operating-point move, gmin 1e-15 against 1e-18 S (mV, project row) | 1 or less | 0.0006 | 0.0005 | 0.0002 | 0.0007 |
 | Tone drift still to come (mV, project row) | within 30 | -0.1 | 7.6 | -4.0 | -4.4 |
 | Recovery after 5 ms knocks of both signs (ms, project row) | 100 or less | 3.6 | 0.005 | 38.2 | 0.005 |
 
