@@ -6,7 +6,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 - **Failure.** The first output half took its gate level from a back-to-back diode-connected PMOS pair tied to vgr, with the gate coupled to the output by a MIM capacitor. At tt the operating point put gf at 0.12 V instead of 0.36 V (vgr), and fL fell from 4.7 Hz to 9.4 Hz.
 - **Cause.** The pair conducts about 1e-18 A at zero VGS, so the junctions on gf set its level.
-- **Fix.** A copy of the replica (twenty units from fb_out to gf, with a sink equal to the replica's) holds fb_out - gf at the replica's VSG at DC. The MIM capacitor stays in parallel for the swing above a few kHz. gf then sat within 0.1 mV of vgr at every corner in the runs with an ideal amplifier.
+- **Fix.** A copy of the replica (twenty units from fb_out to gf, with a sink equal to the replica's) holds fb_out - gf at the replica's VSG at DC. The MIM capacitor stays in parallel for the swing above a few kHz. In the first version (four follower units, an ideal sink and an ideal stand-in amplifier) gf sat within 1.4 mV of vgr at all four corners.
 
 ## Junction leakage at 85 C
 
