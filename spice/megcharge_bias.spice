@@ -15,7 +15,7 @@ XMCNN vbn vbnc casn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8
 XMDN casn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * VBNC
-* A standard-VT diode against the lvt cascodes puts the fold near 0.25 V.
+* A standard-VT diode against the lvt cascodes puts the fold near 0.17 V at tt.
 * The offset is the VT difference of the two types, which tracks over corners.
 XMSNC vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMDNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=16 as=0.49 ad=0.49 ps=4.2 pd=4.2 ; l above 16 fails the ss model check

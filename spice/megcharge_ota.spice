@@ -9,8 +9,8 @@ XMINP fold_ref inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1.2 m=8 mult=8 as
 XMINN fold_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1.2 m=8 mult=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * FOLD SINKS
-* Long and narrow so their thermal and flicker noise stay near the pair's.
-* Any lower gm costs output swing, because their VDSAT sets the fold level.
+* Long so their thermal and flicker noise stay near the pair's. The 2 um width keeps
+* VDSAT, and so the fold level, low enough for a 0.35 V output trough at 1.62 V.
 XMSINKR fold_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=15 m=25 mult=25 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMSINKO fold_out vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=15 m=25 mult=25 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
