@@ -2,13 +2,20 @@ megcharge power-up from 0 V
 .include benches/fixture.spice
 
 * SUPPLY RAMP AND SETTLE PULSE
-* settle_n is held low through power-up, as the control logic must, and released
-* with a 1 us edge once the supply has been valid for 1.9 ms.
-Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-Ibias vdd ibias dc 100n pwl(0 0 100u 100n)
-Vsettle settle_drive 0 dc {vdd} pwl(0 0 2m 0 2.001m {vdd})
+* settle_n is held low for hold from the start of the ramp, as the control logic does,
+* and then released with a 1 us edge. hold = 0 leaves it on the supply, never asserted,
+* and a hold shorter than the ramp releases it as the ramp ends.
+.param ramp = 100u
+.param hold = 2m
+.param release = {max(hold, ramp)}
+Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+Ibias vdd ibias dc 100n pwl(0 0 {ramp} 100n)
+Vsettle settle_drive 0 dc {vdd} pwl(0 0 {release} {hold > 0 ? 0 : vdd} {release + 1u} {vdd})
 Rsettle settle_drive settle_n 1k
-Vplate plate 0 0
+
+* PLATE STEP
+* +10 mV with a 10 us edge once the settle record ends, to show that the channel amplifies
+Vplate plate 0 pwl(0 0 150m 0 150.01m 10m)
 
 .control
 set num_threads=1
@@ -41,8 +48,9 @@ echo "op_vsink = $&op_vsink"
 echo "op_vdiv = $&op_vdiv"
 
 * RAMP FROM ZERO
-tran 5u 150m 0 100u uic
-linearize v(xdut.vcm) v(out) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vgr) v(xdut.vsink) v(xdut.vdiv)
+echo "settle_end_s = 150e-3"
+tran 5u 151m 0 100u uic
+linearize v(xdut.vcm) v(out) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vgr) v(xdut.vsink) v(xdut.vdiv) v(plate)
 let vcm = v(xdut.vcm)
 let out = v(out)
 let vbp = v(xdut.vbp)
@@ -52,6 +60,7 @@ let vbnc = v(xdut.vbnc)
 let vgr = v(xdut.vgr)
 let vsink = v(xdut.vsink)
 let vdiv = v(xdut.vdiv)
-wrdata startup_wave.txt vcm out vbp vbpc vbn vbnc vgr vsink vdiv
+let plate = v(plate)
+wrdata startup_wave.txt vcm out vbp vbpc vbn vbnc vgr vsink vdiv plate
 .endc
 .end

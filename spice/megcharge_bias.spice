@@ -46,6 +46,12 @@ XMGN8 gr_n7 vsink gr_n8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.1
 XMGN9 gr_n8 vsink gr_n9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMGN10 gr_n9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* HOT LEAKAGE TRACKING
+* An n+ junction on the stack's first node adds a sink current that grows like the
+* well leakage on inn, so both Rf halves fall when hot. At 85 C it roughly doubles
+* the 20 pA; below 50 C it is negligible. The follower's sink has the same diode.
+XDR vss gr_n1 sky130_fd_pr__diode_pw2nd_05v5 area=45 perim=27
+
 * PSEUDO-RESISTOR REPLICA
 * Twenty units of the pseudo-resistor's own geometry at 1 pA each, with source and
 * well on the divider tap, put vgr one VSG below vcm. An Rf half of three units in series

@@ -6,11 +6,13 @@ XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * PSEUDO-RESISTOR, INPUT HALF
 * Gates sit on the replica line, so VSG is fixed while inn is the source.
-* The well goes to vdiv, a quiet copy of vcm, because a well on inn would leak its
-* hot junction current through Rf.
-XRA1 ra1 vgr inn vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
-XRA2 ra2 vgr ra1 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRA3 mid vgr ra2 vdiv sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
+* The well is inn itself. Every junction of the stack then sits at the small VSD of
+* this half, and no conductance runs from inn to a fixed node, which at 85 C would
+* multiply the OTA's offset by about four. The well's own leakage to the substrate
+* moves the output DC level instead, by about 12 mV at 85 C.
+XRA1 ra1 vgr inn inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
+XRA2 ra2 vgr ra1 inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
+XRA3 mid vgr ra2 inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
 
 * PSEUDO-RESISTOR, OUTPUT HALF
 * Gates follow the output through the follower below and the well is the output, so VSG and VBS
@@ -38,6 +40,7 @@ XGS7 gs6 vsink gs7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps
 XGS8 gs7 vsink gs8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XGS9 gs8 vsink gs9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XGS10 gs9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XDG vss gs1 sky130_fd_pr__diode_pw2nd_05v5 area=45 perim=27 ; copy of the replica sink's leakage diode
 
 * SETTLE SWITCH
 * Two lvt PMOS in series conduct with settle_n at vss even at 1.62 V and -40 C. The

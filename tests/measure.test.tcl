@@ -392,3 +392,171 @@ case rss_known_answer {
 case rss_of_nothing_fails {
     fails {measure::rss {}} "*nothing*"
 }
+
+# DEVICE TABLES
+
+proc device_table {rows} {
+    set path [file join [new_folder] headroom_low.txt]
+    write $path "device vds vdsat\n[join $rows \n]\n"
+    return $path
+}
+
+case devices_read_rows {
+    set devices [measure::read_devices [device_table {
+        "m.xdut.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt 0.683864 0.0917929"
+        "m.xdut.xbias.xmgn1.msky130_fd_pr__nfet_01v8 5.53e-02 3.17e-02"
+    }]]
+    same [llength $devices] 2 count
+    lassign [lindex $devices 1] name vds vdsat
+    same $name m.xdut.xbias.xmgn1.msky130_fd_pr__nfet_01v8 name
+    near $vds 0.0553 1e-12 vds
+    near $vdsat 0.0317 1e-12 vdsat
+}
+
+case devices_missing_header_fails {
+    set path [file join [new_folder] headroom_low.txt]
+    write $path "m.xa 0.5 0.1\nm.xb 0.4 0.1\n"
+    fails {measure::read_devices $path} "*no header*"
+}
+
+case devices_header_only_fails {
+    set path [file join [new_folder] headroom_low.txt]
+    write $path "device vds vdsat\n"
+    fails {measure::read_devices $path} "*lists no device*"
+}
+
+case devices_short_row_fails {
+    fails {measure::read_devices [device_table {"m.xa 0.5 0.1" "m.xb 0.4"}]} "*row 3 has 2 fields*"
+}
+
+case devices_garbled_value_fails {
+    fails {measure::read_devices [device_table {"m.xa 0.5 0.1" "m.xb 0.4 nan"}]} "*row 3 vdsat is not a number*"
+}
+
+case devices_repeated_name_fails {
+    fails {measure::read_devices [device_table {"m.xa 0.5 0.1" "m.xa 0.4 0.1"}]} "*m.xa twice*"
+}
+
+case devices_missing_file_fails {
+    fails {measure::read_devices [file join [new_folder] headroom_low.txt]} "missing file*"
+}
+
+# LEAST HEADROOM
+
+case headroom_least_in_both_orders {
+    set deep {m.xsink 0.163 0.086}
+    set shallow {m.xtail 0.684 0.092}
+    lassign [measure::least_headroom [list $deep $shallow]] name value
+    same $name m.xsink "name, least first"
+    near $value 0.077 1e-12 "value, least first"
+    lassign [measure::least_headroom [list $shallow $deep]] name value
+    same $name m.xsink "name, least last"
+    near $value 0.077 1e-12 "value, least last"
+}
+
+# A reversed device has a negative vds, and its headroom must not come out as |vds| - vdsat
+case headroom_reversed_device_is_negative {
+    lassign [measure::least_headroom {{m.xfwd 0.30 0.10} {m.xrev -0.30 0.10}}] name value
+    same $name m.xrev name
+    near $value -0.40 1e-12 value
+}
+
+case headroom_negative_vdsat_fails {
+    fails {measure::least_headroom {{m.xp -0.30 -0.10}}} "*m.xp has vdsat*own polarity*"
+}
+
+case headroom_of_nothing_fails {
+    fails {measure::least_headroom {}} "*no device*"
+}
+
+# The kit's PMOS and NMOS through the bench's own table loop: 0.5 V from drain to source
+# in each device's own polarity, positive forward and negative reversed
+case headroom_deck_polarity {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set folder [run_deck headroom_polarity.sp [list @KIT@ $kit]]
+    set devices [measure::read_devices [file join $folder devices.txt]]
+    same [llength $devices] 4 count
+    foreach device $devices expected {0.5 -0.5 0.5 -0.5} {
+        lassign $device name vds vdsat
+        near $vds $expected 1e-4 "$name vds"
+        holds {$vdsat > 0.02 && $vdsat < 0.3} "$name vdsat between 20 and 300 mV"
+    }
+    lassign [lindex $devices 0] name vds pmos_vdsat
+    lassign [measure::least_headroom [lrange $devices 0 0]] name value
+    near $value [expr {0.5 - $pmos_vdsat}] 1e-4 "forward PMOS headroom"
+    lassign [measure::least_headroom $devices] name value
+    holds {[string match m.x*r.* $name]} "a reversed device is the least ($name)"
+    holds {$value < -0.5} "reversed headroom below -0.5 V ($value)"
+}
+
+# LOWEST SAMPLE
+
+case lowest_trough_of_a_tone {
+    lassign [samples 0 5e-3 1e-6 {0.72 + 0.3 * sin(2 * $pi * 1000 * $t)}] times values
+    lassign [measure::lowest $times $values] time value
+    near $value 0.42 1e-9 value
+    near $time 0.75e-3 1e-9 time
+}
+
+case lowest_in_both_orders {
+    lassign [measure::lowest {0 1 2 3} {0.5 0.1 0.4 0.2}] time value
+    same [list $time $value] {1 0.1} "deeper first"
+    lassign [measure::lowest {0 1 2 3} {0.5 0.2 0.4 0.1}] time value
+    same [list $time $value] {3 0.1} "deeper last"
+}
+
+case lowest_mismatched_lists_fail {
+    fails {measure::lowest {0 1 2} {0.5 0.1}} "*each with a time*"
+}
+
+# STEPS
+
+case step_edge_rising {
+    lassign [samples 0 10e-3 1e-5 {$t < 5e-3 ? 0.0 : ($t < 5.01e-3 ? 0.01 * ($t - 5e-3) / 1e-5 : 0.01)}] times values
+    set edge [measure::step_edge $times $values]
+    near [dict get $edge step] 0.01 1e-12 step
+    near [dict get $edge start] 5e-3 1e-9 start
+    near [dict get $edge centre] 5.005e-3 1e-9 centre
+}
+
+case step_edge_falling {
+    lassign [samples 0 10e-3 1e-6 {$t < 2e-3 ? 0.3 : ($t < 2.1e-3 ? 0.3 - 0.2 * ($t - 2e-3) / 1e-4 : 0.1)}] times values
+    set edge [measure::step_edge $times $values]
+    near [dict get $edge step] -0.2 1e-12 step
+    near [dict get $edge start] 2e-3 1.5e-6 start
+    near [dict get $edge centre] 2.05e-3 1e-9 centre
+}
+
+case step_edge_flat_fails {
+    lassign [samples 0 10e-3 1e-5 {0.0}] times values
+    fails {measure::step_edge $times $values} "no step*"
+}
+
+case step_edge_two_crossings_fail {
+    lassign [samples 0 10e-3 1e-5 {$t < 2e-3 ? 0.0 : ($t < 4e-3 ? 0.01 : ($t < 6e-3 ? 0.0 : 0.01))}] times values
+    fails {measure::step_edge $times $values} "*more than once*"
+}
+
+# LINES
+
+case line_at_extrapolates {
+    lassign [samples 0 10e-3 1e-5 {0.6 - 2.0 * $t}] times values
+    near [measure::line_at $times $values 4e-3 6e-3 1e-3] 0.598 1e-9 "line read before its window"
+    near [measure::line_at $times $values 4e-3 6e-3 9e-3] 0.582 1e-9 "line read after its window"
+}
+
+# A least-squares line through a parabola over [a, b], read at 0, misses by (a^2 + 4ab + b^2)/6
+case line_at_through_a_parabola {
+    lassign [samples 0 10e-3 1e-6 {($t * 1e3) ** 2}] times values
+    near [measure::line_at $times $values 1e-3 4e-3 0.0] [expr {-(1 + 16 + 16) / 6.0}] 1e-3 "value at 0"
+}
+
+case line_at_window_outside_fails {
+    lassign [samples 0 10e-3 1e-5 {$t}] times values
+    fails {measure::line_at $times $values 9e-3 11e-3 9e-3} "*outside the record*"
+}
+
+case line_at_sparse_window_fails {
+    lassign [samples 0 10e-3 1e-3 {$t}] times values
+    fails {measure::line_at $times $values 2.1e-3 2.9e-3 2e-3} "*fewer than two samples*"
+}

@@ -202,23 +202,42 @@ case post_loop_missing_probe_fails {
 
 # STARTUP
 
-proc startup_folder {taus {ends {}}} {
-    set folder [run_folder "op_vcm = 0.72\nop_out = 0.72\nop_vbp = 1.0"]
+# Each signal rises to its operating point, and at 50 ms the plate steps by 10 mV with a
+# 10 us edge. The output then steps by -gain times that from the edge's centre, settling
+# with 8 us and drooping with tau_low.
+proc startup_folder {taus {ends {}} {options {}}} {
+    set options [dict merge {gain 10.0 tau_low 4e-3 step_at 50e-3 stop 51e-3 settle_end 50e-3 plate 1} $options]
+    dict with options {}
+    set folder [run_folder "op_vcm = 0.72\nop_out = 0.72\nop_vbp = 1.0\nsettle_end_s = $settle_end"]
     set finals {vcm 0.72 out 0.72 vbp 1.0}
+    set centre [expr {$step_at + 5e-6}]
     set columns [list]
     foreach name {vcm out vbp} {
         set final [expr {[dict get $finals $name] + ([dict exists $ends $name] ? [dict get $ends $name] : 0.0)}]
-        lassign [samples 0 50e-3 1e-4 "$final * (1.0 - exp(-\$t / [dict get $taus $name]))"] times values
+        set expression "$final * (1.0 - exp(-\$t / [dict get $taus $name]))"
+        if {$name eq "out"} {
+            append expression " + (\$t < $centre ? 0.0 : -$gain * 0.01 * exp(-(\$t - $centre) / $tau_low)\
+                * (1.0 - exp(-(\$t - $centre) / 8e-6)))"
+        }
+        lassign [samples 0 $stop 1e-5 $expression] times values
         lappend columns $values
     }
-    write_table [file join $folder startup_wave.txt] {time vcm out vbp} [list $times {*}$columns]
+    set names {time vcm out vbp}
+    if {$plate} {
+        lassign [samples 0 $stop 1e-5 "\$t < $step_at ? 0.0 : min(0.01, 0.01 * (\$t - $step_at) / 1e-5)"] times values
+        lappend columns $values
+        lappend names plate
+    }
+    write_table [file join $folder startup_wave.txt] $names [list $times {*}$columns]
     return $folder
 }
 
+# The output leaves its band after the step, which must not count against settling
 case post_startup_vcm_last {
     set output [post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}] startup 0]
     near [figure_of $output settle_ms] [expr {5.0 * log(72)}] 0.1 settle_ms
     holds {[string match "*settled last: vcm*" $output]} "vcm named last"
+    near [figure_of $output step_gain_db] 20.0 0.03 step_gain_db
 }
 
 case post_startup_out_last {
@@ -235,8 +254,172 @@ case post_startup_never_settles {
 
 case post_startup_missing_op_fails {
     set folder [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}]
-    write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nop_vcm = 0.72\nop_out = 0.72\n"
+    write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nop_vcm = 0.72\nop_out = 0.72\nsettle_end_s = 50e-3\n"
     post_output $folder startup 1
+}
+
+case post_startup_step_gain {
+    set taus {vcm 5e-3 out 3e-3 vbp 1e-3}
+    set output [post_output [startup_folder $taus {} {gain 10.0 tau_low 15e-3}] startup 0]
+    near [figure_of $output step_gain_db] 20.0 0.005 "step_gain_db, 15 ms droop"
+    near [figure_of $output plate_step_mv] 10.0 1e-9 plate_step_mv
+    near [figure_of $output out_step_mv] -100.0 0.1 out_step_mv
+    set output [post_output [startup_folder $taus {} {gain 5.0}] startup 0]
+    near [figure_of $output step_gain_db] [expr {20 * log10(5.0)}] 0.03 "step_gain_db at half the gain"
+}
+
+case post_startup_step_gain_sign_removed {
+    set output [post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {gain -10.0}] startup 0]
+    near [figure_of $output out_step_mv] 100.0 0.5 out_step_mv
+    near [figure_of $output step_gain_db] 20.0 0.03 step_gain_db
+}
+
+case post_startup_dead_output {
+    set output [post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {gain 0.0}] startup 0]
+    set figures [figures_of $output]
+    holds {![dict exists $figures step_gain_db] || [dict get $figures step_gain_db] < -60} \
+        "no gain from a dead output"
+}
+
+case post_startup_step_inside_settle_record_fails {
+    set folder [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {settle_end 60e-3 stop 61e-3}]
+    lassign [run_post $folder startup] code output errors
+    same $code 1 "exit status"
+    holds {[string match "*inside the settle record*" $errors]} "message names the settle record"
+}
+
+case post_startup_missing_plate_fails {
+    post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {plate 0}] startup 1
+}
+
+case post_startup_missing_settle_end_fails {
+    set folder [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}]
+    write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nop_vcm = 0.72\nop_out = 0.72\nop_vbp = 1.0\n"
+    post_output $folder startup 1
+}
+
+case post_startup_flat_plate_fails {
+    post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {step_at 60e-3}] startup 1
+}
+
+case post_startup_short_record_fails {
+    post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {stop 50.2e-3}] startup 1
+}
+
+case post_startup_garbled_plate_fails {
+    set folder [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}]
+    set path [file join $folder startup_wave.txt]
+    write $path "[slurp $path] 5.1e-02  7.2e-01  6.2e-01  1.0  ten\n"
+    post_output $folder startup 1
+}
+
+# HEADROOM
+
+set headroom_low {m.xdut.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt 0.684 0.092
+m.xdut.xota.xmsinko.msky130_fd_pr__nfet_01v8_lvt 0.163 0.086
+m.xdut.xbias.xmdn.msky130_fd_pr__nfet_01v8_lvt 0.164 0.084}
+
+set headroom_high {m.xdut.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt 0.684 0.092
+m.xdut.xota.xmsinko.msky130_fd_pr__nfet_01v8_lvt 0.170 0.086
+m.xdut.xbias.xmdn.msky130_fd_pr__nfet_01v8_lvt 0.164 0.094}
+
+proc headroom_folder {{extremes {}} {tables {}} {tone {}}} {
+    set extremes [dict merge {low_out_vcm_mv -299.9 low_vcm_div_mv 0.2 high_out_vcm_mv 299.9 high_vcm_div_mv 0.2} $extremes]
+    set lines [list]
+    dict for {name value} $extremes {
+        lappend lines "$name = $value"
+    }
+    set folder [run_folder [join $lines \n]]
+
+    set tables [dict merge [dict create low $::headroom_low high $::headroom_high] $tables]
+    dict for {extreme rows} $tables {
+        write [file join $folder headroom_$extreme.txt] "device vds vdsat\n$rows\n"
+    }
+
+    set tone [dict merge {peak 0.3 gf_low 0.06 gf 1} $tone]
+    dict with tone {}
+    lassign [samples 10e-3 15e-3 1e-6 "0.72 + $peak * sin(2 * \$pi * 1000 * \$t)"] times out
+    set names {time out}
+    set columns [list $times $out]
+    if {$gf} {
+        lassign [samples 10e-3 15e-3 1e-6 "$gf_low + 0.3 + 0.3 * sin(2 * \$pi * 1000 * \$t)"] times values
+        lappend names gf
+        lappend columns $values
+    }
+    write_table [file join $folder headroom_tone.txt] $names $columns
+    return $folder
+}
+
+case post_headroom_figures {
+    set output [post_output [headroom_folder] headroom 0]
+    near [figure_of $output headroom_low_mv] 77.0 1e-6 headroom_low_mv
+    near [figure_of $output headroom_high_mv] 70.0 1e-6 headroom_high_mv
+    near [figure_of $output headroom_mv] 70.0 1e-6 headroom_mv
+    holds {[string match "*least at the low extreme: m.xdut.xota.xmsinko.*" $output]} "device at the low extreme"
+    holds {[string match "*least at the high extreme: m.xdut.xbias.xmdn.*" $output]} "device at the high extreme"
+    holds {[string match "*least overall: m.xdut.xbias.xmdn.* at the high extreme*" $output]} "device overall"
+    near [figure_of $output out_peak_v] 0.3 1e-6 out_peak_v
+    near [figure_of $output out_trough_mv] 420.0 1e-3 out_trough_mv
+    near [figure_of $output gf_trough_mv] 60.0 1e-3 gf_trough_mv
+}
+
+case post_headroom_least_at_low {
+    set output [post_output [headroom_folder {} [dict create low $::headroom_high high $::headroom_low]] headroom 0]
+    near [figure_of $output headroom_mv] 70.0 1e-6 headroom_mv
+    holds {[string match "*least overall: m.xdut.xbias.xmdn.* at the low extreme*" $output]} "device overall"
+}
+
+case post_headroom_reversed_pmos {
+    set rows "$::headroom_low\nm.xdut.xota.xmcpr.msky130_fd_pr__pfet_01v8_lvt -0.020 0.105"
+    set output [post_output [headroom_folder {} [dict create low $rows]] headroom 0]
+    near [figure_of $output headroom_mv] -125.0 1e-6 headroom_mv
+}
+
+case post_headroom_gf_below_vss {
+    set output [post_output [headroom_folder {} {} {gf_low -0.05}] headroom 0]
+    near [figure_of $output gf_trough_mv] -50.0 1e-3 gf_trough_mv
+}
+
+case post_headroom_extreme_off_target {
+    set output [post_output [headroom_folder {low_out_vcm_mv -290.0}] headroom 0]
+    holds {[string match "*no figures: out - vcm at the low extreme is -290 mV*" $output]} "no-figures line"
+    absent $output headroom_mv
+    absent $output headroom_low_mv
+    near [figure_of $output gf_trough_mv] 60.0 1e-3 gf_trough_mv
+}
+
+case post_headroom_vcm_off_at_extreme {
+    set output [post_output [headroom_folder {high_vcm_div_mv 12.0}] headroom 0]
+    holds {[string match "*no figures: vcm - 0.4 VDD at the high extreme is 12 mV*" $output]} "no-figures line"
+    absent $output headroom_mv
+}
+
+case post_headroom_tone_amplitude_outside {
+    set output [post_output [headroom_folder {} {} {peak 0.28}] headroom 0]
+    holds {[string match "*no figures: output peak 0.28 V is outside 2% of 0.300 V*" $output]} "no-figures line"
+    absent $output gf_trough_mv
+    near [figure_of $output headroom_mv] 70.0 1e-6 headroom_mv
+}
+
+case post_headroom_missing_table_fails {
+    set folder [headroom_folder]
+    file delete [file join $folder headroom_high.txt]
+    post_output $folder headroom 1
+}
+
+case post_headroom_garbled_table_fails {
+    set rows "$::headroom_high\nm.xdut.xota.xmcpr.msky130_fd_pr__pfet_01v8_lvt 0.105"
+    post_output [headroom_folder {} [dict create high $rows]] headroom 1
+}
+
+case post_headroom_missing_extreme_figure_fails {
+    set folder [headroom_folder]
+    write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nlow_out_vcm_mv = -299.9\nlow_vcm_div_mv = 0.2\nhigh_vcm_div_mv = 0.2\n"
+    post_output $folder headroom 1
+}
+
+case post_headroom_missing_gf_fails {
+    post_output [headroom_folder {} {} {gf 0}] headroom 1
 }
 
 # OVERLOAD

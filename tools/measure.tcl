@@ -428,3 +428,150 @@ proc measure::rss {values} {
     }
     return [expr {sqrt($sum)}]
 }
+
+# DEVICE OPERATING POINTS
+
+proc measure::read_devices {path} {
+    set rows [list]
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] ne ""} {
+            lappend rows [regexp -all -inline {\S+} $line]
+        }
+    }
+    if {[lindex $rows 0] ne {device vds vdsat}} {
+        error "$path has no header 'device vds vdsat'"
+    }
+    if {[llength $rows] < 2} {
+        error "$path lists no device"
+    }
+
+    set devices [list]
+    set seen [dict create]
+    set row 1
+    foreach fields [lrange $rows 1 end] {
+        incr row
+        if {[llength $fields] != 3} {
+            error "$path row $row has [llength $fields] fields, not 3"
+        }
+        lassign $fields name vds vdsat
+        if {[dict exists $seen $name]} {
+            error "$path lists $name twice"
+        }
+        dict set seen $name 1
+        lappend devices [list $name [number $vds "$path row $row vds"] [number $vdsat "$path row $row vdsat"]]
+    }
+    return $devices
+}
+
+# BSIM4 gives vds and vdsat in the device's own polarity, so both are positive for a
+# saturated PMOS as for an NMOS, and vds turns negative when drain and source swap roles.
+# A negative vdsat therefore means values in the other convention, which are refused.
+proc measure::least_headroom {devices} {
+    if {[llength $devices] == 0} {
+        error "no device to check"
+    }
+    set least Inf
+    set least_name ""
+    foreach device $devices {
+        lassign $device name vds vdsat
+        if {$vdsat <= 0} {
+            error "$name has vdsat $vdsat, not in the device's own polarity"
+        }
+        set headroom [expr {$vds - $vdsat}]
+        if {$headroom < $least} {
+            set least $headroom
+            set least_name $name
+        }
+    }
+    return [list $least_name $least]
+}
+
+# EXTREMES AND STEPS
+
+# Returns {time value} of the first lowest sample
+proc measure::lowest {times values} {
+    check_wave $times $values
+    set least Inf
+    set least_time ""
+    foreach time $times value $values {
+        if {$value < $least} {
+            set least $value
+            set least_time $time
+        }
+    }
+    return [list $least_time $least]
+}
+
+# The step runs from its first value to its last. Start is the last sample still within
+# a thousandth of the step of the first value, and centre the time at which the values
+# cross halfway. A record that crosses halfway more than once holds no single step.
+proc measure::step_edge {times values} {
+    check_wave $times $values
+    set before [lindex $values 0]
+    set after [lindex $values end]
+    set step [expr {$after - $before}]
+    if {$step == 0} {
+        error "no step: the record ends where it starts"
+    }
+    set quiet [expr {1e-3 * abs($step)}]
+    set half [expr {$before + $step / 2.0}]
+
+    set start ""
+    set centre ""
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set value [lindex $values $i]
+        if {$start eq "" && abs($value - $before) > $quiet} {
+            set start [lindex $times $i-1]
+        }
+        set previous [lindex $values $i-1]
+        if {($previous - $half) * ($value - $half) < 0 || ($value == $half && $previous != $half)} {
+            if {$centre ne ""} {
+                error "the record crosses the step's midpoint more than once"
+            }
+            set t0 [lindex $times $i-1]
+            set share [expr {($half - $previous) / ($value - $previous)}]
+            set centre [expr {$t0 + $share * ([lindex $times $i] - $t0)}]
+        }
+    }
+    return [dict create before $before after $after step $step start $start centre $centre]
+}
+
+# Least-squares line through the samples from time from to time to, read at time at
+proc measure::line_at {times values from to at} {
+    check_wave $times $values
+    if {$from >= $to} {
+        error "window from $from s to $to s is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window from $from s to $to s lies outside the record"
+    }
+    set window_times [list]
+    set window_values [list]
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    set n [llength $window_times]
+    if {$n < 2} {
+        error "window from $from s to $to s holds fewer than two samples"
+    }
+
+    set time_sum 0.0
+    set value_sum 0.0
+    foreach time $window_times value $window_values {
+        set time_sum [expr {$time_sum + $time}]
+        set value_sum [expr {$value_sum + $value}]
+    }
+    set time_average [expr {$time_sum / $n}]
+    set value_average [expr {$value_sum / $n}]
+    set covariance 0.0
+    set variance 0.0
+    foreach time $window_times value $window_values {
+        set covariance [expr {$covariance + ($time - $time_average) * ($value - $value_average)}]
+        set variance [expr {$variance + ($time - $time_average) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+    return [expr {$value_average + $slope * ($at - $time_average)}]
+}

@@ -9,7 +9,7 @@ namespace eval post {
         idle {{m_power_uw power_uw positive}}
         psrr {{m_rejection_db rejection_db any}}
     }
-    variable benches {ac noise tone offset idle psrr loop startup overload}
+    variable benches {ac noise tone offset idle psrr loop startup overload headroom}
 
     variable run_folder
     variable log
@@ -118,16 +118,54 @@ proc post::bench_loop {} {
 proc post::bench_startup {} {
     set wave [table startup_wave.txt]
     set times [measure::column $wave time]
+    set plate [measure::column $wave plate]
+    set edge [measure::step_edge $times $plate]
+    set start [dict get $edge start]
+    set settle_end [logged settle_end_s]
+    if {$start < $settle_end} {
+        error "the plate steps at [format %.4g [expr {$start * 1e3}]] ms, inside the settle\
+            record of [format %.4g [expr {$settle_end * 1e3}]] ms"
+    }
+
+    # SETTLING BEFORE THE STEP
+    set count 0
+    foreach time $times {
+        if {$time > $start} {
+            break
+        }
+        incr count
+    }
     set signals [dict create]
     set finals [dict create]
     foreach name [lrange [dict get $wave names] 1 end] {
-        dict set signals $name [measure::column $wave $name]
-        dict set finals $name [logged op_$name]
+        if {$name ne "plate"} {
+            dict set signals $name [lrange [measure::column $wave $name] 0 $count-1]
+            dict set finals $name [logged op_$name]
+        }
     }
     if {[dict size $signals] == 0} {
         error "startup_wave.txt holds no signal"
     }
+    startup_settle [lrange $times 0 $count-1] $signals $finals
 
+    # GAIN OF THE PLATE STEP
+    # Lines fitted before the step and from 0.1 to 0.4 ms after it are read at the edge's
+    # centre, so that neither the upper edge's settling nor the lower edge's droop counts.
+    set centre [dict get $edge centre]
+    set out [measure::column $wave out]
+    set before [measure::line_at $times $out [expr {$start - 1e-3}] $start $centre]
+    set after [measure::line_at $times $out [expr {$centre + 1e-4}] [expr {$centre + 4e-4}] $centre]
+    set out_step [expr {$after - $before}]
+    emit plate_step_mv [expr {[dict get $edge step] * 1e3}]
+    emit out_step_mv [expr {$out_step * 1e3}]
+    if {$out_step == 0} {
+        no_figures "the output does not step"
+        return
+    }
+    emit step_gain_db [expr {20.0 * log10(abs($out_step / [dict get $edge step]))}]
+}
+
+proc post::startup_settle {times signals finals} {
     # Report the signal that ends farthest out of its band
     set worst ""
     set worst_error 0.0
@@ -146,6 +184,56 @@ proc post::bench_startup {} {
     lassign [measure::settle_latest $times $signals $finals 0.010] latest name
     emit settle_ms [expr {$latest * 1e3}]
     puts "settled last: $name"
+}
+
+proc post::bench_headroom {} {
+    variable run_folder
+
+    # OPERATING POINTS AT THE EXTREMES
+    set holds 1
+    foreach {extreme target} {low -300.0 high 300.0} {
+        set out [logged ${extreme}_out_vcm_mv]
+        set vcm [logged ${extreme}_vcm_div_mv]
+        if {abs($out - $target) > 5} {
+            no_figures "out - vcm at the $extreme extreme is [format %.4g $out] mV, not within 5 mV of $target mV"
+            set holds 0
+        } elseif {abs($vcm) > 10} {
+            no_figures "vcm - 0.4 VDD at the $extreme extreme is [format %.3g $vcm] mV, outside 10 mV"
+            set holds 0
+        }
+    }
+
+    # LEAST VDS - VDSAT
+    if {$holds} {
+        set least Inf
+        foreach extreme {low high} {
+            set devices [measure::read_devices [file join $run_folder headroom_$extreme.txt]]
+            lassign [measure::least_headroom $devices] name value
+            emit headroom_${extreme}_mv [expr {$value * 1e3}]
+            puts "least at the $extreme extreme: $name"
+            if {$value < $least} {
+                set least $value
+                set least_where "$name at the $extreme extreme"
+            }
+        }
+        emit headroom_mv [expr {$least * 1e3}]
+        puts "least overall: $least_where"
+    }
+
+    # GATE LINE AT THE TROUGH
+    set tone [table headroom_tone.txt]
+    set times [measure::column $tone time]
+    set out [measure::column $tone out]
+    set out_trough [lindex [measure::lowest $times $out] 1]
+    set gf_trough [lindex [measure::lowest $times [measure::column $tone gf]] 1]
+    set peak [expr {([tcl::mathfunc::max {*}$out] - $out_trough) / 2.0}]
+    emit out_peak_v $peak
+    emit out_trough_mv [expr {$out_trough * 1e3}]
+    if {abs($peak - 0.300) <= 0.006} {
+        emit gf_trough_mv [expr {$gf_trough * 1e3}]
+    } else {
+        no_figures "output peak [format %.4g $peak] V is outside 2% of 0.300 V"
+    }
 }
 
 proc post::bench_overload {} {

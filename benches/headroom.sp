@@ -1,0 +1,89 @@
+megcharge headroom at the output extremes
+* The top cell is copied here with its output joint broken. A DC source from fb_out to
+* ota_out then sets the output, while Rf carries no DC current and holds fb_out at vcm.
+.subckt megcharge_swing vdd vss ibias settle_n inn ota_out fb_out
+XBIAS vdd vss ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
+XCMREF vdd vss vgr settle_n vcm vdiv megcharge_cmref
+XOTA vdd vss vcm inn ota_out vbp vbpc vbn vbnc megcharge_ota
+XFB fb_out inn vgr vdiv vsink settle_n vss megcharge_feedback
+.ends
+
+Xdut vdd 0 ibias settle_n inn out fb_out megcharge_swing
+.include benches/surroundings.spice
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 100n
+Rsettle vdd settle_n 1k
+Vplate plate 0 dc 0 ac 1 sin(0 1m 1k)
+Vswing out fb_out 0
+
+.nodeset v(inn)={0.4*vdd} v(fb_out)={0.4*vdd} v(xdut.vcm)={0.4*vdd} v(xdut.vdiv)={0.4*vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+set base = $curplot
+let out_vcm = (v(out) - v(xdut.vcm))*1000
+let vcm_div = (v(xdut.vcm) - 0.4*v(vdd))*1000
+echo "out_vcm_mv = $&out_vcm"
+echo "vcm_div_mv = $&vcm_div"
+
+* SWING TO EACH EXTREME
+* The output's own offset from vcm is taken out, so that out sits at vcm -0.3 V and +0.3 V.
+let low = -0.3 - (v(out) - v(xdut.vcm))
+let high = 0.3 - (v(out) - v(xdut.vcm))
+
+* SATURATED DEVICES
+* The gate sink stacks are checked at their drain ends (XMGP5, XMGN1) alone, because the
+* units below run in the linear region by design. The replica XMREP is left out.
+set devices = (
++ m.xdut.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt
++ m.xdut.xota.xminp.msky130_fd_pr__pfet_01v8_lvt m.xdut.xota.xminn.msky130_fd_pr__pfet_01v8_lvt
++ m.xdut.xota.xmsinkr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xota.xmsinko.msky130_fd_pr__nfet_01v8_lvt
++ m.xdut.xota.xmcnr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xota.xmcno.msky130_fd_pr__nfet_01v8_lvt
++ m.xdut.xota.xmcpr.msky130_fd_pr__pfet_01v8_lvt m.xdut.xota.xmcpo.msky130_fd_pr__pfet_01v8_lvt
++ m.xdut.xota.xmtopr.msky130_fd_pr__pfet_01v8_lvt m.xdut.xota.xmtopo.msky130_fd_pr__pfet_01v8_lvt
++ m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8_lvt
++ m.xdut.xbias.xmsp.msky130_fd_pr__nfet_01v8_lvt m.xdut.xbias.xmdp.msky130_fd_pr__pfet_01v8_lvt
++ m.xdut.xbias.xmsn.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmcpn.msky130_fd_pr__pfet_01v8_lvt
++ m.xdut.xbias.xmcnn.msky130_fd_pr__nfet_01v8_lvt m.xdut.xbias.xmdn.msky130_fd_pr__nfet_01v8_lvt
++ m.xdut.xbias.xmsnc.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmdnc.msky130_fd_pr__nfet_01v8
++ m.xdut.xbias.xmspc.msky130_fd_pr__nfet_01v8 m.xdut.xbias.xmdpc.msky130_fd_pr__pfet_01v8
++ m.xdut.xbias.xmgp5.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmgd.msky130_fd_pr__nfet_01v8
++ m.xdut.xbias.xmgn1.msky130_fd_pr__nfet_01v8 )
+
+* DEVICE TABLE AT EACH EXTREME
+foreach extreme low high
+  let swing = {$base}.{$extreme}
+  alter @Vswing[dc] = $&swing
+  op
+  let out_vcm = (v(out) - v(xdut.vcm))*1000
+  let vcm_div = (v(xdut.vcm) - 0.4*v(vdd))*1000
+  echo "{$extreme}_out_vcm_mv = $&out_vcm"
+  echo "{$extreme}_vcm_div_mv = $&vcm_div"
+  set table = headroom_{$extreme}.txt
+  echo "device vds vdsat" > $table
+  foreach device $devices
+    let vds = @{$device}[vds]
+    let vdsat = @{$device}[vdsat]
+    echo "$device $&vds $&vdsat" >> $table
+  end
+end
+
+* TONE AT 0.3 V PEAK
+alter @Vswing[dc] = 0
+ac lin 1 1k 1k
+let plate_peak = 0.3/mag(v(out))
+echo "plate_peak_v = $&plate_peak"
+alter @Vplate[sin] = [ 0 $&plate_peak 1k ]
+tran 1u 15m 10m 1u
+linearize v(out) v(xdut.xfb.gf)
+let out = v(out)
+let gf = v(xdut.xfb.gf)
+wrdata headroom_tone.txt out gf
+.endc
+.end
