@@ -1,17 +1,41 @@
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
-RES ?=
-CAP ?=
-JOBS ?= 4
+RES ?= $(SIM_PASSIVES_$(CORNER))
+CAP ?= $(SIM_PASSIVES_$(CORNER))
+BENCH ?=
+JOBS ?= 3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff layout pex model-check sweeps datasheet clean
+.PHONY: sim test unit signoff gds layout pex crossings model-check sweeps datasheet clean
+
+comma := ,
 
 # SCHEMATIC BENCHES AT ONE POINT
+SIM_PASSIVES_tt := nom
+SIM_PASSIVES_ss := high
+SIM_PASSIVES_ff := low
+
+# Corners of the configuration by process, RES and CAP
+SIM_CORNER_tt_nom_nom := tt
+SIM_CORNER_ss_high_high := slow_cold
+SIM_CORNER_ff_low_low := fast_hot
+SIM_CORNER_ff_high_high := fast_hot_low_supply
+
+SIM_CORNER = $(SIM_CORNER_$(CORNER)_$(RES)_$(CAP))
+SIM_BENCHES = $(shell awk '/^\[/ { bench = $$0 == "[[bench]]" } bench && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/megcharge.toml)
+SIM_WITHIN = $(shell awk 'BEGIN { x = ARGV[1]; if (x ~ /^-?[0-9]*[.]?[0-9]+$$/ && x >= $(2) && x <= $(3)) print "ok" }' '$(subst ','\'',$(1))')
+
+# The mismatch rows are left out, and the run gets its own folder to avoid emptying build/signoff, where the sign-off reports are.
 sim:
-	JOBS=$(JOBS) tclsh tools/sim.tcl "$(CORNER)" "$(VDD)" "$(TEMP)" "$(RES)" "$(CAP)"
+	$(if $(SIM_PASSIVES_$(CORNER)),,$(error CORNER=$(CORNER) is not a process of the configuration (tt, ss or ff)))
+	$(if $(SIM_CORNER),,$(error the configuration has no corner of process $(CORNER) with RES=$(RES) and CAP=$(CAP)))
+	$(if $(SIM_BENCHES),,$(error signoff/megcharge.toml names no bench))
+	$(if $(filter-out $(SIM_BENCHES),$(BENCH)),$(error BENCH names $(filter-out $(SIM_BENCHES),$(BENCH)), not a bench of the configuration ($(SIM_BENCHES))))
+	$(if $(call SIM_WITHIN,$(VDD),1.62,1.98),,$(error VDD=$(VDD) is not a number from 1.62 to 1.98))
+	$(if $(call SIM_WITHIN,$(TEMP),-40,85),,$(error TEMP=$(TEMP) is not a number from -40 to 85))
+	signoff sim signoff/megcharge.toml $(or $(BENCH),$(SIM_BENCHES)) --corner $(SIM_CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 -j $(JOBS) --out build/sim/$(SIM_CORNER)_$(VDD)v_$(TEMP)c
 
 # OWN TESTS, THEN SIGN-OFF OF EVERY CONFIGURATION
 test: unit signoff
@@ -19,14 +43,33 @@ test: unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
+# DRAWN CORE, THEN ITS SIGN-OFF
+gds:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/megcharge_core.tcl < /dev/null
+
+layout: gds
+	$${PYTHON_EXE:-python3} layout/megcharge_core_png.py build/layout/megcharge_core.gds doc/megcharge_core.png
+	signoff run signoff/megcharge_core.toml
+
+# WHOLE CHANNEL ON THE EXTRACTED CORE
+pex: gds
+	signoff run signoff/megcharge.toml
+
+# SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS OF THE RANGES
+CROSSINGS := $(shell awk '$$1 == "name" && $$3 !~ /crossings/ { gsub(/"/, "", $$3); print $$3 }' benches/crossings.toml)
+
+crossings: gds
+	signoff sim benches/crossings.toml ac loop tone startup headroom --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
+
 # PARTS NOT BUILT YET
-layout pex model-check sweeps datasheet:
+model-check sweeps datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -1,6 +1,11 @@
 megcharge headroom at the output extremes
 * The top cell is copied here with its output joint broken. A DC source from fb_out to
 * ota_out then sets the output, while Rf carries no DC current and holds fb_out at vcm.
+* The OTA and feedback network are their schematics, so that every device keeps its name.
+* The drawn core is extracted with capacitance only, which leaves the operating points
+* the same. The pair's well diode of the surroundings finds no tail node here.
+.include spice/megcharge_ota.spice
+.include spice/megcharge_feedback.spice
 .subckt megcharge_swing vdd vss ibias settle_n inn ota_out fb_out
 XBIAS vdd vss ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
 XCMREF vdd vss vgr settle_n vcm vdiv megcharge_cmref

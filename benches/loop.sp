@@ -1,11 +1,10 @@
 megcharge loop gain
-* The top cell is copied here with its output joint broken, so that a Tian probe can
-* sit between ota_out (the + side, driving) and fb_out.
+* The top cell is copied here with the core's ota_out and fb_out apart, so that a
+* Tian probe can sit between ota_out (the + side, driving) and fb_out.
 .subckt megcharge_open vdd vss ibias settle_n inn ota_out fb_out
 XBIAS vdd vss ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
 XCMREF vdd vss vgr settle_n vcm vdiv megcharge_cmref
-XOTA vdd vss vcm inn ota_out vbp vbpc vbn vbnc megcharge_ota
-XFB fb_out inn vgr vdiv vsink settle_n vss megcharge_feedback
+XCORE vdd vss vcm inn ota_out fb_out vbp vbpc vbn vbnc vgr vdiv vsink settle_n megcharge_core
 .ends
 
 Xdut vdd 0 ibias settle_n inn out fb_out megcharge_open

@@ -98,3 +98,73 @@ Second review
      - serious
      - The settle switches are pfet_01v8_lvt, which conduct with their gate at vss at slow_cold.
      - startup row at slow_cold (1.12 ms).
+
+Review of the first landing
+---------------------------
+
+The landed first cut was run again over mismatch at every corner and read block by block, and one more reader took the revised plan and the landed netlists. Figures below are from ``signoff sim`` of the named bench on the schematics of this revision, 30 fixed-seed samples where a sigma or a three-sigma figure is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - L1
+     - Output offset sigma was 7.0 mV at fast_hot and 7.7 mV at fast_hot_low_supply against 5 mV. The junctions of the input half of Rf sat in a well on vdiv, so at 85 C their conductance g from inn to vdiv gave g Rf near 2.8 (a 2 mV offset step on the OTA's input moved out - vdiv by 7.6 mV at fast_hot).
+     - serious
+     - The input half of Rf has its own well on inn, so every junction of that stack sits at its own small VSD and no conductance runs from inn to a fixed node. g Rf fell to 0.03 at fast_hot. The well's leakage to the substrate now moves the output DC level instead (18 mV at fast_hot), so a diode in each gate sink (XDR, XDG) lets both halves of Rf fall when hot and brings the shift to 11.5 mV. A well on the midpoint of Rf was tried first: it gave g Rf of 0.14 but THD of -52 dB and 77 mV of drift at slow_cold, because the body of the input half then moved with the swing.
+     - offset_sigma at all four corners (2.2 mV at tt, 2.2 at slow_cold, 2.2 at fast_hot, 2.8 at fast_hot_low_supply before the leakage diodes; 2.15 mV at fast_hot after them). dc_out at every corner (11.5 mV at fast_hot).
+   * - L2
+     - Under mismatch, gmin stepping settled on vcm near 19 V at fast_hot and stopped with a range error at slow_cold.
+     - serious
+     - Every deck that includes the channel fixture starts its operating-point search with a .nodeset at 0.4 VDD on inn, out, vcm and vdiv. The DC window of the post procedures stays.
+     - offset_sigma and lower_edge_mismatch: every one of the 30 samples at each corner gave a value.
+   * - L3
+     - At fast_hot and -40 C, f_low over 30 samples reached 20.06 Hz as mean plus three sigma.
+     - serious
+     - With the input half's well on inn the spread fell. No other change was needed.
+     - lower_edge_mismatch row, 30 samples, 3sigma, fast_hot at -40 C (17.0 Hz). The project row lower_edge_cold went, because the locked lower_edge now covers -40, 27 and 70 C.
+   * - L4
+     - The crossings of the ranges were never run, and VDS - VDSAT was printed only in design decks.
+     - moderate
+     - The headroom bench prints the least VDS - VDSAT of the OTA and bias with the output held at vcm - 0.3 V and vcm + 0.3 V, and ``make crossings`` runs the shortest bench of each block at six crossings of the ranges.
+     - headroom row (50 mV) at every corner: the OTA has 60 mV or more everywhere, but the drain-end unit of the replica's gate sink (XMGN1) has 23.6 mV at slow_cold, where vgr sits 107 mV above vss. The row is open in the pending list. Crossings are recorded in the design notes.
+   * - L5
+     - Without a settle pulse vcm reaches its level through Rref only, and no run gave the shortest hold that works.
+     - moderate
+     - Runs of the startup bench over the hold time at every corner.
+     - startup row: a hold of 0.16 ms from the start of the 100 us ramp is the shortest that met it at every corner (0.14 ms failed at slow_cold). The figures are in the README's port table.
+   * - L6
+     - make sim ran through a 596-line runner of its own with a TOML parser.
+     - moderate
+     - make sim maps CORNER, RES and CAP to a corner of the configuration and calls ``signoff sim`` with VDD and TEMP as --at values.
+     - tests/make_sim.test.tcl: the exact command for each good point, with VDD and TEMP in both orders, and refusals of an unknown process, a RES and CAP pair without a corner, an unknown bench, a supply or temperature just outside the range and a garbled number, with no command run.
+   * - M1
+     - A settle_n stuck low passes the startup row, because every DC node already sits at its operating point in settle mode.
+     - serious
+     - The startup bench steps the plate by 10 mV after the settle record and prints the gain of the output step.
+     - startup_gain row at every corner (18.72 to 19.88 dB). A run with settle_n held low for the whole record gave -74.6 dB.
+   * - M2
+     - The project's copy of the limits file held the offset row at typical only.
+     - serious
+     - The lock was copied again, and CI compares it.
+     - lock check of ``signoff run``.
+   * - M3
+     - Rf's own source junction on inn alone gives g Rf above one at fast_hot, so smaller junctions cannot close L1.
+     - moderate
+     - The fix of L1 removes the conductance to a fixed node rather than shrinking it.
+     - offset_sigma at fast_hot (2.15 mV).
+   * - M4
+     - At slow_cold the output half's gates rest 0.54 V below the output, so at the trough of a 0.3 V tone gf would need -0.19 V and the follower's sink reverses.
+     - moderate
+     - Not fixed. An lvt output half and follower would sit only 0.2 V below the output when cold, but at 85 C their VSG fell to zero and f_low rose to 64 Hz. A pfet_01v8 unit needs 0.54 V at 1 pA at slow_cold, and at the trough the output half is not the limiting half of Rf, so the clamp costs little in THD and drift.
+     - gf_trough row (at least 0 mV): -45.2 mV at slow_cold, open in the pending list. THD -67.9 dB and drift 6.8 mV at slow_cold.
+   * - M5
+     - A model refitted at each corner follows a circuit slip such as a Cf drawn at 5.92 um, so model_gain alone cannot catch it.
+     - moderate
+     - The model's own gain, fL, fH and THD get rows at the specification's limits, with a planted fault on Cf.
+     - Waits for the model. It is listed in the pending list.

@@ -50,7 +50,7 @@ XMGN10 gr_n9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.12
 * An n+ junction on the stack's first node adds a sink current that grows like the
 * well leakage on inn, so both Rf halves fall when hot. At 85 C it roughly doubles
 * the 20 pA; below 50 C it is negligible. The follower's sink has the same diode.
-XDR vss gr_n1 sky130_fd_pr__diode_pw2nd_05v5 area=45 perim=27
+XDR vss gr_n1 sky130_fd_pr__diode_pw2nd_05v5 area=90 perim=38
 
 * PSEUDO-RESISTOR REPLICA
 * Twenty units of the pseudo-resistor's own geometry at 1 pA each, with source and

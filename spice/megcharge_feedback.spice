@@ -1,8 +1,8 @@
 .subckt megcharge_feedback fb_out inn vgr vdiv vsink settle_n vss
 
 * FEEDBACK CAPACITOR
-* 6.92 um square with its share of the out-to-inn wiring gives 100 fF
-XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* 6.74 um square, re-centred after extraction: the drawn plates add about 5 fF
+XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74
 
 * PSEUDO-RESISTOR, INPUT HALF
 * Gates sit on the replica line, so VSG is fixed while inn is the source.
@@ -40,7 +40,7 @@ XGS7 gs6 vsink gs7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps
 XGS8 gs7 vsink gs8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XGS9 gs8 vsink gs9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XGS10 gs9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XDG vss gs1 sky130_fd_pr__diode_pw2nd_05v5 area=45 perim=27 ; copy of the replica sink's leakage diode
+XDG vss gs1 sky130_fd_pr__diode_pw2nd_05v5 area=90 perim=38 ; copy of the replica sink's leakage diode
 
 * SETTLE SWITCH
 * Two lvt PMOS in series conduct with settle_n at vss even at 1.62 V and -40 C. The

@@ -1,0 +1,48 @@
+megcharge core open-loop gain
+* The core's two outputs are joined here as in the top cell. The loop stays closed, so the
+* ratio of ota_out to the differential input is the OTA's own gain at the real operating point.
+Xdut vdd 0 vcm inn out out vbp vbpc vbn vbnc vgr vdiv vsink settle_n megcharge_core
+XBIAS vdd 0 ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
+XCMREF vdd 0 vgr settle_n vcm vdiv megcharge_cmref
+.include spice/megcharge_bias.spice
+.include spice/megcharge_cmref.spice
+
+* SENSOR, DRIVEN THROUGH 1 KOHM
+Rplate plate plate_in 1k
+Xsensor plate_in inn 0 sensor
+.include benches/sensor.spice
+
+* ADC INPUT
+Cadc out 0 2p
+
+* WELL DIODES
+* The same drawn-area estimates as the whole channel's benches; Magic extracts no well diode.
+Xwell_div 0 vdiv sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=80
+Xwell_inn 0 inn sky130_fd_pr__model__parasitic__diode_pd2nw area=6 perim=12
+Xwell_out 0 out sky130_fd_pr__model__parasitic__diode_pd2nw area=15 perim=20
+Xwell_pair 0 xdut.xota.tail sky130_fd_pr__model__parasitic__diode_pd2nw area=200 perim=60
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 100n
+Rsettle vdd settle_n 1k
+Vplate plate 0 dc 0 ac 1
+
+.nodeset v(inn)={0.4*vdd} v(out)={0.4*vdd} v(vcm)={0.4*vdd} v(vdiv)={0.4*vdd}
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let out_vcm = (v(out) - v(vcm))*1000
+let vcm_div = (v(vcm) - 0.4*v(vdd))*1000
+echo "out_vcm_mv = $&out_vcm"
+echo "vcm_div_mv = $&vcm_div"
+
+* GAIN
+ac dec 20 1 100
+let open_loop = db(v(out)/(v(vcm) - v(inn)))
+meas ac m_open_loop_db find open_loop at=10
+echo "open_loop_db = $&m_open_loop_db"
+.endc
+.end
