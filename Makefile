@@ -63,7 +63,7 @@ pex: gds
 	signoff run signoff/megcharge.toml
 
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS OF THE RANGES
-CROSSINGS := $(shell awk '$$1 == "name" && $$3 !~ /crossings/ { gsub(/"/, "", $$3); print $$3 }' benches/crossings.toml)
+CROSSINGS = $(shell awk '$$1 == "name" && $$3 !~ /crossings/ { gsub(/"/, "", $$3); print $$3 }' benches/crossings.toml)
 
 crossings: gds
 	signoff sim benches/crossings.toml ac loop tone startup headroom --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
