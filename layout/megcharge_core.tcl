@@ -21,7 +21,7 @@ set feedback_diodes {
 # SPINES
 # Vertical metal3 trunks, one a net. Every row reaches them on a metal2 line at its own height.
 set spine(left) {vdd vss tail fold_ref fold_out mirror ota_out top_ref top_out vbp vbpc vbn vbnc inp}
-set spine(right) {fb_out gf mid sx vgr vdiv vsink settle_n vss}
+set spine(right) {fb_out gf sx vgr vdiv vsink settle_n vss}
 set ports(left) {vdd vss inp ota_out vbp vbpc vbn vbnc}
 set ports(right) {fb_out vgr vdiv vsink settle_n}
 
@@ -316,8 +316,8 @@ make XMCP $lvt w 2 l 2.5 nf 24 m 1 doverlap 0
 make XMTAIL $lvt w 2 l 3 nf 25 m 1
 make XMPAIRB $lvt w 6 l 1.2 nf 10 m 1
 make XMPAIRA $lvt w 6 l 1.2 nf 10 m 1
-make XMCN1 $nlvt w 4 l 8 nf 12 m 1 doverlap 0
-make XMCN2 $nlvt w 4 l 8 nf 12 m 1 doverlap 0
+make XMCN1 $nlvt w 8 l 16 nf 12 m 1 doverlap 0
+make XMCN2 $nlvt w 8 l 16 nf 12 m 1 doverlap 0
 foreach row {1 2 3 4 5} {
     make XMSINK$row $nlvt w 2 l 15 nf 10 m 1 doverlap 0
 }
@@ -422,23 +422,23 @@ set pair_right [expr {[width_of XMPAIRA]}]
 
 # Input half of Rf above the inn line, settle switch below it, flipped. Their lines run right
 # between the two MIM capacitors, which keeps the switching lines out from under the plates.
-set gap [dict create fb_out 2.4 vgr 1.6 mid 0.8 inn 0 sx -0.8 vdiv -1.6 gf -2.4 vss -3.2 gs1 -4.0 settle_n -4.8]
+# The midpoint of Rf runs between inn and fb_out, whose coupling splits the swing across Rf
+# as its junctions do. A quiet neighbour would hold the midpoint still, and at 1 kHz a few fF
+# there already outweigh a half of Rf, which rectifies the tone into a drift of the output.
+set gap [dict create fb_out 1.6 mid 0.8 inn 0 vgr -0.8 sx -1.6 vdiv -2.4 gf -3.2 vss -4.0 gs1 -4.8 settle_n -5.6]
 proc gap_y {net} {
     global gap y_inn
     return [expr {$y_inn + [dict get $gap $net]}]
 }
 set col_x [expr {$pair_right + 1.6}]
-put XRA [expr {$col_x + [g XRA hw]}] [expr {[gap_y vgr] + 0.8 + [g XRA hh]}]
+put XRA [expr {$col_x + [g XRA hw]}] [expr {[gap_y fb_out] + 0.8 + [g XRA hh]}]
 put XSF1 [expr {$col_x + [g XRA hw]}] [expr {[gap_y settle_n] - 0.8 - [g XSF1 hh]}] 1
 set chain [g XRA nf]
 sd_to XRA [strip_x XRA 0] inn [gap_y inn] none
-sd_to XRA [strip_x XRA $chain] mid [gap_y mid] right
+sd_to XRA [strip_x XRA $chain] mid [gap_y mid] none
 ring_to XRA inn [gap_y inn] none
 strap XRA
-set x [finger_x XRA [expr {$chain - 1}]]
-via1 $x [pad_y XRA]
-rect metal2 [expr {$x - 0.2}] [gap_y vgr] [expr {$x + 0.2}] [expr {[pad_y XRA] + 0.2}]
-line vgr [gap_y vgr] right $x
+stub [finger_x XRA [expr {$chain - 1}]] [pad_y XRA] [gap_y vgr] vgr right
 sd_to XSF1 [strip_x XSF1 0] inn [gap_y inn] none
 sd_to XSF1 [strip_x XSF1 1] sx [gap_y sx] right
 ring_to XSF1 vdiv [gap_y vdiv] right
@@ -462,7 +462,10 @@ line vss [expr {$guard_bottom + 0.1}] left $guard_left
 # MIM capacitors, Cf above the gap and Cc below it. Cf's top plate (the kit's first terminal)
 # is inn and its bottom plate fb_out. Nothing is drawn under either, so that no line couples
 # into a plate from below.
-set cap_x [expr {$guard_right + 3.5}]
+# The output half of Rf sits just outside the guard ring, next to the input half, so that the
+# midpoint between them stays a few um long.
+set rb_x [expr {$guard_right + 1.0}]
+set cap_x [expr {$rb_x + [width_of XRB] + 3.5}]
 proc put_cap {name left y bottom_edge} {
     global cap
     set c $cap($name)
@@ -479,7 +482,7 @@ proc put_cap {name left y bottom_edge} {
     dict set cap($name) cx [grid $cx]
     dict set cap($name) cy [grid $cy]
 }
-put_cap XCF $cap_x [expr {[gap_y vgr] + 0.9}] 1
+put_cap XCF $cap_x [expr {[gap_y fb_out] + 0.9}] 1
 put_cap XCC $cap_x [expr {[gap_y settle_n] - 0.9}] 0
 
 # inn climbs to Cf's top plate left of the capacitor, clear of the bottom plate
@@ -495,11 +498,11 @@ rect metal4 [expr {$x - 0.3}] [expr {$ycf - 0.5}] [expr {$cap_x + 1.2}] [expr {$
 # the outer switch and, higher, the follower; below it the follower sink, the clamp and the
 # sink's leakage diode
 set f_x [expr {$cap_x + 2 * [dict get $cap(XCC) hw] + 3.0}]
-put XRB [expr {$f_x + [g XRB hw]}] [expr {[gap_y fb_out] + 0.8 + [g XRB hh]}]
-put XSF2 [expr {$f_x + [width_of XRB] + 1.5 + [g XSF2 hw]}] [g XRB cy]
+put XRB [expr {$rb_x + [g XRB hw]}] [expr {[gap_y fb_out] + 0.8 + [g XRB hh]}]
+put XSF2 [expr {$f_x + [g XSF2 hw]}] [g XRB cy]
 set chain [g XRB nf]
 sd_to XRB [strip_x XRB 0] fb_out [gap_y fb_out] right
-sd_to XRB [strip_x XRB $chain] mid [gap_y mid] right
+sd_to XRB [strip_x XRB $chain] mid [gap_y mid] none
 ring_to XRB fb_out [gap_y fb_out] right
 sd_to XSF2 [strip_x XSF2 0] sx [gap_y sx] right
 sd_to XSF2 [strip_x XSF2 1] fb_out [gap_y fb_out] right

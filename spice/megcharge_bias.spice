@@ -11,7 +11,7 @@ XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58
 * Low-voltage cascode diode, so its VDS matches the fold sinks.
 XMSN srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCPN vbn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMCNN vbn vbnc casn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMCNN vbn vbnc casn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMDN casn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * VBNC

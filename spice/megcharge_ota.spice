@@ -16,8 +16,8 @@ XMSINKO fold_out vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=15 m=25 mult=25 a
 
 * NMOS CASCODES
 * long for output resistance
-XMCNR mirror vbnc fold_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMCNO ota_out vbnc fold_out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMCNR mirror vbnc fold_ref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 m=12 mult=12 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMCNO ota_out vbnc fold_out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 m=12 mult=12 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * PMOS CASCODES
 XMCPR mirror vbpc top_ref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 m=12 mult=12 as=0.58 ad=0.58 ps=4.58 pd=4.58
