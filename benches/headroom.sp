@@ -62,12 +62,16 @@ set devices = (
 + m.xdut.xbias.xmgn1.msky130_fd_pr__nfet_01v8 )
 
 * DEVICE TABLE AT EACH EXTREME
+* The source is swept from zero, so that each operating point starts from the last one. A
+* single operating point at the extreme found a false solution at ff, 1.62 V and -40 C.
 foreach extreme low high
   let swing = {$base}.{$extreme}
-  alter @Vswing[dc] = $&swing
-  op
-  let out_vcm = (v(out) - v(xdut.vcm))*1000
-  let vcm_div = (v(xdut.vcm) - 0.4*v(vdd))*1000
+  let step = swing/30
+  let stop = swing + step/2
+  dc Vswing 0 $&stop $&step
+  let last = length(v(out)) - 1
+  let out_vcm = (v(out)[last] - v(xdut.vcm)[last])*1000
+  let vcm_div = (v(xdut.vcm)[last] - 0.4*v(vdd)[last])*1000
   echo "{$extreme}_out_vcm_mv = $&out_vcm"
   echo "{$extreme}_vcm_div_mv = $&vcm_div"
   set table = headroom_{$extreme}.txt
