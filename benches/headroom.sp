@@ -20,7 +20,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
 Vplate plate 0 dc 0 ac 1 sin(0 1m 1k)
-Vswing out fb_out 0
+Vswing out fb_out dc 0 pwl(0 0 1m 0)
 
 .nodeset v(inn)={0.4*vdd} v(fb_out)={0.4*vdd} v(xdut.vcm)={0.4*vdd} v(xdut.vdiv)={0.4*vdd}
 
@@ -62,13 +62,13 @@ set devices = (
 + m.xdut.xbias.xmgn1.msky130_fd_pr__nfet_01v8 )
 
 * DEVICE TABLE AT EACH EXTREME
-* The source is swept from zero, so that each operating point starts from the last one. A
-* single operating point at the extreme found a false solution at ff, 1.62 V and -40 C.
+* The source is ramped from zero in a transient that starts from the operating point above,
+* and the devices are read at its end. An operating point solved at the extreme itself, or a
+* DC sweep, settled on false solutions at some crossings of process, supply and temperature.
 foreach extreme low high
   let swing = {$base}.{$extreme}
-  let step = swing/30
-  let stop = swing + step/2
-  dc Vswing 0 $&stop $&step
+  alter @Vswing[pwl] = [ 0 0 1m $&swing ]
+  tran 10u 3m
   let last = length(v(out)) - 1
   let out_vcm = (v(out)[last] - v(xdut.vcm)[last])*1000
   let vcm_div = (v(xdut.vcm)[last] - 0.4*v(vdd)[last])*1000
@@ -84,7 +84,7 @@ foreach extreme low high
 end
 
 * TONE AT 0.3 V PEAK
-alter @Vswing[dc] = 0
+alter @Vswing[pwl] = [ 0 0 1m 0 ]
 ac lin 1 1k 1k
 let plate_peak = 0.3/mag(v(out))
 echo "plate_peak_v = $&plate_peak"
