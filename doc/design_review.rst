@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by readers who had no part in it. Each case below held for the plan as it was then. The table gives the failing case, its severity, what the design does about it and the test or run that covers it now. Runs named here are ``signoff run signoff/megcharge.toml`` on the schematics unless stated otherwise.
+The plan was reviewed twice before design work by readers who had no part in it. Each case below held for the plan as it was then. The table gives the failing case, its severity, what the design does about it and the test or run that covers it now. Runs named here are ``signoff run signoff/megcharge.toml`` with the core (OTA and feedback network) extracted from its layout and the bias and reference as schematics, unless stated otherwise.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - A pfet_01v8 input pair needs 0.93 to 1.11 V of VSG at slow_cold against 0.97 V of room above vcm, so the tail has no headroom.
      - serious
      - The pair is pfet_01v8_lvt in its own well. No bias branch stacks two PMOS diodes.
-     - Every slow_cold and fast_hot_low_supply row. The VDS - VDSAT print of every device was run only in design decks and is listed as pending (headroom_bench).
+     - Every slow_cold and fast_hot_low_supply row, and the headroom row: the OTA has 85.7 mV at tt and 60.1 mV at fast_hot_low_supply at worst. The row misses at slow_cold in the bias block's gate sink (case L4).
    * - R2
      - Zero-VGS pseudo-resistors near 3e16 Ohm let gmin and leakage set out and vcm.
      - serious
@@ -29,7 +29,7 @@ First review
      - From a 0 V supply, vcm and inn settle in seconds hot and hours cold, and a startup row on the bias lines alone passed with out at a rail.
      - serious
      - settle_n (active low) closes lvt switches across Rf and Rref during power-up.
-     - startup row on vcm, out and every bias line at every corner (1.12 ms at slow_cold).
+     - startup row on vcm, out and every bias line at every corner (26.6 ms at slow_cold), and startup_gain after the release (case M1).
    * - R4
      - A fixed 30 mV plate tone misses 0.3 V peak output by up to 15% at the capacitor corners.
      - serious
@@ -39,32 +39,32 @@ First review
      - A core cell that joins ota_out and fb_out leaves the Tian probe nowhere to go.
      - serious
      - The feedback block keeps fb_out as its own port, joined to ota_out in the top cell. The loop bench breaks the joint.
-     - stability row at every corner (88.0 deg worst). The loop post prints the gain error that the loop gain predicts at 1 kHz (-0.09 dB worst). Not yet run on an extracted core.
+     - stability row at every corner on the extracted core (85.0 deg worst). The loop bench breaks the joint between the core's ota_out and fb_out ports, and its post prints the gain error that the loop gain predicts at 1 kHz (-0.07 dB worst).
    * - R6
      - Well diodes in the schematic fail LVS, and leaving them out loses the hot leakage.
      - serious
      - Well diodes and wire loads live in benches/parasitics.spice, included by the benches only.
-     - dc_out at fast_hot (0.88 mV). LVS waits for the drawn core.
+     - LVS of the core in ``signoff run signoff/megcharge_core.toml``. dc_out at fast_hot_low_supply (13.4 mV, most of it the inn well's leakage).
    * - R7
      - make sim with CORNER, VDD and TEMP alone cannot reach the specification's capacitor corners.
      - serious
      - make sim takes RES and CAP, with defaults from the specification's corner of the process, and refuses values outside the ranges.
-     - sim refusal tests in tests/sim.test.tcl. The ac post prints cf_ff, the sensor's 1 pF over the mid-band gain: 101.1 fF at tt, 115.5 at slow_cold, 87.7 at fast_hot and 115.7 at fast_hot_low_supply (``signoff sim`` of the ac bench, loop-gain error of about 1% included).
+     - tests/make_sim.test.tcl checks the command that ``make -n sim`` gives for every corner and the refusal of each RES and CAP pair without a corner. The ac post prints cf_ff, the sensor's 1 pF over the mid-band gain: 101.1 fF at tt, 115.0 at slow_cold, 88.3 at fast_hot and 115.0 at fast_hot_low_supply on the extracted core (``signoff run`` of the ac bench, loop-gain error of about 1% included).
    * - R8
      - The MIM spread puts the high-C corners 0.17 dB from the gain limit, with no budget for loop gain.
      - minor
-     - The budget asks 70 dB or more of open-loop gain. Cf is a 6.92 um square.
-     - gain row (18.74 dB worst). Loop gain at 10 Hz is 40.5 to 42.2 dB over the corners, which with a feedback factor near -31 dB puts the open-loop gain near 72 dB.
+     - The budget asks 70 dB or more of open-loop gain. Cf is a 6.74 um square, re-centred after extraction.
+     - gain row (18.79 dB worst). The core's own row on its open-loop gain at 10 Hz (``signoff run signoff/megcharge_core.toml``): 71.8 dB at worst, slow_cold.
    * - R9
      - An lvt pair gives about 20 uS at 85 C, fH near 37 kHz and about 330 uV of thermal noise.
      - minor
      - Tail at 2.5 uA.
-     - upper_edge (45.8 kHz at fast_hot) and noise (485 uVrms at fast_hot).
+     - upper_edge (42.5 kHz at fast_hot) and noise (489 uVrms at fast_hot).
    * - R10
      - A 0.35 um res_xhigh_po divider gives 3.1 mV of vcm mismatch.
      - minor
      - The divider uses 1.41 um segments.
-     - offset_sigma (2.00 mV at tt, 30 samples).
+     - offset_sigma (2.05 mV at tt, 2.45 mV at worst, 30 samples at every corner).
 
 Second review
 -------------
@@ -82,27 +82,28 @@ Second review
      - With static gates, the pseudo-resistor conducts exponentially when the output is its source and saturates otherwise, so each cycle leaves charge on inn and a short tone record hides the drift into clipping.
      - serious
      - The output half of Rf takes its gates from a follower one VSG below the output, with its well on the output, so it saturates in both directions.
-     - tone_drift row (within 30 mV, 7.6 mV worst), from the cycle means over 30 ms and the time constant of the lower edge. Planted fault static_rf_gates fails the thd row.
+     - tone_drift row (within 30 mV, 4.2 mV worst), from the cycle means over 30 ms and the time constant of the lower edge. Planted fault static_rf_gates, drawn in the schematic and the layout script, fails the thd row (-41.1 dB at tt, and no valid tone at the other corners).
    * - S2
      - After a knock of three times full scale, a pseudo-resistor with a static gate empties Cf at the rail and then needs about 30 s to refill it, with nothing to trigger settling.
      - serious
      - Rf saturates at the rail as well, so a 5 ms knock moves little charge, and a clamp keeps the open settle switch from leaking into inn while the output sits at a rail. settle_n remains the trigger at power-up.
-     - overload_recovery row at every corner with knocks of both signs (0.005 ms at slow_cold, 38.2 ms worst at fast_hot).
+     - overload_recovery row at every corner with knocks of both signs (10.2 ms worst, at tt).
    * - S3
      - A replica that fixes the element current makes Rf proportional to absolute temperature, so the lower edge is highest when cold, where no row looks.
      - moderate
-     - The replica current leaves fL near 8 to 13 Hz across the range.
-     - lower_edge_cold row at -40 C and 27 C for every corner (12.6 Hz worst).
+     - The replica current leaves fL near 8 to 13 Hz from -40 to 27 C. Above that the leakage diodes of the gate sinks lower Rf on purpose.
+     - The locked lower_edge row now runs at -40, 27 and 70 C for every corner (18.8 Hz worst, fast_hot at 70 C), and lower_edge_mismatch at fast_hot and -40 C (17.1 Hz).
    * - S4
      - Pulling pfet_01v8 gates to vss leaves 0.648 V of VSG at 1.62 V, far below threshold at slow_cold, so the 10 pF reference needs seconds to charge.
      - serious
      - The settle switches are pfet_01v8_lvt, which conduct with their gate at vss at slow_cold.
-     - startup row at slow_cold (1.12 ms).
+     - startup row at slow_cold (26.6 ms on the extracted core, most of it the output settling after the release kick).
+
 
 Review of the first landing
 ---------------------------
 
-The landed first cut was run again over mismatch at every corner and read block by block, and one more reader took the revised plan and the landed netlists. Figures below are from ``signoff sim`` of the named bench on the schematics of this revision, 30 fixed-seed samples where a sigma or a three-sigma figure is given.
+The landed first cut was run again over mismatch at every corner and read block by block, and one more reader took the revised plan and the landed netlists. Figures below are from ``signoff run signoff/megcharge.toml`` with the extracted core, unless a single bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -114,30 +115,30 @@ The landed first cut was run again over mismatch at every corner and read block 
      - Fix or reason
      - Test or run
    * - L1
-     - Output offset sigma was 7.0 mV at fast_hot and 7.7 mV at fast_hot_low_supply against 5 mV. The junctions of the input half of Rf sat in a well on vdiv, so at 85 C their conductance g from inn to vdiv gave g Rf near 2.8 (a 2 mV offset step on the OTA's input moved out - vdiv by 7.6 mV at fast_hot).
+     - Output offset sigma was 7.0 mV at fast_hot and 7.7 mV at fast_hot_low_supply against 5 mV, because the junctions of the input half of Rf conducted from inn to its well on vdiv and multiplied the OTA's offset by nearly four.
      - serious
-     - The input half of Rf has its own well on inn, so every junction of that stack sits at its own small VSD and no conductance runs from inn to a fixed node. g Rf fell to 0.03 at fast_hot. The well's leakage to the substrate now moves the output DC level instead (18 mV at fast_hot), so a diode in each gate sink (XDR, XDG) lets both halves of Rf fall when hot and brings the shift to 11.5 mV. A well on the midpoint of Rf was tried first: it gave g Rf of 0.14 but THD of -52 dB and 77 mV of drift at slow_cold, because the body of the input half then moved with the swing.
-     - offset_sigma at all four corners (2.2 mV at tt, 2.2 at slow_cold, 2.2 at fast_hot, 2.8 at fast_hot_low_supply before the leakage diodes; 2.15 mV at fast_hot after them). dc_out at every corner (11.5 mV at fast_hot).
+     - The input half of Rf has its own well on inn, so no junction of the stack conducts from inn to a fixed node (multiplier 1.03 at fast_hot). The well's leakage to the substrate is met by a diode in each gate sink that lets Rf fall when hot (design notes).
+     - offset_sigma at all four corners: 2.05, 2.07, 2.45 and 2.45 mV. dc_out at every corner (13.4 mV worst).
    * - L2
      - Under mismatch, gmin stepping settled on vcm near 19 V at fast_hot and stopped with a range error at slow_cold.
      - serious
      - Every deck that includes the channel fixture starts its operating-point search with a .nodeset at 0.4 VDD on inn, out, vcm and vdiv. The DC window of the post procedures stays.
-     - offset_sigma and lower_edge_mismatch: every one of the 30 samples at each corner gave a value.
+     - offset_sigma and lower_edge_mismatch: every sample at every corner gave a value.
    * - L3
      - At fast_hot and -40 C, f_low over 30 samples reached 20.06 Hz as mean plus three sigma.
      - serious
-     - With the input half's well on inn the spread fell. No other change was needed.
-     - lower_edge_mismatch row, 30 samples, 3sigma, fast_hot at -40 C (17.0 Hz). The project row lower_edge_cold went, because the locked lower_edge now covers -40, 27 and 70 C.
+     - The inn well removed the junction currents that moved each sample's DC level, and the spread fell with it. No other change was needed.
+     - lower_edge_mismatch row, 30 samples, 3sigma, fast_hot at -40 C: 17.1 Hz. The project row lower_edge_cold went, because the locked lower_edge covers -40, 27 and 70 C.
    * - L4
      - The crossings of the ranges were never run, and VDS - VDSAT was printed only in design decks.
      - moderate
-     - The headroom bench prints the least VDS - VDSAT of the OTA and bias with the output held at vcm - 0.3 V and vcm + 0.3 V, and ``make crossings`` runs the shortest bench of each block at six crossings of the ranges.
-     - headroom row (50 mV) at every corner: the OTA has 60 mV or more everywhere, but the drain-end unit of the replica's gate sink (XMGN1) has 23.6 mV at slow_cold, where vgr sits 107 mV above vss. The row is open in the pending list. Crossings are recorded in the design notes.
+     - The headroom bench prints the least VDS - VDSAT of the OTA and bias with the output held at vcm - 0.3 V and vcm + 0.3 V. ``make crossings`` runs the shortest bench of each block at six crossings, recorded in the design notes.
+     - headroom row (50 mV) at every corner: the OTA has 60 mV or more at the sign-off corners, but the drain-end unit of the replica's gate sink has 23.6 mV at slow_cold, where vgr sits 107 mV above vss. The row is open in the pending list, as are the top mirror at slow process and 85 C (21.3 mV) and the gate sink at fast process and -40 C (32.3 mV) from the crossings.
    * - L5
      - Without a settle pulse vcm reaches its level through Rref only, and no run gave the shortest hold that works.
      - moderate
-     - Runs of the startup bench over the hold time at every corner.
-     - startup row: a hold of 0.16 ms from the start of the 100 us ramp is the shortest that met it at every corner (0.14 ms failed at slow_cold). The figures are in the README's port table.
+     - Runs of the startup bench over the hold time at every corner, and with settle_n never asserted.
+     - A hold of 0.16 ms from the start of the 100 us ramp is the shortest that met the startup row at every corner on the extracted core (0.14 ms failed at slow_cold). Never asserted, vcm needed 3.3 to 7.0 s (schematic core). Both are in the README's port section.
    * - L6
      - make sim ran through a 596-line runner of its own with a TOML parser.
      - moderate
@@ -147,24 +148,26 @@ The landed first cut was run again over mismatch at every corner and read block 
      - A settle_n stuck low passes the startup row, because every DC node already sits at its operating point in settle mode.
      - serious
      - The startup bench steps the plate by 10 mV after the settle record and prints the gain of the output step.
-     - startup_gain row at every corner (18.72 to 19.88 dB). A run with settle_n held low for the whole record gave -74.6 dB.
+     - startup_gain row at every corner (18.77 to 21.07 dB). A run with settle_n held low through the record gave -74.6 dB.
    * - M2
      - The project's copy of the limits file held the offset row at typical only.
      - serious
-     - The lock was copied again, and CI compares it.
-     - lock check of ``signoff run``.
+     - The lock was copied again, and ``signoff run`` compares it.
+     - lock check of every CI run.
    * - M3
      - Rf's own source junction on inn alone gives g Rf above one at fast_hot, so smaller junctions cannot close L1.
      - moderate
      - The fix of L1 removes the conductance to a fixed node rather than shrinking it.
-     - offset_sigma at fast_hot (2.15 mV).
+     - offset_sigma at fast_hot (2.45 mV).
    * - M4
      - At slow_cold the output half's gates rest 0.54 V below the output, so at the trough of a 0.3 V tone gf would need -0.19 V and the follower's sink reverses.
      - moderate
-     - Not fixed. An lvt output half and follower would sit only 0.2 V below the output when cold, but at 85 C their VSG fell to zero and f_low rose to 64 Hz. A pfet_01v8 unit needs 0.54 V at 1 pA at slow_cold, and at the trough the output half is not the limiting half of Rf, so the clamp costs little in THD and drift.
-     - gf_trough row (at least 0 mV): -45.2 mV at slow_cold, open in the pending list. THD -67.9 dB and drift 6.8 mV at slow_cold.
+     - Not fixed. An lvt output half and follower would sit only 0.2 V below the output when cold, but at 85 C their VSG fell to zero and f_low rose to 64 Hz. A pfet_01v8 unit needs 0.54 V at 1 pA at slow_cold. At the trough the output half is not the half of Rf that limits the current, so the clamp costs little.
+     - gf_trough row (at least 0 mV): -39.6 mV at slow_cold, open in the pending list. THD -62.9 dB and drift 2.1 mV at slow_cold.
    * - M5
      - A model refitted at each corner follows a circuit slip such as a Cf drawn at 5.92 um, so model_gain alone cannot catch it.
      - moderate
-     - The model's own gain, fL, fH and THD get rows at the specification's limits, with a planted fault on Cf.
-     - Waits for the model. It is listed in the pending list.
+     - For the model's work: the model's own gain, fL, fH and THD get rows at the specification's limits, with a planted fault on Cf.
+     - Waits for the model, listed in the pending list (fault_model_figure).
+
+The drawn core added cases of its own, each with a note in the design notes: the extracted midpoint of Rf (drift of 48 mV until the output half was drawn beside the input half), Cf re-centred to a 6.74 um square after extraction, and NMOS cascodes lengthened for the 70 dB open-loop budget (71.8 dB at slow_cold on the extracted core).

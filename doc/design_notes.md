@@ -43,3 +43,70 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Failure.** The first spectrum put the fundamental between bins.
 - **Cause.** ngspice's fft pads its input to a power of two.
 - **Fix.** The tone bench samples at 10 ms / 4096 and takes exactly the last 4096 samples, so the record holds ten whole cycles with no padding.
+
+## Offset multiplied by the input half's junctions at 85 C
+
+- **Failure.** Output offset sigma over 30 samples was 7.0 mV at fast_hot against 5 mV. A 2 mV step in the OTA's own offset moved out - vdiv by 7.6 mV there.
+- **Cause.** The input half of Rf sat in a well on vdiv. At 85 C the junctions of that stack conduct about 6e-12 S from inn and its inner nodes to vdiv, and with Rf near 2e11 Ohm that multiplies the OTA's offset by nearly four. Zeroing the junction areas in a test deck brought the multiplier to 1.3.
+- **Fix.** The input half has its own well on inn. The multiplier is 1.03 at fast_hot, and the offset sigma 2.45 mV at worst on the extracted core. A well on the midpoint of Rf was tried first. It gave 1.14, but at slow_cold the body of the input half then followed the midpoint, which swings 0.2 V below inn at the trough, and THD fell to -52 dB with 77 mV of drift.
+
+## DC shift from the leakage of the inn well
+
+- **Failure.** With the well on inn, out sat 18 mV above vcm at fast_hot (estimated well), and with the drawn well of 12.5 um^2 and 15.6 um of edge 16.5 mV. Mismatch samples then left the 20 mV window.
+- **Cause.** The well's junction to the substrate draws a current from inn that only Rf can supply, and the output half saturates near 0.33 pA.
+- **Fix.** An n+ diode on the first node of each gate sink stack (XDR on the replica's, XDG on the follower's, 90 um^2 each) adds a sink current that grows with temperature like the well leakage, so both halves fall when hot. out - vcm is 13.4 mV at worst, and the lower edge 18.8 Hz at 70 C and 33.9 Hz at 85 C (fast_hot). Two other sources were tried and dropped: a reverse-biased pd2nw diode feeding a mirror, whose operating point left the mirror off (not understood), and the drain junction of an off pfet, whose current rose only 2.9 times from 70 to 85 C. A diode directly on gf would load the gate line that Cc must carry.
+
+## Midpoint of Rf in the extracted core
+
+- **Failure.** On the first extracted core the tone drift was 48 mV at tt (schematic -1.7 mV) and THD -53.6 dB.
+- **Cause.** The midpoint line ran 20 um between the vgr and inn lines to the far side of the capacitors, and picked up 1.3 fF to the substrate and 4.4 fF to vgr. At 1 kHz a femtofarad is as large as a half of Rf, so the split of the swing between the halves changed, and the element rectified. Moving only the 1.3 fF to the substrate onto fb_out turned the drift to -22 mV.
+- **Fix.** The output half is drawn next to the input half, and the midpoint runs between the inn and fb_out lines with no trunk. It now has 2.2 fF in all, and the drift is 2 to 4 mV at every corner.
+
+## Feedback capacitor after extraction
+
+- **Failure.** The extracted core gave a tt gain of 19.50 dB, so the high-C corners would have fallen below 18.5 dB.
+- **Cause.** The drawn plates and their wiring added about 5 fF to the 6.92 um MIM.
+- **Fix.** Cf is a 6.74 um square. The ac bench gives 100.7 fF at tt on the extracted core.
+
+## Open-loop gain of the core
+
+- **Failure.** The core's open-loop gain at 10 Hz was 68.8 dB at slow_cold against the 70 dB budget.
+- **Cause.** The NMOS side of the output set the output resistance. The cascode (4/8 um) had gm/gds near 140 at tt.
+- **Fix.** NMOS cascodes of 8/16 um, with the same W/L so that the fold level stays, and the bias block's matching cascode diode likewise. The gain is 71.8 dB at worst.
+
+## Headroom bench at the crossings
+
+- **Failure.** At ff, 1.62 V and -40 C an operating point solved with the output source already at vcm - 0.3 V put vcm 0.58 V below its level, and a DC sweep from zero failed at two other crossings with a range error in the divider's resistor body.
+- **Fix.** The bench ramps the source in a transient that starts from the operating point at rest and reads the devices at its end. The figures at tt equal those of the operating point within 0.01 mV.
+
+## Supply rejection
+
+- **Failure.** The stretch row (40 dB) is missed: 30.3 dB at fast_hot on the extracted core, against 48 dB for the first cut.
+- **Cause.** Not found. On the schematics at tt the well of the input half on inn costs 5 dB (39.6 against 44.6 dB with it on vdiv) and the longer NMOS cascodes 2 dB. The extracted core loses another 7 dB, which was not traced to a net.
+- **Fix.** None yet. The row gates nothing and is listed in the README.
+
+## Start-up at slow_cold on the first extracted core
+
+- **Failure.** The first extracted core stopped the startup transient at slow_cold with "timestep too small" on vgr, 0.3 us after the ramp.
+- **Cause.** Not found. The same bench ran on the schematics, and it runs on the extracted core as drawn now (26.6 ms), after the midpoint was moved and vgr lost most of its coupling to the midpoint and fb_out.
+- **Fix.** None was made for it. The startup row at every corner in CI shows whether it comes back.
+
+## Crossings of the ranges
+
+`make crossings` ran the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. Every row of those benches held except the two below, which are listed in signoff/pending.
+
+| Row | Worst at the crossings | Where |
+|---|---|---|
+| gain (dB) | 18.76 | slow, 85 C, 1.62 V |
+| upper edge (kHz) | 41.3 | slow, 85 C, 1.98 V, low passives |
+| lower edge at 70 C / 85 C (Hz) | 18.3 / 33.1 | fast, -40 C corner run at those temperatures |
+| THD (dB) | -57.8 | slow, 85 C, 1.98 V, low passives |
+| phase margin (deg) | 84.8 | fast, 85 C, 1.98 V, high passives |
+| start-up (ms) | 30.1 | slow, -40 C, low passives |
+| out - vcm (mV) | 14.1 | slow, 85 C, 1.62 V |
+| tone drift (mV) | 4.2 | fast, -40 C, 1.98 V |
+| headroom (mV) | 21.3, OTA top mirror | slow, 85 C, 1.62 V (20.9 at 1.98 V) |
+| headroom (mV) | 32.3, replica's gate sink | fast, -40 C, 1.62 V |
+| gf at the trough (mV) | -37.3 | fast, -40 C, 1.62 V |
+
+The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vcm + 0.3 V. Moving vbpc gives one of them room only by taking it from the other, which has about 60 mV at fast_hot_low_supply, so no change was made.
