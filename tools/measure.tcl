@@ -227,22 +227,28 @@ proc measure::drift {times means tau} {
     if {$n != [llength $means] || $n < 2} {
         error "drift needs two or more cycle means"
     }
-    set time_sum 0.0
-    set mean_sum 0.0
-    foreach time $times mean $means {
-        set time_sum [expr {$time_sum + $time}]
-        set mean_sum [expr {$mean_sum + $mean}]
+    lassign [fit_line $times $means] slope
+    return [dict create slope $slope shift [expr {$slope * $tau}]]
+}
+
+# Least-squares line through the points: {slope x_average y_average}
+proc measure::fit_line {xs ys} {
+    set n [llength $xs]
+    set x_sum 0.0
+    set y_sum 0.0
+    foreach x $xs y $ys {
+        set x_sum [expr {$x_sum + $x}]
+        set y_sum [expr {$y_sum + $y}]
     }
-    set time_average [expr {$time_sum / $n}]
-    set mean_average [expr {$mean_sum / $n}]
+    set x_average [expr {$x_sum / $n}]
+    set y_average [expr {$y_sum / $n}]
     set covariance 0.0
     set variance 0.0
-    foreach time $times mean $means {
-        set covariance [expr {$covariance + ($time - $time_average) * ($mean - $mean_average)}]
-        set variance [expr {$variance + ($time - $time_average) ** 2}]
+    foreach x $xs y $ys {
+        set covariance [expr {$covariance + ($x - $x_average) * ($y - $y_average)}]
+        set variance [expr {$variance + ($x - $x_average) ** 2}]
     }
-    set slope [expr {$covariance / $variance}]
-    return [dict create slope $slope shift [expr {$slope * $tau}]]
+    return [list [expr {$covariance / $variance}] $x_average $y_average]
 }
 
 # Returns start when the signal never leaves the band after it
@@ -558,20 +564,6 @@ proc measure::line_at {times values from to at} {
         error "window from $from s to $to s holds fewer than two samples"
     }
 
-    set time_sum 0.0
-    set value_sum 0.0
-    foreach time $window_times value $window_values {
-        set time_sum [expr {$time_sum + $time}]
-        set value_sum [expr {$value_sum + $value}]
-    }
-    set time_average [expr {$time_sum / $n}]
-    set value_average [expr {$value_sum / $n}]
-    set covariance 0.0
-    set variance 0.0
-    foreach time $window_times value $window_values {
-        set covariance [expr {$covariance + ($time - $time_average) * ($value - $value_average)}]
-        set variance [expr {$variance + ($time - $time_average) ** 2}]
-    }
-    set slope [expr {$covariance / $variance}]
+    lassign [fit_line $window_times $window_values] slope time_average value_average
     return [expr {$value_average + $slope * ($at - $time_average)}]
 }
