@@ -27,7 +27,8 @@ SIM_CORNER = $(SIM_CORNER_$(CORNER)_$(RES)_$(CAP))
 SIM_BENCHES = $(shell awk '/^\[/ { bench = $$0 == "[[bench]]" } bench && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/megcharge.toml)
 SIM_WITHIN = $(shell awk 'BEGIN { x = ARGV[1]; if (x ~ /^-?[0-9]*[.]?[0-9]+$$/ && x >= $(2) && x <= $(3)) print "ok" }' '$(subst ','\'',$(1))')
 
-# The mismatch rows are left out, and the run gets its own folder to avoid emptying build/signoff, where the sign-off reports are.
+# Hand-written netlists, as drawn blocks are judged by make pex. The mismatch rows are left out, and
+# the run gets its own folder to avoid emptying build/signoff, where the sign-off reports are.
 sim:
 	$(if $(SIM_PASSIVES_$(CORNER)),,$(error CORNER=$(CORNER) is not a process of the configuration (tt, ss or ff)))
 	$(if $(SIM_CORNER),,$(error the configuration has no corner of process $(CORNER) with RES=$(RES) and CAP=$(CAP)))
@@ -35,7 +36,7 @@ sim:
 	$(if $(filter-out $(SIM_BENCHES),$(BENCH)),$(error BENCH names $(filter-out $(SIM_BENCHES),$(BENCH)), not a bench of the configuration ($(SIM_BENCHES))))
 	$(if $(call SIM_WITHIN,$(VDD),1.62,1.98),,$(error VDD=$(VDD) is not a number from 1.62 to 1.98))
 	$(if $(call SIM_WITHIN,$(TEMP),-40,85),,$(error TEMP=$(TEMP) is not a number from -40 to 85))
-	signoff sim signoff/megcharge.toml $(or $(BENCH),$(SIM_BENCHES)) --corner $(SIM_CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 -j $(JOBS) --out build/sim/$(SIM_CORNER)_$(VDD)v_$(TEMP)c
+	signoff sim signoff/megcharge.toml $(or $(BENCH),$(SIM_BENCHES)) --corner $(SIM_CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --schematic --samples 0 -j $(JOBS) --out build/sim/$(SIM_CORNER)_$(VDD)v_$(TEMP)c
 
 # OWN TESTS, THEN SIGN-OFF OF EVERY CONFIGURATION
 test: unit signoff

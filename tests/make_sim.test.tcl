@@ -21,7 +21,7 @@ proc planned {arguments} {
 
 proc command {benches corner vdd temp} {
     return "signoff sim signoff/megcharge.toml [join $benches] --corner $corner --at vdd=$vdd\
-        --at temp=$temp --samples 0 -j 3 --out build/sim/${corner}_${vdd}v_${temp}c"
+        --at temp=$temp --schematic --samples 0 -j 3 --out build/sim/${corner}_${vdd}v_${temp}c"
 }
 
 # make -n sim must print no command and stop with one line naming the value

@@ -93,7 +93,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 ## Crossings of the ranges
 
-`make crossings` ran the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. Every row of those benches held except the two below, which are listed in signoff/pending.
+`make crossings` ran the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. Every row of those benches held except headroom and gf at the trough. The two headroom cases that the sign-off corners do not already show are listed in signoff/pending.
 
 | Row | Worst at the crossings | Where |
 |---|---|---|
@@ -107,6 +107,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 | tone drift (mV) | 4.2 | fast, -40 C, 1.98 V |
 | headroom (mV) | 21.3, OTA top mirror | slow, 85 C, 1.62 V (20.9 at 1.98 V) |
 | headroom (mV) | 32.3, replica's gate sink | fast, -40 C, 1.62 V |
+| headroom (mV) | 23.6, replica's gate sink | slow, -40 C, low passives (as at slow_cold) |
 | gf at the trough (mV) | -37.3 | fast, -40 C, 1.62 V |
 
 The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vcm + 0.3 V. Moving vbpc gives one of them room only by taking it from the other, which has about 60 mV at fast_hot_low_supply, so no change was made.
