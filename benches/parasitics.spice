@@ -4,11 +4,10 @@
 Xwell_div 0 xdut.vdiv sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=80
 Xwell_inn 0 inn sky130_fd_pr__model__parasitic__diode_pd2nw area=12.5 perim=15.6
 Xwell_out 0 out sky130_fd_pr__model__parasitic__diode_pd2nw area=83.6 perim=92.1
-* The pair's well is on an inner net of the core, named xota_tail in the extracted netlist
-* and xota.tail in the schematic. Only one of the two names exists in a run, and the other
-* line leaves its diode on a node of its own.
+* The pair's well is on an inner net of the core, which the extracted netlist names
+* xota_tail. In a run of the hand-written core (make sim) that name does not exist, and the
+* diode sits on a node of its own, which leaves the low-impedance tail without it.
 Xwell_pair 0 xdut.xcore.xota_tail sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=98
-Xwell_pair_schematic 0 xdut.xcore.xota.tail sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=98
 
 * WIRE LOAD
 * Estimate for the vcm line between the reference and the core, which is not drawn
