@@ -509,7 +509,8 @@ sd_to XSF2 [strip_x XSF2 1] fb_out [gap_y fb_out] right
 ring_to XSF2 fb_out [gap_y fb_out] right
 strap XRB
 set x [finger_x XRB [expr {$chain - 1}]]
-stub $x [pad_y XRB] [channel_y XRB gate 0] gf right
+# down to the gap line, so that gf does not run under Cf
+stub $x [pad_y XRB] [gap_y gf] gf right
 stub [finger_x XSF2 0] [pad_y XSF2] [channel_y XRB gate 1] settle_n right
 
 set y_follow [expr {[channel_y XRB gate 1] + 0.6 + 2 * $bus_pitch + [g XGF1 hh]}]
