@@ -29,7 +29,7 @@ First review
      - From a 0 V supply, vcm and inn settle in seconds hot and hours cold, and a startup row on the bias lines alone passed with out at a rail.
      - serious
      - settle_n (active low) closes lvt switches across Rf and Rref during power-up.
-     - startup row on vcm, out and every bias line at every corner (26.6 ms at slow_cold), and startup_gain after the release (case M1).
+     - startup row on vcm, out and every bias line at every corner (25.9 ms at slow_cold), and startup_gain after the release (case M1).
    * - R4
      - A fixed 30 mV plate tone misses 0.3 V peak output by up to 15% at the capacitor corners.
      - serious
@@ -54,12 +54,12 @@ First review
      - The MIM spread puts the high-C corners 0.17 dB from the gain limit, with no budget for loop gain.
      - minor
      - The budget asks 70 dB or more of open-loop gain. Cf is a 6.74 um square, re-centred after extraction.
-     - gain row (18.79 dB worst). The core's own row on its open-loop gain at 10 Hz (``signoff run signoff/megcharge_core.toml``): 71.8 dB at worst, slow_cold.
+     - gain row (18.78 dB worst). The core's own row on its open-loop gain at 10 Hz (``signoff run signoff/megcharge_core.toml``): 71.8 dB at worst, slow_cold.
    * - R9
      - An lvt pair gives about 20 uS at 85 C, fH near 37 kHz and about 330 uV of thermal noise.
      - minor
      - Tail at 2.5 uA.
-     - upper_edge (42.5 kHz at fast_hot) and noise (489 uVrms at fast_hot).
+     - upper_edge (42.6 kHz at fast_hot) and noise (489 uVrms at fast_hot).
    * - R10
      - A 0.35 um res_xhigh_po divider gives 3.1 mV of vcm mismatch.
      - minor
@@ -82,12 +82,12 @@ Second review
      - With static gates, the pseudo-resistor conducts exponentially when the output is its source and saturates otherwise, so each cycle leaves charge on inn and a short tone record hides the drift into clipping.
      - serious
      - The output half of Rf takes its gates from a follower one VSG below the output, with its well on the output, so it saturates in both directions.
-     - tone_drift row (within 30 mV, 4.2 mV worst), from the cycle means over 30 ms and the time constant of the lower edge. Planted fault static_rf_gates, drawn in the schematic and the layout script, fails the thd row (-41.1 dB at tt, and no valid tone at the other corners).
+     - tone_drift row (within 30 mV, 2.4 mV worst), from the cycle means over 30 ms and the time constant of the lower edge. Planted fault static_rf_gates, drawn in the schematic and the layout script, fails the thd row (-41.1 dB at tt, and no valid tone at the other corners).
    * - S2
      - After a knock of three times full scale, a pseudo-resistor with a static gate empties Cf at the rail and then needs about 30 s to refill it, with nothing to trigger settling.
      - serious
      - Rf saturates at the rail as well, so a 5 ms knock moves little charge, and a clamp keeps the open settle switch from leaking into inn while the output sits at a rail. settle_n remains the trigger at power-up.
-     - overload_recovery row at every corner with knocks of both signs (10.2 ms worst, at tt).
+     - overload_recovery row at every corner with knocks of both signs (11.0 ms worst, at tt).
    * - S3
      - A replica that fixes the element current makes Rf proportional to absolute temperature, so the lower edge is highest when cold, where no row looks.
      - moderate
@@ -97,7 +97,7 @@ Second review
      - Pulling pfet_01v8 gates to vss leaves 0.648 V of VSG at 1.62 V, far below threshold at slow_cold, so the 10 pF reference needs seconds to charge.
      - serious
      - The settle switches are pfet_01v8_lvt, which conduct with their gate at vss at slow_cold.
-     - startup row at slow_cold (26.6 ms on the extracted core, most of it the output settling after the release kick).
+     - startup row at slow_cold (25.9 ms on the extracted core, most of it the output settling after the release kick).
 
 
 Review of the first landing
@@ -148,7 +148,7 @@ The landed first cut was run again over mismatch at every corner and read block 
      - A settle_n stuck low passes the startup row, because every DC node already sits at its operating point in settle mode.
      - serious
      - The startup bench steps the plate by 10 mV after the settle record and prints the gain of the output step.
-     - startup_gain row at every corner (18.77 to 21.07 dB). A run with settle_n held low through the record gave -74.6 dB.
+     - startup_gain row at every corner (18.77 to 21.06 dB). A run with settle_n held low through the record gave -74.6 dB.
    * - M2
      - The project's copy of the limits file held the offset row at typical only.
      - serious
@@ -163,7 +163,7 @@ The landed first cut was run again over mismatch at every corner and read block 
      - At slow_cold the output half's gates rest 0.54 V below the output, so at the trough of a 0.3 V tone gf would need -0.19 V and the follower's sink reverses.
      - moderate
      - Not fixed. An lvt output half and follower would sit only 0.2 V below the output when cold, but at 85 C their VSG fell to zero and f_low rose to 64 Hz. A pfet_01v8 unit needs 0.54 V at 1 pA at slow_cold. At the trough the output half is not the half of Rf that limits the current, so the clamp costs little.
-     - gf_trough row (at least 0 mV): -39.6 mV at slow_cold, open in the pending list. THD -62.9 dB and drift 2.1 mV at slow_cold.
+     - gf_trough row (at least 0 mV): -39.6 mV at slow_cold, open in the pending list. THD -61.6 dB and drift -1.0 mV at slow_cold.
    * - M5
      - A model refitted at each corner follows a circuit slip such as a Cf drawn at 5.92 um, so model_gain alone cannot catch it.
      - moderate

@@ -22,7 +22,7 @@ megcharge is a microwatt read-out channel for a capacitive MEMS microphone in SK
 
 Mid-band gain is Cs/Cf, or 20 dB. Both halves of Rf are stacks of the same 0.42/1 um pfet_01v8 unit as the replica, which runs at 1 pA a unit, so each half saturates near a third of that unit current. The input half has static gates, because inn does not move, and its own well on inn, so no junction of the stack conducts from inn to a fixed node. The output half has its gates on gf, which a copy of the replica holds one VSG below the output, and its well on the output. The output swing therefore appears across Rf as drain-source voltage only, and the element conducts the same current in both directions. With static gates on the output half, the element conducts exponentially on the positive half-cycles, and the planted fault that does this (tests/faults) gave -41.1 dB THD at tt.
 
-The input half's well leaks to the substrate when hot, and that current reaches inn through Rf. An n+ diode on the first node of each gate sink (XDR in the bias block, XDG in the feedback network) adds a sink current that grows with the same leakage, so both halves of Rf fall above about 60 C. The lower edge rises from 10 Hz at 27 C to 34 Hz at 85 C at fast_hot, and the output sits 13 mV above vcm there.
+The input half's well leaks to the substrate when hot, and that current reaches inn through Rf. An n+ diode on the first node of each gate sink (XDR in the bias block, XDG in the feedback network) adds a sink current that grows with the same leakage, so both halves of Rf fall above about 60 C. The lower edge rises from 12 Hz at 27 C to 34 Hz at 85 C at fast_hot, and the output sits 13 mV above vcm there.
 
 The OTA and the feedback network are drawn as one core cell (layout/megcharge_core.tcl, picture in doc/megcharge_core.png). Cf is a 6.74 um MIM square, which with its drawn plates gives 100.7 fF at tt on the extracted core.
 
@@ -32,24 +32,24 @@ Figures from `signoff run signoff/megcharge.toml` in a clean clone on 2026-12-23
 
 | Figure | Limit | tt | slow_cold | fast_hot | fast_hot_low_supply |
 |---|---|---|---|---|---|
-| Gain at 1 kHz (dB) | 18.5 to 21.5 | 19.91 | 18.79 | 21.08 | 18.79 |
-| Upper -3 dB edge (kHz) | 20 or more | 49.8 | 58.9 | 42.5 | 53.7 |
-| Lower -3 dB edge at 70 C (Hz) | 20 or less | 15.7 | 13.0 | 18.8 | 14.1 |
+| Gain at 1 kHz (dB) | 18.5 to 21.5 | 19.90 | 18.78 | 21.07 | 18.78 |
+| Upper -3 dB edge (kHz) | 20 or more | 49.9 | 59.0 | 42.6 | 53.8 |
+| Lower -3 dB edge at 70 C (Hz) | 20 or less | 15.6 | 13.0 | 18.7 | 14.0 |
 | Lower -3 dB edge at -40 C and 27 C (Hz) | 20 or less | 10.0 | 8.1 | 12.5 | 9.1 |
-| Lower -3 dB edge at 85 C (Hz) | 40 or less | 28.6 | 24.1 | 33.9 | 25.5 |
+| Lower -3 dB edge at 85 C (Hz) | 40 or less | 28.6 | 24.1 | 33.9 | 25.4 |
 | Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 388 | 306 | 489 | 389 |
-| THD at 0.3 V peak out (dB) | -50 or less | -63.6 | -62.9 | -57.9 | -58.1 |
-| Tone gain in transient (dB) | 18.5 to 21.5 | 19.91 | 18.79 | 21.05 | 18.77 |
+| THD at 0.3 V peak out (dB) | -50 or less | -62.8 | -61.6 | -56.8 | -57.2 |
+| Tone gain in transient (dB) | 18.5 to 21.5 | 19.90 | 18.78 | 21.04 | 18.76 |
 | Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.05 | 2.07 | 2.45 | 2.45 |
 | Phase margin (deg) | 60 or more | 85.7 | 85.3 | 86.1 | 85.0 |
-| Start-up from a 100 us ramp (ms) | 100 or less | 12.1 | 26.6 | 10.6 | 10.5 |
-| Gain of a plate step after start-up (dB, project row) | 18.5 to 21.5 | 19.89 | 18.77 | 21.07 | 18.78 |
+| Start-up from a 100 us ramp (ms) | 100 or less | 13.3 | 25.9 | 10.4 | 10.5 |
+| Gain of a plate step after start-up (dB, project row) | 18.5 to 21.5 | 19.89 | 18.77 | 21.06 | 18.78 |
 | Supply rejection at 1 kHz (dB) | 40 (stretch) | 32.1 | 33.3 | 30.3 | 32.5 |
 | out - vcm at the operating point (mV, project row) | within 20 | 0.11 | 0.03 | 13.2 | 13.4 |
 | vcm - 0.4 VDD (mV, project row) | within 10 | 0.18 | 0.15 | 0.19 | 0.09 |
 | Operating-point move, gmin 1e-15 against 1e-18 S (mV, project row) | 1 or less | 0.11 | 0.11 | 0.04 | 0.04 |
-| Tone drift still to come (mV, project row) | within 30 | 4.2 | 2.1 | 2.2 | 3.0 |
-| Recovery after 5 ms knocks of both signs (ms, project row) | 100 or less | 10.2 | 5.9 | 9.2 | 10.1 |
+| Tone drift still to come (mV, project row) | within 30 | 0.6 | -1.0 | 1.7 | 2.4 |
+| Recovery after 5 ms knocks of both signs (ms, project row) | 100 or less | 11.0 | 6.8 | 9.4 | 10.2 |
 | Least VDS - VDSAT, OTA and bias, output at vcm -+0.3 V (mV, project row) | 50 or more | 85.7 | 23.6 | 61.3 | 60.1 |
 | Least gf under the 0.3 V tone (mV, project row) | 0 or more | 65 | -40 | 294 | 147 |
 
@@ -71,7 +71,7 @@ With settle_n low, lvt PMOS switches short inn to out and vcm to the divider tap
 
 Runs of the startup bench over the hold time on the extracted core, at every corner, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. A hold of 0.14 ms left vcm 15.6 mV short at slow_cold after 150 ms. After the release the output settles within 10 mV in 2.4 to 23 ms, because the release couples a little charge onto inn, which Rf then returns.
 
-If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 10.2 ms at worst, and settle_n is not needed.
+If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 11.0 ms at worst, and settle_n is not needed.
 
 ## Use
 

@@ -60,7 +60,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 - **Failure.** On the first extracted core the tone drift was 48 mV at tt (schematic -1.7 mV) and THD -53.6 dB.
 - **Cause.** The midpoint line ran 20 um between the vgr and inn lines to the far side of the capacitors, and picked up 1.3 fF to the substrate and 4.4 fF to vgr. At 1 kHz a femtofarad is as large as a half of Rf, so the split of the swing between the halves changed, and the element rectified. Moving only the 1.3 fF to the substrate onto fb_out turned the drift to -22 mV.
-- **Fix.** The output half is drawn next to the input half, and the midpoint runs between the inn and fb_out lines with no trunk. It now has 2.2 fF in all, and the drift is 2 to 4 mV at every corner.
+- **Fix.** The output half is drawn next to the input half, and the midpoint runs between the inn and fb_out lines with no trunk. It now has about 2 fF in all, and the drift is within 2.4 mV at every corner.
 
 ## Feedback capacitor after extraction
 
@@ -88,7 +88,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 ## Start-up at slow_cold on the first extracted core
 
 - **Failure.** The first extracted core stopped the startup transient at slow_cold with "timestep too small" on vgr, 0.3 us after the ramp.
-- **Cause.** Not found. The same bench ran on the schematics, and it runs on the extracted core as drawn now (26.6 ms), after the midpoint was moved and vgr lost most of its coupling to the midpoint and fb_out.
+- **Cause.** Not found. The same bench ran on the schematics, and it runs on the extracted core as drawn now (25.9 ms), after the midpoint was moved and vgr lost most of its coupling to the midpoint and fb_out.
 - **Fix.** None was made for it. The startup row at every corner in CI shows whether it comes back.
 
 ## Crossings of the ranges
