@@ -97,14 +97,14 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 | Row | Worst at the crossings | Where |
 |---|---|---|
-| gain (dB) | 18.76 | slow, 85 C, 1.62 V |
-| upper edge (kHz) | 41.3 | slow, 85 C, 1.98 V, low passives |
+| gain (dB) | 18.75 | slow, 85 C, 1.62 V |
+| upper edge (kHz) | 41.4 | slow, 85 C, 1.98 V, low passives |
 | lower edge at 70 C / 85 C (Hz) | 18.3 / 33.1 | fast, -40 C corner run at those temperatures |
-| THD (dB) | -57.8 | slow, 85 C, 1.98 V, low passives |
+| THD (dB) | -56.7 | slow, 85 C, 1.98 V, low passives |
 | phase margin (deg) | 84.8 | fast, 85 C, 1.98 V, high passives |
-| start-up (ms) | 30.1 | slow, -40 C, low passives |
+| start-up (ms) | 28.2 | fast, -40 C, 1.62 V |
 | out - vcm (mV) | 14.1 | slow, 85 C, 1.62 V |
-| tone drift (mV) | 4.2 | fast, -40 C, 1.98 V |
+| tone drift (mV) | -4.0 | slow, -40 C, low passives |
 | headroom (mV) | 21.3, OTA top mirror | slow, 85 C, 1.62 V (20.9 at 1.98 V) |
 | headroom (mV) | 32.3, replica's gate sink | fast, -40 C, 1.62 V |
 | headroom (mV) | 23.6, replica's gate sink | slow, -40 C, low passives (as at slow_cold) |
