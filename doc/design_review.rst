@@ -82,7 +82,7 @@ Second review
      - With static gates, the pseudo-resistor conducts exponentially when the output is its source and saturates otherwise, so each cycle leaves charge on inn and a short tone record hides the drift into clipping.
      - serious
      - The output half of Rf takes its gates from a follower one VSG below the output, with its well on the output, so it saturates in both directions.
-     - tone_drift row (within 30 mV, 2.4 mV worst), from the cycle means over 30 ms and the time constant of the lower edge. Planted fault static_rf_gates, drawn in the schematic and the layout script, fails the thd row (-41.1 dB at tt, and no valid tone at the other corners).
+     - tone_drift row (within 30 mV, 2.4 mV worst), from the cycle means over 30 ms and the time constant of the lower edge. Planted fault static_rf_gates, drawn in the schematic and the layout script, fails the thd row (-40.5 dB at tt, and no valid tone at the other corners).
    * - S2
      - After a knock of three times full scale, a pseudo-resistor with a static gate empties Cf at the rail and then needs about 30 s to refill it, with nothing to trigger settling.
      - serious

@@ -66,7 +66,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 - **Failure.** The extracted core gave a tt gain of 19.50 dB, so the high-C corners would have fallen below 18.5 dB.
 - **Cause.** The drawn plates and their wiring added about 5 fF to the 6.92 um MIM.
-- **Fix.** Cf is a 6.74 um square. The ac bench gives 100.7 fF at tt on the extracted core.
+- **Fix.** Cf is a 6.74 um square. The ac bench reads 101.2 fF at tt on the extracted core, against 101.1 fF for the 6.92 um square on the first cut's schematic.
 
 ## Open-loop gain of the core
 
