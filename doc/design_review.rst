@@ -49,7 +49,7 @@ First review
      - make sim with CORNER, VDD and TEMP alone cannot reach the specification's capacitor corners.
      - serious
      - make sim takes RES and CAP, with defaults from the specification's corner of the process, and refuses values outside the ranges.
-     - tests/make_sim.test.tcl checks the command that ``make -n sim`` gives for every corner and the refusal of each RES and CAP pair without a corner. The ac post prints cf_ff, the sensor's 1 pF over the mid-band gain: 101.1 fF at tt, 115.0 at slow_cold, 88.3 at fast_hot and 115.0 at fast_hot_low_supply on the extracted core (``signoff run`` of the ac bench, loop-gain error of about 1% included).
+     - tests/make_sim.test.tcl checks the command that ``make -n sim`` gives for every corner and the refusal of each RES and CAP pair without a corner. The ac post prints cf_ff, the sensor's 1 pF over the mid-band gain: 101.2 fF at tt, 115.1 at slow_cold, 88.4 at fast_hot and 115.1 at fast_hot_low_supply on the extracted core (``signoff run`` of the ac bench, loop-gain error of about 1% included).
    * - R8
      - The MIM spread puts the high-C corners 0.17 dB from the gain limit, with no budget for loop gain.
      - minor
