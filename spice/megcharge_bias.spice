@@ -48,8 +48,9 @@ XMGN10 gr_n9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.12
 
 * HOT LEAKAGE TRACKING
 * An n+ junction on the stack's first node adds a sink current that grows like the
-* well leakage on inn, so both Rf halves fall when hot. At 85 C it roughly doubles
-* the 20 pA; below 50 C it is negligible. The follower's sink has the same diode.
+* well leakage on inn, so both Rf halves fall when hot. At fast_hot it carries 1.9 pA
+* at 50 C, 12 pA at 70 C and 38 pA at 85 C, beside the stack's 22 pA at 27 C. The
+* follower's sink has the same diode.
 XDR vss gr_n1 sky130_fd_pr__diode_pw2nd_05v5 area=90 perim=38
 
 * PSEUDO-RESISTOR REPLICA

@@ -9,7 +9,7 @@ XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74
 * The well is inn itself. Every junction of the stack then sits at the small VSD of
 * this half, and no conductance runs from inn to a fixed node, which at 85 C would
 * multiply the OTA's offset by about four. The well's own leakage to the substrate
-* moves the output DC level instead, by about 12 mV at 85 C.
+* moves the output DC level instead, by about 13 mV at 85 C.
 XRA1 ra1 vgr inn inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
 XRA2 ra2 vgr ra1 inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
 XRA3 mid vgr ra2 inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42

@@ -22,7 +22,7 @@ megcharge is a microwatt read-out channel for a capacitive MEMS microphone in SK
 
 Mid-band gain is Cs/Cf, or 20 dB. Both halves of Rf are stacks of the same 0.42/1 um pfet_01v8 unit as the replica, which runs at 1 pA a unit, so each half saturates near a third of that unit current. The input half has static gates, because inn does not move, and its own well on inn, so no junction of the stack conducts from inn to a fixed node. The output half has its gates on gf, which a copy of the replica holds one VSG below the output, and its well on the output. The output swing therefore appears across Rf as drain-source voltage only, and the element conducts the same current in both directions. With static gates on the output half, the element conducts exponentially on the positive half-cycles, and the planted fault that does this (tests/faults) gave -40.5 dB THD at tt.
 
-The input half's well leaks to the substrate when hot, and that current reaches inn through Rf. An n+ diode on the first node of each gate sink (XDR in the bias block, XDG in the feedback network) adds a sink current that grows with the same leakage, so both halves of Rf fall above about 60 C. The lower edge rises from 12 Hz at 27 C to 34 Hz at 85 C at fast_hot, and the output sits 13 mV above vcm there.
+The input half's well leaks to the substrate when hot, and that current reaches inn through Rf. An n+ diode on the first node of each gate sink (XDR in the bias block, XDG in the feedback network) adds a sink current that grows with the same leakage, so both halves of Rf fall when hot. At fast_hot the diode carries 1.9 pA at 50 C, 12 pA at 70 C and 38 pA at 85 C, beside the 22 pA of the replica's sink at 27 C (operating points of the schematic core). The lower edge rises from 12 Hz at 27 C to 34 Hz at 85 C at fast_hot, and the output sits 13 mV above vcm there.
 
 The OTA and the feedback network are drawn as one core cell (layout/megcharge_core.tcl, picture in doc/megcharge_core.png). Cf is a 6.74 um MIM square, whose drawn plates bring the feedback capacitance that the ac bench reads at tt to 101.2 fF on the extracted core (the sensor's 1 pF over the mid-band gain, which includes a loop-gain error near 1%).
 
