@@ -124,8 +124,8 @@ case post_noise_missing_divider_fails {
 
 # TONE
 
-proc tone_folder {fundamental {wave 1}} {
-    set folder [run_folder "plate_peak_v = 0.03\ntau_s = 0.5"]
+proc tone_folder {fundamental {wave 1} {target "target_peak_v = 0.3"}} {
+    set folder [run_folder "plate_peak_v = 0.03\ntau_s = 0.5\n$target"]
     lassign [spectrum_of $fundamental] freqs mags
     write_table [file join $folder tone_spectrum.txt] {frequency mag} [list $freqs $mags]
     if {$wave} {
@@ -164,6 +164,18 @@ case post_tone_amplitude_outside {
     absent $output gain_db
     absent $output thd_db
     near [figure_of $output drift_mv] -200.0 2.0 drift_mv
+}
+
+case post_tone_other_target {
+    set output [post_output [tone_folder 0.100 1 "target_peak_v = 0.1"] tone 0]
+    near [figure_of $output gain_db] [expr {20 * log10(0.1 / 0.03)}] 0.001 gain_db
+    near [figure_of $output thd_db] [expr {20 * log10(sqrt(0.0015 ** 2 + 0.003 ** 2) / 0.1)}] 0.01 thd_db
+    set output [post_output [tone_folder 0.300 1 "target_peak_v = 0.1"] tone 0]
+    absent $output gain_db
+}
+
+case post_tone_missing_target_fails {
+    post_output [tone_folder 0.300 1 ""] tone 1
 }
 
 case post_tone_missing_wave_fails {

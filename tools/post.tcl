@@ -83,12 +83,13 @@ proc post::bench_tone {} {
     set amplitudes [measure::harmonics [measure::column $spectrum frequency] \
         [measure::column $spectrum mag] 1000.0 9]
     set fundamental [lindex $amplitudes 0]
+    set target [positive target_peak_v [logged target_peak_v]]
     emit fund_peak_v $fundamental
-    if {abs($fundamental - 0.300) <= 0.003} {
+    if {abs($fundamental - $target) <= 0.01 * $target} {
         emit gain_db [expr {20.0 * log10($fundamental / $plate)}]
         emit thd_db [measure::thd_db $amplitudes]
     } else {
-        no_figures "fundamental [format %.4g $fundamental] V is outside 1% of 0.300 V"
+        no_figures "fundamental [format %.4g $fundamental] V is outside 1% of [format %.3f $target] V"
     }
 
     set wave [table tone_wave.txt]
