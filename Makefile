@@ -69,8 +69,20 @@ CROSSINGS = $(shell awk '$$1 == "name" && $$3 !~ /crossings/ { gsub(/"/, "", $$3
 crossings: gds
 	signoff sim benches/crossings.toml ac loop tone startup headroom --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
 
+# MODEL AGAINST THE TRANSISTORS AT EVERY CORNER, CORE EXTRACTED
+MODEL_CORNERS = tt,slow_cold,fast_hot,fast_hot_low_supply
+
+model-check: gds
+	signoff sim signoff/megcharge.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model-check
+
+# THD AGAINST AMPLITUDE AND LONG SPECTRA FROM THE MODEL
+# The tone bench runs at slow_cold at three amplitudes to check the fitted curvature.
+sweeps: model-check
+	signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --samples 0 -j $(JOBS) --out build/sweeps/transistors
+	tclsh tools/sweeps.tcl build/model-check/spec/model build/sweeps/transistors slow_cold build/sweeps doc/sweeps.md
+
 # PARTS NOT BUILT YET
-model-check sweeps datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 
