@@ -8,7 +8,7 @@ JOBS ?= 3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff gds layout pex crossings model-check sweeps datasheet clean
+.PHONY: sim test unit signoff gds layout pex crossings flow model-check sweeps datasheet clean
 
 comma := ,
 
@@ -68,6 +68,10 @@ CROSSINGS = $(shell awk '$$1 == "name" && $$3 !~ /crossings/ { gsub(/"/, "", $$3
 
 crossings: gds
 	signoff sim benches/crossings.toml ac loop tone startup headroom --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
+
+# CONTROL BLOCK THROUGH THE STOCK FLOW
+flow:
+	tclsh flow/run.tcl build/flow
 
 # MODEL AGAINST THE TRANSISTORS AT EVERY CORNER, CORE EXTRACTED
 MODEL_CORNERS = tt,slow_cold,fast_hot,fast_hot_low_supply
