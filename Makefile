@@ -8,7 +8,7 @@ JOBS ?= 3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff gds layout pex crossings flow model-check sweeps datasheet clean
+.PHONY: sim test unit signoff gds layout pex crossings flow model-check sweeps plots datasheet clean
 
 comma := ,
 
@@ -84,6 +84,10 @@ model-check: gds
 sweeps: model-check
 	signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --samples 0 -j $(JOBS) --out build/sweeps/transistors
 	tclsh tools/sweeps.tcl build/model-check/spec/model build/sweeps/transistors slow_cold build/sweeps doc/sweeps.md
+
+# DATASHEET PLOTS
+plots: sweeps
+	tclsh tools/plots.tcl build/model-check/spec/model build/sweeps doc/plots
 
 # PARTS NOT BUILT YET
 datasheet:

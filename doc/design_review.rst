@@ -148,7 +148,7 @@ The landed first cut was run again over mismatch at every corner and read block 
      - A settle_n stuck low passes the startup row, because every DC node already sits at its operating point in settle mode.
      - serious
      - The startup bench steps the plate by 10 mV after the settle record and prints the gain of the output step.
-     - startup_gain row at every corner (18.77 to 21.06 dB). A run with settle_n held low through the record gave -74.6 dB.
+     - startup_gain row at every corner (18.77 to 21.06 dB). A run with settle_n held low through the record gave -74.6 dB. The model holds its output at vcm while settle_n is low, and the control block's testbench stops the clock mid-count and checks that settle_n and the model's output stay put. Planted fault ctrl_count_never_ends (a count that never reaches its end) fails the testbench with 5 failed checks.
    * - M2
      - The project's copy of the limits file held the offset row at typical only.
      - serious
@@ -163,11 +163,11 @@ The landed first cut was run again over mismatch at every corner and read block 
      - At slow_cold the output half's gates rest 0.54 V below the output, so at the trough of a 0.3 V tone gf would need -0.19 V and the follower's sink reverses.
      - moderate
      - Not fixed. An lvt output half and follower would sit only 0.2 V below the output when cold, but at 85 C their VSG fell to zero and f_low rose to 64 Hz. A pfet_01v8 unit needs 0.54 V at 1 pA at slow_cold. At the trough the output half is not the half of Rf that limits the current, so the clamp costs little.
-     - gf_trough row (at least 0 mV): -39.6 mV at slow_cold, open in the pending list. THD -61.6 dB and drift -1.0 mV at slow_cold.
+     - gf_trough row (at least 0 mV): -39.6 mV at slow_cold, open in the pending list. The tone bench at slow_cold on the extracted core (``make sweeps``) gave THD of -64.3, -61.6 and -44.8 dB and drift of -1.1, -1.0 and 0.3 mV at 0.1, 0.3 and 0.45 V peak. Above 0.3 V the clamp shows, and the model's fitted curvature (-57.7 dB at 0.45 V) does not follow it (doc/sweeps.md).
    * - M5
      - A model refitted at each corner follows a circuit slip such as a Cf drawn at 5.92 um, so model_gain alone cannot catch it.
      - moderate
-     - For the model's work: the model's own gain, fL, fH and THD get rows at the specification's limits, with a planted fault on Cf.
-     - Waits for the model, listed in the pending list (fault_model_figure).
+     - The model bench prints the model's own gain, fL, fH, noise and THD from runs in Icarus, and project rows hold them to the specification's limits. A planted fault draws Cf at 5.92 um in the schematic and the layout script.
+     - model_own_gain, model_upper_edge, model_lower_edge (70 C), model_lower_edge_hot, model_noise and model_thd at every corner (``make model-check``). Planted fault cf_drawn_small: the model's gain read 22.05 dB at tt against 21.5, while model_gain stayed at 0.007 dB.
 
 The drawn core added cases of its own, each with a note in the design notes: the extracted midpoint of Rf (drift of 48 mV until the output half was drawn beside the input half), Cf re-centred to a 6.74 um square after extraction, and NMOS cascodes lengthened for the 70 dB open-loop budget (71.8 dB at slow_cold on the extracted core).

@@ -111,3 +111,15 @@ Failures met while building the first cut, each with its cause and the fix that 
 | gf at the trough (mV) | -37.3 | fast, -40 C, 1.62 V |
 
 The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vcm + 0.3 V. Moving vbpc gives one of them room only by taking it from the other, which has about 60 mV at fast_hot_low_supply, so no change was made.
+
+## Noise shape of the model at 85 C
+
+- **Failure.** The first model shaped its noise as white plus 1/f, both passed through the channel's two edges. At fast_hot its density fell 3.6 dB below the .noise result at 20 Hz, and its integrated noise was 473 uVrms against 489 (model bench, core extracted).
+- **Cause.** The feedback resistor's noise current flows into Rf in parallel with Cf, so at the output it is flat below fL and falls above it. The high-pass that shapes the amplifier's noise removes it. At 85 C Rf is small, fL is 34 Hz, and this term carries the density at the bottom of the band.
+- **Fix.** A third term (NOISE_LOW) low-passed at F_LOW and fitted with the other two by least squares on the relative error, each term kept at zero or above. The worst density error over 20 Hz to 20 kHz is now 0.13 dB or less at the four corners (`make model-check`).
+
+## Curvature of the model away from 0.3 V
+
+- **Failure.** The model's square and cube terms come from the second and third harmonics of the transistors' tone at 0.3 V peak. At slow_cold the transistors gave -64.3, -61.6 and -44.8 dB of THD at 0.1, 0.3 and 0.45 V peak, and the model -71.7, -61.8 and -57.7 dB (`make sweeps`, core extracted).
+- **Cause.** Below 0.3 V the second harmonic grows about as the amplitude to the power 1.2, not as its square, because the pseudo-resistor is driven far beyond kT/q already and does not behave as a polynomial. Above 0.3 V at slow_cold the follower's sink reverses at the trough (design review M4, row gf_trough), which adds distortion the model has no term for.
+- **Fix.** None in the model. The curvature is fitted at the amplitude that the specification binds, where model and transistors agree within 0.3 dB of THD at every corner, and doc/sweeps.md marks the model's THD at other amplitudes as the model's own.
