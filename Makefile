@@ -80,19 +80,21 @@ model-check: gds
 	signoff sim signoff/megcharge.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model-check
 
 # THD AGAINST AMPLITUDE AND LONG SPECTRA FROM THE MODEL
-# The tone bench runs at slow_cold at three amplitudes to check the fitted curvature.
+# The tone bench runs at slow_cold at three amplitudes to check the fitted curvature. Its exit status
+# is ignored, because the thd row's limit belongs to 0.3 V and 0.45 V misses it; sweeps.tcl fails
+# unless every amplitude has its figures.
 sweeps: model-check
-	signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --samples 0 -j $(JOBS) --out build/sweeps/transistors
+	-signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --samples 0 -j $(JOBS) --out build/sweeps/transistors
 	tclsh tools/sweeps.tcl build/model-check/spec/model build/sweeps/transistors slow_cold build/sweeps doc/sweeps.md
 
 # DATASHEET PLOTS
-plots: sweeps
-	tclsh tools/plots.tcl build/model-check/spec/model build/sweeps doc/plots
+# Gain and noise from the model bench's transistor runs in the channel sign-off, THD from the sweeps
+plots: pex sweeps
+	tclsh tools/plots.tcl build/signoff/megcharge/spec/model build/sweeps doc/plots
 
-# PARTS NOT BUILT YET
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# DATASHEET FROM THE LAST RUNS
+datasheet: layout plots
+	tclsh tools/datasheet.tcl build/signoff/megcharge build/signoff/megcharge_core tools/datasheet_template.md doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] model.tcl]
 namespace eval sweeps {
     variable amplitudes {0.03 0.05 0.1 0.15 0.2 0.3 0.4 0.45 0.5 0.6}
     variable thd_limit -50.0
+    variable transistor_amplitudes {0.1 0.3 0.45}
 
     # long record: 2^19 samples at 2 us, Welch segments of 2^16 (7.6 Hz bins)
     variable long_step 2.0e-6
@@ -128,7 +129,7 @@ so its drift stays near zero."
         if {$model_row eq ""} {
             error "the model sweep has no amplitude of $peak V"
         }
-        set thd [expr {[dict exists $figures thd_db] ? [format %.1f [measure::figure $figures thd_db]] : "none"}]
+        set thd [format %.1f [measure::figure $figures thd_db]]
         lappend lines "| $peak | $thd | [format %.1f [lindex $model_row 2]] |\
 [format %.2f [measure::figure $figures drift_mv]] | [format %.2f [lindex $model_row 3]] |"
     }
@@ -183,6 +184,7 @@ proc sweeps::order {corners} {
 # MAIN
 
 proc sweeps::main {arguments} {
+    variable transistor_amplitudes
     if {[llength $arguments] != 5} {
         error "usage: sweeps.tcl MODEL_RUNS TRANSISTOR_RUNS TRANSISTOR_CORNER OUT SUMMARY"
     }
@@ -222,7 +224,13 @@ proc sweeps::main {arguments} {
         puts "sweeps $corner: done"
     }
 
-    set text [summary $corners $results [transistor_points $transistor_runs] $transistor_corner]
+    set points [transistor_points $transistor_runs]
+    foreach peak $transistor_amplitudes {
+        if {[lsearch -real -index 0 $points $peak] < 0} {
+            error "no tone run at $peak V under $transistor_runs"
+        }
+    }
+    set text [summary $corners $results $points $transistor_corner]
     set channel [open $summary_path w]
     puts $channel $text
     close $channel

@@ -1,0 +1,102 @@
+# megcharge datasheet
+
+This file is written by tools/datasheet.tcl from tools/datasheet_template.md (`make datasheet`). Edit those, not this file.
+
+megcharge is a microwatt read-out channel for a capacitive MEMS microphone, in SKY130 with 1.8 V devices. A single-stage charge amplifier with a pfet_01v8_lvt input pair and a folded cascode turns the sensor's charge into a voltage on a 100 fF MIM feedback capacitor. A gate-biased pfet_01v8 pseudo-resistor in parallel with it sets the DC level of the sensor node, so the channel needs no clock and no reset switch in normal operation. The output drives the 2 pF input of an ADC directly. A small control block holds the channel in settle mode for 2 ms after reset.
+
+## Runs
+
+Every figure below names the run that made it.
+
+| Run | Command | Netlists | Verdict |
+|---|---|---|---|
+| channel | `signoff run signoff/megcharge.toml` on commit {{commit}} | core (OTA and feedback network) extracted from its layout, capacitance only; bias and reference blocks as schematics with estimated wire loads; model rows from the real-number model in Icarus, fitted on those netlists at each corner; logic rows from Icarus and the OpenROAD flow | SIGNOFF {{verdict megcharge}} |
+| core | `signoff run signoff/megcharge_core.toml` on commit {{commit}} | core extracted, DRC and LVS | SIGNOFF {{verdict megcharge_core}} |
+| sweeps | `make sweeps` | model at each corner, and the tone bench on the extracted core at slow_cold | doc/sweeps.md |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | input | 100 nA sunk from vdd into the block |
+| inn | analog | sensor node, a virtual ground at 0.4 VDD |
+| out | analog | output, 0.4 VDD at rest, 0.3 V peak full scale, 2 pF load |
+| settle_n | input | active low; low from power-up for 0.16 ms or more, then at VDD |
+
+The control block (rtl/megcharge_ctrl.sv) drives settle_n.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | always-on 32.768 kHz clock |
+| rst_n | input | asynchronous reset, active low |
+| settle_n | output | low from reset until 66 rising clock edges after rst_n rises (2.01 ms), then high until the next reset |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V, 1.8 V typical |
+| Temperature | -40 to 85 C |
+| Bias current | 100 nA into ibias |
+| Sensor | 1 pF sense capacitor with 2 pF to ground, far plate driven through 1 kOhm |
+| Load | 2 pF |
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| slow_cold | slow | 1.62 V | -40 C | high |
+| fast_hot | fast | 1.98 V | 85 C | low |
+| fast_hot_low_supply | fast | 1.62 V | 85 C | high |
+
+## Results
+
+Channel run, every row of the specification and of the project. Limits are the specification's (project rows hold our own). "Other points" are runs at another temperature or the statistic of a mismatch run of 30 fixed-seed samples. A stretch row gates nothing.
+
+{{results_table megcharge}}
+
+Core run, on the extracted core alone:
+
+{{results_table megcharge_core}}
+
+The core cell is {{reported megcharge_core megcharge_core.area_um2 %.0f}} um^2, DRC-clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (core run).
+
+## Plots
+
+Gain from the sensor plate to the output at each corner, from the model bench's .ac run on the extracted core (channel run):
+
+![Gain against frequency](plots/gain.png)
+
+Output noise density from .noise at each corner (channel run):
+
+![Output noise density](plots/noise.png)
+
+THD against output amplitude from the model, with the tone bench's points at slow_cold (sweeps run):
+
+![THD against amplitude](plots/thd.png)
+
+The drawn core (layout/megcharge_core.tcl):
+
+![Core layout](megcharge_core.png)
+
+## Design choices that SKY130 forces
+
+### Input headroom at 1.62 V, slow and cold
+
+The input pair sits at vcm, 0.4 VDD, which leaves 0.97 V above it at 1.62 V for the pair's source-gate voltage and the tail. At the slow corner and -40 C a pfet_01v8 needs 0.93 to 1.11 V of VSG at 1 uA, so its tail would have no headroom at all. The pair is therefore pfet_01v8_lvt, which needs about 0.62 V there, and no bias branch stacks two PMOS diodes. In the channel run the OTA's least VDS - VDSAT at slow_cold is {{ota_headroom megcharge slow_cold}} mV over both output extremes (vcm -0.3 V and +0.3 V), and the gain there is {{fig megcharge gain slow_cold %.2f}} dB with {{fig megcharge thd slow_cold %.1f}} dB of THD. The least headroom over the whole channel at slow_cold is {{fig megcharge headroom slow_cold %.1f}} mV, in the replica's gate sink of the bias block, below the project's 50 mV row and open in signoff/pending.
+
+### Pseudo-resistors when hot, and the DC shift from leakage
+
+A pseudo-resistor's value falls by decades from -40 to 85 C, and junction leakage grows by decades over the same range, so both the lower edge and the DC level of the sensor node move when hot. Rf is biased from a replica, so that it stays within a window at every corner: the lower edge is {{fig megcharge lower_edge {slow_cold temp=-40} %.1f}} Hz at slow_cold and -40 C, {{fig megcharge lower_edge {fast_hot temp=70} %.1f}} Hz at fast_hot and 70 C (limit 20 Hz) and {{fig megcharge lower_edge_hot {fast_hot temp=85} %.1f}} Hz at fast_hot and 85 C (limit 40 Hz). Leakage into the input node would be multiplied by Rf, so the input half of Rf sits in its own well on inn, and no junction of that stack conducts from inn to a fixed node. The well's own leakage to the substrate reaches inn through Rf. An n+ diode on the first node of each gate sink adds a current that grows with the same leakage, so both halves of Rf fall when hot and the shift stays bounded: the output sits {{fig megcharge dc_out fast_hot %.1f}} mV above vcm at fast_hot and {{fig megcharge dc_out fast_hot_low_supply %.1f}} mV at fast_hot_low_supply (limit 20 mV, project row), against {{fig megcharge dc_out tt %.2f}} mV at tt. The output offset over mismatch is {{fig megcharge offset_sigma {fast_hot_low_supply, sigma of 30 samples} %.2f}} mV sigma at fast_hot_low_supply (limit 5 mV).
+
+### Gain set by the MIM capacitor's absolute value
+
+The gain is the sensor's capacitance over Cf. The sensor is off chip and does not track the MIM capacitor, whose area capacitance moves by about 11% either way over the corners, so the gain moves with Cf alone. Cf is a 6.74 um square, re-centred after extraction, because the drawn plates add about 5 fF. The ac bench reads the sensor's 1 pF over the mid-band gain as {{printed megcharge ac tt cf_ff %.1f}} fF at tt, {{printed megcharge ac slow_cold cf_ff %.1f}} fF at slow_cold and {{printed megcharge ac fast_hot cf_ff %.1f}} fF at fast_hot (loop-gain error of about 1% included), and the gain is {{fig megcharge gain fast_hot %.2f}} dB at the low-capacitance corner and {{fig megcharge gain slow_cold %.2f}} dB at the high one, inside the 18.5 to 21.5 dB window.
+
+## Using settle_n
+
+At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. The shortest hold that met the startup row at every corner was 0.16 ms from the start of a 100 us supply ramp, in runs of the startup bench over the hold time on the extracted core, outside CI.
+
+Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core outside CI. Until then the channel sits away from its operating point.
+
+settle_n is not needed after an overload. After the plate has been stepped by +0.1 V and then -0.1 V for 5 ms each, the output returns within 10 mV of its operating point in {{lindex [worst megcharge overload_recovery] 0}} ms at worst ({{lindex [worst megcharge overload_recovery] 1}}, channel run).
