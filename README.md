@@ -28,34 +28,53 @@ The OTA and the feedback network are drawn as one core cell (layout/megcharge_co
 
 ## Results
 
-Figures from `signoff run signoff/megcharge.toml` in a clean clone on 2026-12-23, with the core (OTA and feedback network) from its extracted layout, capacitance only, and the bias and reference blocks as schematics. The bench-side well diodes of benches/parasitics.spice carry the drawn well areas of the core. signoff's own table labels these mixed netlists "schematic".
+doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet`. The headline figures below come from `signoff run signoff/megcharge.toml` in a clean clone on 2026-12-23, with the core (OTA and feedback network) from its extracted layout, capacitance only, and the bias and reference blocks as schematics.
 
-| Figure | Limit | tt | slow_cold | fast_hot | fast_hot_low_supply |
-|---|---|---|---|---|---|
-| Gain at 1 kHz (dB) | 18.5 to 21.5 | 19.90 | 18.78 | 21.07 | 18.78 |
-| Upper -3 dB edge (kHz) | 20 or more | 49.9 | 59.0 | 42.6 | 53.8 |
-| Lower -3 dB edge at 70 C (Hz) | 20 or less | 15.6 | 13.0 | 18.7 | 14.0 |
-| Lower -3 dB edge at -40 C and 27 C (Hz) | 20 or less | 10.0 | 8.1 | 12.5 | 9.1 |
-| Lower -3 dB edge at 85 C (Hz) | 40 or less | 28.6 | 24.1 | 33.9 | 25.4 |
-| Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 388 | 306 | 489 | 389 |
-| THD at 0.3 V peak out (dB) | -50 or less | -62.8 | -61.6 | -56.8 | -57.2 |
-| Tone gain in transient (dB) | 18.5 to 21.5 | 19.90 | 18.78 | 21.04 | 18.76 |
-| Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.05 | 2.07 | 2.45 | 2.45 |
-| Phase margin (deg) | 60 or more | 85.7 | 85.3 | 86.1 | 85.0 |
-| Start-up from a 100 us ramp (ms) | 100 or less | 13.3 | 25.9 | 10.4 | 10.5 |
-| Gain of a plate step after start-up (dB, project row) | 18.5 to 21.5 | 19.89 | 18.77 | 21.06 | 18.78 |
-| Supply rejection at 1 kHz (dB) | 40 (stretch) | 32.1 | 33.3 | 30.3 | 32.5 |
-| out - vcm at the operating point (mV, project row) | within 20 | 0.11 | 0.03 | 13.2 | 13.4 |
-| vcm - 0.4 VDD (mV, project row) | within 10 | 0.18 | 0.15 | 0.19 | 0.09 |
-| Operating-point move, gmin 1e-15 against 1e-18 S (mV, project row) | 1 or less | 0.11 | 0.11 | 0.04 | 0.04 |
-| Tone drift still to come (mV, project row) | within 30 | 0.6 | -1.0 | 1.7 | 2.4 |
-| Recovery after 5 ms knocks of both signs (ms, project row) | 100 or less | 11.0 | 6.8 | 9.4 | 10.2 |
-| Least VDS - VDSAT, OTA and bias, output at vcm -+0.3 V (mV, project row) | 50 or more | 85.7 | 23.6 | 61.3 | 60.1 |
-| Least gf under the 0.3 V tone (mV, project row) | 0 or more | 65 | -40 | 294 | 147 |
+| Figure | Limit | Worst | Corner |
+|---|---|---|---|
+| Gain at 1 kHz (dB) | 18.5 to 21.5 | 18.78 and 21.07 | fast_hot_low_supply, fast_hot |
+| Upper -3 dB edge (kHz) | 20 or more | 42.6 | fast_hot |
+| Lower -3 dB edge up to 70 C (Hz) | 20 or less | 18.7 | fast_hot at 70 C |
+| Lower -3 dB edge at 85 C (Hz) | 40 or less | 33.9 | fast_hot |
+| Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 489 | fast_hot |
+| THD at 0.3 V peak out (dB) | -50 or less | -56.8 | fast_hot |
+| Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.45 | fast_hot_low_supply |
+| Quiescent power (uW) | 14 or less | 10.85 | tt |
+| Phase margin (deg) | 60 or more | 85.0 | fast_hot_low_supply |
+| Start-up from a 100 us ramp (ms) | 100 or less | 25.9 | slow_cold |
+| Model against transistors, 1 kHz gain (dB) | 0.3 or less | 0.010 | fast_hot_low_supply |
+| Supply rejection at 1 kHz (dB) | 40 (stretch) | 30.3 | fast_hot |
 
-At tt only: quiescent power 10.85 uW (limit 14). The mean plus three sigma of the lower edge over 30 mismatch samples at fast_hot and -40 C is 17.1 Hz (project row, limit 20). The headroom row misses at slow_cold, where the drain-end unit of the replica's gate sink has 23.6 mV, and the gf row misses there too. Both are open in signoff/pending with their reasons. The model's gain agreement and the control block's rows are not measured, because those parts are not built yet.
+The headroom row misses at slow_cold, where the drain-end unit of the replica's gate sink has 23.6 mV against 50, and the gf row misses there too (-40 mV against 0). Both are open in signoff/pending with their reasons. The core alone (`signoff run signoff/megcharge_core.toml`) is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS and has 71.8 dB of open-loop gain at worst.
 
-The core alone (`signoff run signoff/megcharge_core.toml`, same day) is DRC-clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS. Its open-loop gain at 10 Hz on the extracted netlist is 72.4 dB at tt, 71.8 at slow_cold, 72.6 at fast_hot and 71.9 at fast_hot_low_supply (project row, 70 dB or more). The cell is 26,100 um^2.
+## Model
+
+model/megcharge.sv is a real-number model of the channel for chip-level simulation in Icarus Verilog. It carries the mid-band gain, first-order edges at fL and fH (bilinear, prewarped), square and cube terms on the output swing, and seeded noise in three parts (white and 1/f from the amplifier, which pass both edges, and the feedback resistor's, which is flat below fL). While settle_n is low its output is held at vcm.
+
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| GAIN | mid-band gain, out over plate, with its sign | .ac at 1 kHz, divided by the edges' loss there |
+| F_LOW, F_HIGH | -3 dB edges against the 1 kHz gain | .ac |
+| SQUARE, CUBIC | output curvature | second and third harmonics of the 0.3 V tone |
+| NOISE_WHITE, NOISE_FLICKER, NOISE_LOW | noise densities at the output | .noise, least squares on the relative error |
+| VCM | output level | operating point |
+| STEP, SEED, NOISE_ON | update interval, noise seed, noise switch | chosen by the user |
+
+The model bench (`tclsh tools/model.tcl`, bench model) runs benches/model_fit.sp on the same netlists as the channel's sign-off at the corner it is given, fits the parameters, runs the model in Icarus (benches/model_tb.sv) and prints gain_error_db against the transistors' tone at 0.3 V peak, and the model's own gain, edges, noise and THD, which project rows hold to the specification's limits. `make model-check` runs it at every corner, and `make sweeps` records THD against amplitude and long spectra from the model into doc/sweeps.md. The model's curvature is fitted at 0.3 V, and it does not follow the transistors at other amplitudes (doc/sweeps.md and the design notes).
+
+## Control block
+
+rtl/megcharge_ctrl.sv holds settle_n low after reset and releases it after a fixed count of the always-on clock.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | always-on 32.768 kHz clock |
+| rst_n | input | asynchronous reset, active low |
+| settle_n | output | low from the assertion of reset to the end of the count, then high until the next reset |
+
+Reset clears the block at once. Its release passes through two flip-flops, so the count starts on a whole cycle, and settle_n rises on the 66th rising edge of clk after rst_n rises (two edges of release and HOLD_CYCLES = 64 counts), or 2.01 ms. A stopped clock stops the count, and settle_n stays low until the clock runs again and the count ends. settle_n comes straight from a flip-flop.
+
+The bench ctrl (`tclsh tools/ctrl.tcl`) runs the self-checking testbench around the model (benches/ctrl_tb.sv) and the reset test (benches/ctrl_reset_tb.sv) in Icarus and prints failures and unknown_outputs. The bench ctrl_flow (`tclsh flow/run.tcl`, or `make flow`) hardens the block with the kit's stock OpenROAD flow for sky130hd on a 50 um square die with a 39.6 by 38.1 um core: 30 standard cells beside taps and fill (9 flip-flops, 14 logic cells, 4 clock buffers and 3 buffers from timing repair), at 33% utilisation. Timing is repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and the routed block is then timed with its extracted parasitics at each corner alone with a 5% derate. Hold slack is 0.61 ns at the slow corner and 0.15 ns at the fast one. Setup slack exceeds 15 us at both, because each port is given half a period outside the block. The route has no DRC, antenna, slew, capacitance or fanout violation. Both corners read the one set of parasitics that the flow extracts with the platform's OpenRCX rules.
 
 ## Ports of the top cell
 
@@ -75,7 +94,7 @@ If settle_n is never asserted (tied to the supply), vcm reaches its level throug
 
 ## Use
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic and KLayout (for the core's DRC and LVS), Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off tool of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic and KLayout (for the core's DRC and LVS), Icarus Verilog 13 (the model, the control block's testbenches and its place in the startup bench), Yosys and OpenROAD with its flow scripts under `$FLOW_HOME` (the control block's flow), ImageMagick with the DejaVu fonts (the datasheet's plots), Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off tool of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 ```
 apt-get install tcl8.6 tcllib make patch
@@ -89,6 +108,10 @@ make test
 | `make pex` | the whole-channel sign-off with the extracted core |
 | `make sim` | every bench at one point through `signoff sim`, mismatch rows left out, results in build/sim/ |
 | `make crossings` | the shortest bench of each block at six crossings of the ranges (benches/crossings.toml), results in build/crossings/ |
+| `make model-check` | the model bench at every corner on the extracted core, results in build/model-check/ |
+| `make sweeps` | THD against amplitude and long spectra from the model at every corner, and the tone bench at slow_cold at 0.1, 0.3 and 0.45 V peak, into build/sweeps/ and doc/sweeps.md |
+| `make flow` | the control block through the stock OpenROAD flow, results in build/flow/ |
+| `make datasheet` | the two sign-off runs, the sweeps and the plots, then doc/datasheet.md from their results (about 20 minutes) |
 
 `make sim` runs at typical (CORNER=tt VDD=1.8 TEMP=27) unless told otherwise, for example `make sim CORNER=ss VDD=1.62 TEMP=-40`, and `BENCH="ac noise"` picks benches. CORNER is the process (tt, ss or ff), and with RES and CAP it selects a corner of the configuration. RES and CAP default to the specification's corner of that process (ss high, ff low, tt nominal), so `CORNER=ff` runs fast_hot and `CORNER=ff RES=high CAP=high` runs fast_hot_low_supply. VDD and TEMP replace that corner's supply and temperature. A process or RES and CAP pair with no corner in the configuration, an unknown bench, a supply outside 1.62 to 1.98 V, a temperature outside -40 to 85 C and a value that is not a number are refused in one line before anything runs.
 
@@ -96,7 +119,6 @@ make test
 
 signoff/pending lists what is not met or not built, and CI prints it. At present:
 
-- The real-number model and its bench, the control block with its benches and flow, the sweeps and the datasheet are not built, and the planted faults for the model and the logic wait for them.
 - The headroom row misses at slow_cold (23.6 mV against 50, in the replica's gate sink) and the gf row misses there (-40 mV against 0).
 - Two crossings are open: the OTA's top mirror has 21 mV of headroom at ss, 85 C, and the replica's gate sink 32 mV at ff, 1.62 V, -40 C.
 - The supply rejection stretch row (40 dB) is missed at every corner, 30 dB at worst.
@@ -108,7 +130,10 @@ signoff/pending lists what is not met or not built, and CI prints it. At present
 | spice/ | one subcircuit a block (bias, OTA, feedback network, common-mode reference), the core cell and the top cell |
 | layout/ | the Magic script that draws the core, and the script for its picture |
 | benches/ | ngspice decks, the sensor model, the bench-side well diodes and the crossing corners |
-| tools/ | the measurement code behind the benches |
-| tests/ | tests of the measurement code and of `make sim`, their cases and the planted faults |
+| model/ | the real-number model |
+| rtl/ | the control block |
+| flow/ | the control block's configuration for the stock OpenROAD flow, and the script that runs and times it |
+| tools/ | the measurement code behind the benches, the model's fit, the sweeps, the plots and the datasheet's generator with its template |
+| tests/ | tests of that code and of `make sim`, their cases and the planted faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes and the picture of the core |
+| doc/ | datasheet (generated), sweeps summary (generated), plots, design review table, design notes and the picture of the core |
