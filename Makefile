@@ -8,7 +8,7 @@ JOBS ?= 3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff gds layout pex crossings flow model-check sweeps plots datasheet clean
+.PHONY: sim test unit signoff gds layout pex crossings ctrl flow model-check sweeps plots datasheet clean
 
 comma := ,
 
@@ -28,15 +28,28 @@ SIM_BENCHES = $(shell awk '/^\[/ { bench = $$0 == "[[bench]]" } bench && $$1 == 
 SIM_WITHIN = $(shell awk 'BEGIN { x = ARGV[1]; if (x ~ /^-?[0-9]*[.]?[0-9]+$$/ && x >= $(2) && x <= $(3)) print "ok" }' '$(subst ','\'',$(1))')
 
 # Hand-written netlists, as drawn blocks are judged by make pex. The mismatch rows are left out, and
-# the run gets its own folder to avoid emptying build/signoff, where the sign-off reports are.
-sim:
-	$(if $(SIM_PASSIVES_$(CORNER)),,$(error CORNER=$(CORNER) is not a process of the configuration (tt, ss or ff)))
-	$(if $(SIM_CORNER),,$(error the configuration has no corner of process $(CORNER) with RES=$(RES) and CAP=$(CAP)))
-	$(if $(SIM_BENCHES),,$(error signoff/megcharge.toml names no bench))
-	$(if $(filter-out $(SIM_BENCHES),$(BENCH)),$(error BENCH names $(filter-out $(SIM_BENCHES),$(BENCH)), not a bench of the configuration ($(SIM_BENCHES))))
-	$(if $(call SIM_WITHIN,$(VDD),1.62,1.98),,$(error VDD=$(VDD) is not a number from 1.62 to 1.98))
-	$(if $(call SIM_WITHIN,$(TEMP),-40,85),,$(error TEMP=$(TEMP) is not a number from -40 to 85))
+# the run gets its own folder to avoid emptying build/signoff, where the sign-off reports are. The
+# point is checked as the makefile is read, so that a refused point builds nothing.
+ifneq ($(filter sim,$(MAKECMDGOALS)),)
+$(if $(SIM_PASSIVES_$(CORNER)),,$(error CORNER=$(CORNER) is not a process of the configuration (tt, ss or ff)))
+$(if $(SIM_CORNER),,$(error the configuration has no corner of process $(CORNER) with RES=$(RES) and CAP=$(CAP)))
+$(if $(SIM_BENCHES),,$(error signoff/megcharge.toml names no bench))
+$(if $(filter-out $(SIM_BENCHES),$(BENCH)),$(error BENCH names $(filter-out $(SIM_BENCHES),$(BENCH)), not a bench of the configuration ($(SIM_BENCHES))))
+$(if $(call SIM_WITHIN,$(VDD),1.62,1.98),,$(error VDD=$(VDD) is not a number from 1.62 to 1.98))
+$(if $(call SIM_WITHIN,$(TEMP),-40,85),,$(error TEMP=$(TEMP) is not a number from -40 to 85))
+endif
+
+sim: ctrl
 	signoff sim signoff/megcharge.toml $(or $(BENCH),$(SIM_BENCHES)) --corner $(SIM_CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --schematic --samples 0 -j $(JOBS) --out build/sim/$(SIM_CORNER)_$(VDD)v_$(TEMP)c
+
+# CONTROL BLOCK FOR THE STARTUP BENCH
+# vlnggen exits 0 even when Verilator fails, so the old library is removed first and the new
+# one is checked for. Lint warnings are left to the logic's own benches and flow.
+ctrl:
+	rm -rf build/ctrl
+	mkdir -p build/ctrl
+	cd build/ctrl && ngspice vlnggen -- -Wno-fatal ../../benches/megcharge_ctrl_cosim.v ../../rtl/megcharge_ctrl.sv
+	test -f build/ctrl/megcharge_ctrl_cosim.so
 
 # OWN TESTS, THEN SIGN-OFF OF EVERY CONFIGURATION
 test: unit signoff
@@ -44,7 +57,7 @@ test: unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff: gds
+signoff: gds ctrl
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -60,13 +73,13 @@ layout: gds
 	signoff run signoff/megcharge_core.toml
 
 # WHOLE CHANNEL ON THE EXTRACTED CORE
-pex: gds
+pex: gds ctrl
 	signoff run signoff/megcharge.toml
 
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS OF THE RANGES
 CROSSINGS = $(shell awk '$$1 == "name" && $$3 !~ /crossings/ { gsub(/"/, "", $$3); print $$3 }' benches/crossings.toml)
 
-crossings: gds
+crossings: gds ctrl
 	signoff sim benches/crossings.toml ac loop tone startup headroom --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
 
 # CONTROL BLOCK THROUGH THE STOCK FLOW

@@ -1,16 +1,38 @@
 megcharge power-up from 0 V
 .include benches/fixture.spice
 
-* SUPPLY RAMP AND SETTLE PULSE
-* settle_n is held low for hold from the start of the ramp, as the control logic does,
-* and then released with a 1 us edge. hold = 0 leaves it on the supply, never asserted,
-* and a hold shorter than the ramp releases it as the ramp ends.
+* SUPPLY RAMP AND POWER-ON RESET
+* rst_n is held low through the ramp and rises 50 us after it, as a power-on reset does
+* once the supply is valid.
 .param ramp = 100u
-.param hold = 2m
-.param release = {max(hold, ramp)}
+.param por = {ramp + 50u}
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Ibias vdd ibias dc 100n pwl(0 0 {ramp} 100n)
-Vsettle settle_drive 0 dc {vdd} pwl(0 0 {release} {hold > 0 ? 0 : vdd} {release + 1u} {vdd})
+Vpor rst_n 0 dc {vdd} pwl(0 0 {por} 0 {por + 1u} {vdd})
+
+* 32.768 KHZ CLOCK
+* 50 ns edges, as from a clock buffer. It runs through the whole record, so that a
+* late glitch of settle_n would reach the channel.
+.param period = {1/32768}
+.param edge = 50n
+Vclk clk 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+
+* CONTROL BLOCK
+* The block runs in Verilator. Icarus's engine runs once in a process, and ngspice starts
+* every code model afresh for each analysis, so op would leave none for the transient.
+* The input bridge has one threshold at half the supply, so that each edge is taken once.
+.model logic_in adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
+Alogic_in [clk rst_n] [clk_d rst_n_d] logic_in
+.model ctrl d_cosim simulation = "$ROOT/build/ctrl/megcharge_ctrl_cosim.so"
+Actrl [clk_d rst_n_d] [settle_n_d] null ctrl
+.model logic_out dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1u t_fall = 1u)
+Alogic_out [settle_n_d] [settle_logic] logic_out
+
+* SETTLE_N
+* Vsettle adds vdd at the operating point only, where the bridge sits low, so that op
+* sees the channel released, as the finals of the settle record must. It is zero in the
+* transient.
+Vsettle settle_drive settle_logic dc {vdd} pwl(0 0 1 0)
 Rsettle settle_drive settle_n 1k
 
 * PLATE STEP
@@ -37,6 +59,7 @@ let op_vbnc = v(xdut.vbnc)
 let op_vgr = v(xdut.vgr)
 let op_vsink = v(xdut.vsink)
 let op_vdiv = v(xdut.vdiv)
+let op_settle_n = v(settle_n)
 echo "op_vcm = $&op_vcm"
 echo "op_out = $&op_out"
 echo "op_vbp = $&op_vbp"
@@ -46,11 +69,12 @@ echo "op_vbnc = $&op_vbnc"
 echo "op_vgr = $&op_vgr"
 echo "op_vsink = $&op_vsink"
 echo "op_vdiv = $&op_vdiv"
+echo "op_settle_n = $&op_settle_n"
 
 * RAMP FROM ZERO
 echo "settle_end_s = 150e-3"
 tran 5u 151m 0 100u uic
-linearize v(xdut.vcm) v(out) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vgr) v(xdut.vsink) v(xdut.vdiv) v(plate)
+linearize v(xdut.vcm) v(out) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vgr) v(xdut.vsink) v(xdut.vdiv) v(plate) v(settle_n)
 let vcm = v(xdut.vcm)
 let out = v(out)
 let vbp = v(xdut.vbp)
@@ -61,6 +85,7 @@ let vgr = v(xdut.vgr)
 let vsink = v(xdut.vsink)
 let vdiv = v(xdut.vdiv)
 let plate = v(plate)
-wrdata startup_wave.txt vcm out vbp vbpc vbn vbnc vgr vsink vdiv plate
+let settle_n = v(settle_n)
+wrdata startup_wave.txt vcm out vbp vbpc vbn vbnc vgr vsink vdiv plate settle_n
 .endc
 .end

@@ -148,7 +148,7 @@ The landed first cut was run again over mismatch at every corner and read block 
      - A settle_n stuck low passes the startup row, because every DC node already sits at its operating point in settle mode.
      - serious
      - The startup bench steps the plate by 10 mV after the settle record and prints the gain of the output step.
-     - startup_gain row at every corner (18.77 to 21.06 dB). A run with settle_n held low through the record gave -74.6 dB. The model holds its output at vcm while settle_n is low, and the control block's testbench stops the clock mid-count and checks that settle_n and the model's output stay put. Planted fault ctrl_count_never_ends (a count that never reaches its end) fails the testbench with 5 failed checks.
+     - startup_gain row at every corner (18.77 to 21.06 dB). A run with settle_n held low through the record gave -74.6 dB. The model holds its output at vcm while settle_n is low, and the control block's testbench stops the clock mid-count and checks that settle_n and the model's output stay put. Planted fault ctrl_count_never_ends (a count that never reaches its end) fails the testbench with 5 failed checks, and the startup_gain row with the block in the startup bench (-123 dB at tt in a run outside CI).
    * - M2
      - The project's copy of the limits file held the offset row at typical only.
      - serious

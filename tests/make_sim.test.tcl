@@ -10,13 +10,16 @@ proc make_sim {project arguments} {
         $::clean_environment]
 }
 
-# The one command that make -n sim prints in the repository
+# The command that make -n sim prints in the repository after the control block's build
 proc planned {arguments} {
     global root
+    lassign [make_sim $root [list -n ctrl]] code build errors
+    same $code 0 "exit status of make -n ctrl ($errors)"
     lassign [make_sim $root [list -n sim {*}$arguments]] code output errors
     same $code 0 "exit status ($errors)"
-    same [llength [split $output \n]] 1 "lines printed"
-    return $output
+    set lines [split $output \n]
+    same [join [lrange $lines 0 end-1] \n] $build "the control block's build ahead of the run"
+    return [lindex $lines end]
 }
 
 proc command {benches corner vdd temp} {

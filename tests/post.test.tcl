@@ -216,11 +216,13 @@ case post_loop_missing_probe_fails {
 
 # Each signal rises to its operating point, and at 50 ms the plate steps by 10 mV with a
 # 10 us edge. The output then steps by -gain times that from the edge's centre, settling
-# with 8 us and drooping with tau_low.
+# with 8 us and drooping with tau_low. settle_n rises from 0 to top in 100 us from release,
+# after every signal has settled, and drops back at relapse.
 proc startup_folder {taus {ends {}} {options {}}} {
-    set options [dict merge {gain 10.0 tau_low 4e-3 step_at 50e-3 stop 51e-3 settle_end 50e-3 plate 1} $options]
+    set options [dict merge {gain 10.0 tau_low 4e-3 step_at 50e-3 stop 51e-3 settle_end 50e-3 plate 1
+        release 45e-3 top 1.8 relapse "" settle_n 1} $options]
     dict with options {}
-    set folder [run_folder "op_vcm = 0.72\nop_out = 0.72\nop_vbp = 1.0\nsettle_end_s = $settle_end"]
+    set folder [run_folder "op_vcm = 0.72\nop_out = 0.72\nop_vbp = 1.0\nop_settle_n = 1.8\nsettle_end_s = $settle_end"]
     set finals {vcm 0.72 out 0.72 vbp 1.0}
     set centre [expr {$step_at + 5e-6}]
     set columns [list]
@@ -239,6 +241,15 @@ proc startup_folder {taus {ends {}} {options {}}} {
         lassign [samples 0 $stop 1e-5 "\$t < $step_at ? 0.0 : min(0.01, 0.01 * (\$t - $step_at) / 1e-5)"] times values
         lappend columns $values
         lappend names plate
+    }
+    if {$settle_n} {
+        set expression "\$t < $release ? 0.0 : min($top, $top * (\$t - $release) / 1e-4)"
+        if {$relapse ne ""} {
+            set expression "\$t >= $relapse ? 0.0 : $expression"
+        }
+        lassign [samples 0 $stop 1e-5 $expression] times values
+        lappend columns $values
+        lappend names settle_n
     }
     write_table [file join $folder startup_wave.txt] $names [list $times {*}$columns]
     return $folder
@@ -306,7 +317,7 @@ case post_startup_missing_plate_fails {
 
 case post_startup_missing_settle_end_fails {
     set folder [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}]
-    write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nop_vcm = 0.72\nop_out = 0.72\nop_vbp = 1.0\n"
+    write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nop_vcm = 0.72\nop_out = 0.72\nop_vbp = 1.0\nop_settle_n = 1.8\n"
     post_output $folder startup 1
 }
 
@@ -321,7 +332,59 @@ case post_startup_short_record_fails {
 case post_startup_garbled_plate_fails {
     set folder [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}]
     set path [file join $folder startup_wave.txt]
-    write $path "[slurp $path] 5.1e-02  7.2e-01  6.2e-01  1.0  ten\n"
+    write $path "[slurp $path] 5.1e-02  7.2e-01  6.2e-01  1.0  ten  1.8\n"
+    post_output $folder startup 1
+}
+
+case post_startup_release {
+    set taus {vcm 5e-3 out 3e-3 vbp 1e-3}
+    set output [post_output [startup_folder $taus {} {release 2e-3}] startup 0]
+    near [figure_of $output release_ms] 2.05 1e-6 "release_ms at 2 ms"
+    near [figure_of $output settle_ms] [expr {5.0 * log(72)}] 0.1 "settle_ms with an early release"
+    set output [post_output [startup_folder $taus {} {release 4e-3}] startup 0]
+    near [figure_of $output release_ms] 4.05 1e-6 "release_ms at 4 ms"
+}
+
+# Half of the operating point's level, not of the level reached, marks the release
+case post_startup_release_short_of_half {
+    set output [post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {top 0.85}] startup 0]
+    holds {[string match "*no figures: settle_n is never released*" $output]} "no-release line"
+    absent $output release_ms
+    near [figure_of $output step_gain_db] 20.0 0.03 "step_gain_db without a release"
+}
+
+case post_startup_settle_n_stuck_low {
+    set output [post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {release 1.0}] startup 0]
+    holds {[string match "*no figures: settle_n is never released*" $output]} "no-release line"
+    absent $output release_ms
+}
+
+case post_startup_settle_n_falls_again {
+    set output [post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {release 2e-3 relapse 30e-3}] startup 0]
+    holds {[string match "*no figures: settle_n falls again at 30 ms*" $output]} "relapse line"
+    absent $output release_ms
+}
+
+case post_startup_settle_n_never_asserted {
+    set output [post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {release -1.0}] startup 0]
+    holds {[string match "*no figures: settle_n starts at 1.8 V, not asserted*" $output]} "not-asserted line"
+    absent $output release_ms
+}
+
+case post_startup_missing_settle_n_fails {
+    post_output [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3} {} {settle_n 0}] startup 1
+}
+
+case post_startup_missing_op_settle_n_fails {
+    set folder [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}]
+    write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nop_vcm = 0.72\nop_out = 0.72\nop_vbp = 1.0\nsettle_end_s = 50e-3\n"
+    post_output $folder startup 1
+}
+
+case post_startup_garbled_settle_n_fails {
+    set folder [startup_folder {vcm 5e-3 out 3e-3 vbp 1e-3}]
+    set path [file join $folder startup_wave.txt]
+    write $path "[slurp $path] 5.1e-02  7.2e-01  6.2e-01  1.0  1.0e-02  high\n"
     post_output $folder startup 1
 }
 

@@ -139,7 +139,7 @@ proc post::bench_startup {} {
     set signals [dict create]
     set finals [dict create]
     foreach name [lrange [dict get $wave names] 1 end] {
-        if {$name ne "plate"} {
+        if {$name ni {plate settle_n}} {
             dict set signals $name [lrange [measure::column $wave $name] 0 $count-1]
             dict set finals $name [logged op_$name]
         }
@@ -148,6 +148,7 @@ proc post::bench_startup {} {
         error "startup_wave.txt holds no signal"
     }
     startup_settle [lrange $times 0 $count-1] $signals $finals
+    startup_release $times [measure::column $wave settle_n] [positive op_settle_n [logged op_settle_n]]
 
     # GAIN OF THE PLATE STEP
     # Lines fitted before the step and from 0.1 to 0.4 ms after it are read at the edge's
@@ -185,6 +186,35 @@ proc post::startup_settle {times signals finals} {
     lassign [measure::settle_latest $times $signals $finals 0.010] latest name
     emit settle_ms [expr {$latest * 1e3}]
     puts "settled last: $name"
+}
+
+# settle_n comes from the control block, so its release is read from the record, at half
+# of its level at the operating point
+proc post::startup_release {times values high} {
+    measure::check_wave $times $values
+    set half [expr {$high / 2.0}]
+    if {[lindex $values 0] >= $half} {
+        no_figures "settle_n starts at [format %.4g [lindex $values 0]] V, not asserted"
+        return
+    }
+    set release ""
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set previous [lindex $values $i-1]
+        set value [lindex $values $i]
+        if {$release eq "" && $value >= $half} {
+            set t0 [lindex $times $i-1]
+            set share [expr {($half - $previous) / ($value - $previous)}]
+            set release [expr {$t0 + $share * ([lindex $times $i] - $t0)}]
+        } elseif {$release ne "" && $value < $half} {
+            no_figures "settle_n falls again at [format %.4g [expr {[lindex $times $i] * 1e3}]] ms"
+            return
+        }
+    }
+    if {$release eq ""} {
+        no_figures "settle_n is never released"
+        return
+    }
+    emit release_ms [expr {$release * 1e3}]
 }
 
 proc post::bench_headroom {} {

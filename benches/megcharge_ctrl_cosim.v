@@ -1,0 +1,13 @@
+// Control block with its inputs in one vector, for d_cosim through Verilator.
+module megcharge_ctrl_cosim (
+  input  wire [1:0] clk_rst_n,  // {clk, rst_n}, in the order of the bench's bridge
+  output wire       settle_n
+);
+
+  megcharge_ctrl ctrl (
+    .clk      (clk_rst_n[1]),
+    .rst_n    (clk_rst_n[0]),
+    .settle_n (settle_n)
+  );
+
+endmodule

@@ -41,7 +41,7 @@ doc/datasheet.md holds every figure of the last runs, each tagged model, extract
 | Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.45 | fast_hot_low_supply |
 | Quiescent power (uW) | 14 or less | 10.85 | tt |
 | Phase margin (deg) | 60 or more | 85.0 | fast_hot_low_supply |
-| Start-up from a 100 us ramp (ms) | 100 or less | 25.9 | slow_cold |
+| Start-up from a 100 us ramp, control block in the loop (ms) | 100 or less | 8.0 | fast_hot_low_supply |
 | Model against transistors, 1 kHz gain (dB) | 0.3 or less | 0.010 | fast_hot_low_supply |
 | Supply rejection at 1 kHz (dB) | 40 (stretch) | 30.3 | fast_hot |
 
@@ -84,17 +84,19 @@ The bench ctrl (`tclsh tools/ctrl.tcl`) runs the self-checking testbench around 
 | ibias | input | 100 nA sunk from vdd into the block |
 | inn | analog | sensor node (virtual ground at 0.4 VDD) |
 | out | analog | output, 0.4 VDD at rest, 0.3 V peak full scale |
-| settle_n | input | active low, held low through power-up and then driven to VDD; at least 0.16 ms from the start of a 100 us supply ramp |
+| settle_n | input | active low, held low through power-up and then driven to VDD; at least 0.16 ms from the start of a 100 us supply ramp (the control block gives 2.01 ms after its reset) |
 
-With settle_n low, lvt PMOS switches short inn to out and vcm to the divider tap. With it high, an NMOS clamp holds the midpoint of the inn-to-out switch pair at vdiv, so every slow node starts at its operating point. The startup bench holds it low for 2 ms from the start of the supply ramp and releases it with a 1 us edge through 1 kOhm.
+With settle_n low, lvt PMOS switches short inn to out and vcm to the divider tap. With it high, an NMOS clamp holds the midpoint of the inn-to-out switch pair at vdiv, so every slow node starts at its operating point. The control block (see below) drives it.
 
-Runs of the startup bench over the hold time on the extracted core, at every corner, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. A hold of 0.14 ms left vcm 15.6 mV short at slow_cold after 150 ms. After the release the output settles within 10 mV in 2.4 to 23 ms, because the release couples a little charge onto inn, which Rf then returns.
+In the startup bench, settle_n comes from the control block through d_cosim (compiled with Verilator by `make ctrl`; the design notes say why not Icarus there). The block is clocked by a 32.768 kHz pulse with 50 ns edges for the whole record and reset by a power-on reset that rises 50 us after the end of the 100 us supply ramp. settle_n rises 2.14 ms after the ramp starts and reaches the channel with a 1 us edge through 1 kOhm.
+
+Runs of the startup bench over the hold time on the extracted core, at every corner and with a PWL source in place of the block, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. Those runs used a largest time step of 100 us, which overstated the settling after the release (see the design notes). A hold of 0.16 ms was run again with a 2 us largest step, and settled in 0.8, 30.9, 6.3 and 5.9 ms at tt, slow_cold, fast_hot and fast_hot_low_supply. The 0.14 ms hold that failed at slow_cold was not run again. The block's 2.01 ms is well above it.
 
 If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 11.0 ms at worst, and settle_n is not needed.
 
 ## Use
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic and KLayout (for the core's DRC and LVS), Icarus Verilog 13 (the model, the control block's testbenches and its place in the startup bench), Yosys and OpenROAD with its flow scripts under `$FLOW_HOME` (the control block's flow), ImageMagick with the DejaVu fonts (the datasheet's plots), Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off tool of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic and KLayout (for the core's DRC and LVS), Icarus Verilog 13 (the model and the control block's testbenches), Verilator and a C++ compiler (the control block in the startup bench), Yosys and OpenROAD with its flow scripts under `$FLOW_HOME` (the control block's flow), ImageMagick with the DejaVu fonts (the datasheet's plots), Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off tool of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 ```
 apt-get install tcl8.6 tcllib make patch

@@ -123,3 +123,32 @@ The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vc
 - **Failure.** The model's square and cube terms come from the second and third harmonics of the transistors' tone at 0.3 V peak. At slow_cold the transistors gave -64.3, -61.6 and -44.8 dB of THD at 0.1, 0.3 and 0.45 V peak, and the model -71.7, -61.8 and -57.7 dB (`make sweeps`, core extracted).
 - **Cause.** Below 0.3 V the second harmonic grows about as the amplitude to the power 1.2, not as its square, because the pseudo-resistor is driven far beyond kT/q already and does not behave as a polynomial. Above 0.3 V at slow_cold the follower's sink reverses at the trough (design review M4, row gf_trough), which adds distortion the model has no term for.
 - **Fix.** None in the model. The curvature is fitted at the amplitude that the specification binds, where model and transistors agree within 0.3 dB of THD at every corner, and doc/sweeps.md marks the model's THD at other amplitudes as the model's own.
+
+## Start-up figures and the time step
+
+- **Failure.** With a largest step of 100 us, the startup bench gave 13.3 ms of settling at tt, most of it a +19.6 mV kick of the output at the release of settle_n. The same deck with a 2 us largest step gave -9.3 mV and 0.3 ms.
+- **Cause.** Integration error over the release edge at coarse steps. It was not traced further.
+- **Fix.** The bench now runs the 32.768 kHz clock through the whole record, whose edges keep every step under 7 us. Start-up figures from the earlier deck are superseded.
+
+## The control block in ngspice
+
+- **Failure.** Under d_cosim with Icarus (simulation="ivlng"), the startup deck's operating point and transient could not both run. With op first, the transient printed "This VVP simulation has already run and can not be reused" and ran with settle_n stuck low. With the transient first, the op's warnings of mismatched co-simulator port counts void the run under signoff.
+- **Cause.** Icarus's engine runs once in a process, and ngspice starts every code model afresh for each analysis. Leaving the block out of the op with `.if` was tried, but any `.if` breaks the kit's parameter files (undefined parameter rrdl).
+- **Fix.** The startup bench runs the block through d_cosim with Verilator (`make ctrl`, ngspice's vlnggen), which starts afresh for each analysis. A wrapper (benches/megcharge_ctrl_cosim.v) gives it one input vector, because vlnggen reorders ports. The control block's own testbenches and reset test stay in Icarus.
+
+## Clock edges counted twice
+
+- **Failure.** Through d_cosim the block released settle_n after 45 clock edges instead of 66.
+- **Cause.** An adc_bridge input between in_low and in_high becomes x, and 0 to x and x to 1 are each a rising edge.
+- **Fix.** One threshold at half the supply.
+
+## Verilator and the planted logic fault
+
+- **Failure.** The count fault did not compile, because Verilator treats its width warning as an error, and vlnggen still exits 0 when Verilator fails.
+- **Fix.** `-Wno-fatal`, and `make ctrl` removes the old library before the build and checks for the new one after.
+
+## Run time of the startup bench
+
+- **Failure.** About 3 min 50 s a corner with the clock running, against 8 s before.
+- **Cause.** Every clock edge is two breakpoints. ngspice restarts at a tenth of the last step inside the edge and at most doubles the step each time, so each half-period costs 16 to 18 points whatever the channel does. A larger trtol changed nothing, and KLU gave about 8%.
+- **Fix.** Edges of 50 ns saved about 10%. The clock still runs through the whole record, so that a late glitch of settle_n would reach the channel.

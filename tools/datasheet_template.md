@@ -95,7 +95,7 @@ The gain is the sensor's capacitance over Cf. The sensor is off chip and does no
 
 ## Using settle_n
 
-At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. The shortest hold that met the startup row at every corner was 0.16 ms from the start of a 100 us supply ramp, in runs of the startup bench over the hold time on the extracted core, outside CI.
+At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the extracted core, outside CI.
 
 Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core outside CI. Until then the channel sits away from its operating point.
 
