@@ -29,7 +29,7 @@ First review
      - From a 0 V supply, vcm and inn settle in seconds hot and hours cold, and a startup row on the bias lines alone passed with out at a rail.
      - serious
      - settle_n (active low) closes lvt switches across Rf and Rref during power-up.
-     - startup row on vcm, out and every bias line at every corner (25.9 ms at slow_cold), and startup_gain after the release (case M1).
+     - startup row on vcm, out and every bias line at every corner, with the control block in the loop (8.0 ms at fast_hot_low_supply on the extracted core), and startup_gain after the release (case M1).
    * - R4
      - A fixed 30 mV plate tone misses 0.3 V peak output by up to 15% at the capacitor corners.
      - serious
@@ -97,7 +97,7 @@ Second review
      - Pulling pfet_01v8 gates to vss leaves 0.648 V of VSG at 1.62 V, far below threshold at slow_cold, so the 10 pF reference needs seconds to charge.
      - serious
      - The settle switches are pfet_01v8_lvt, which conduct with their gate at vss at slow_cold.
-     - startup row at slow_cold (25.9 ms on the extracted core, most of it the output settling after the release kick).
+     - startup row at slow_cold (0.38 ms on the extracted core with the control block in the loop; the 25.9 ms of the earlier deck came from its 100 us largest time step, see the design notes).
 
 
 Review of the first landing

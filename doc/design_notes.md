@@ -88,7 +88,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 ## Start-up at slow_cold on the first extracted core
 
 - **Failure.** The first extracted core stopped the startup transient at slow_cold with "timestep too small" on vgr, 0.3 us after the ramp.
-- **Cause.** Not found. The same bench ran on the schematics, and it runs on the extracted core as drawn now (25.9 ms), after the midpoint was moved and vgr lost most of its coupling to the midpoint and fb_out.
+- **Cause.** Not found. The same bench ran on the schematics, and it ran on the extracted core as drawn then (25.9 ms with the earlier deck's 100 us largest step, 0.38 ms in the present bench), after the midpoint was moved and vgr lost most of its coupling to the midpoint and fb_out.
 - **Fix.** None was made for it. The startup row at every corner in CI shows whether it comes back.
 
 ## Crossings of the ranges
