@@ -152,3 +152,16 @@ The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vc
 - **Failure.** About 3 min 50 s a corner with the clock running, against 8 s before.
 - **Cause.** Every clock edge is two breakpoints. ngspice restarts at a tenth of the last step inside the edge and at most doubles the step each time, so each half-period costs 16 to 18 points whatever the channel does. A larger trtol changed nothing, and KLU gave about 8%.
 - **Fix.** Edges of 50 ns saved about 10%. The clock still runs through the whole record, so that a late glitch of settle_n would reach the channel.
+
+## Headroom of the replica's gate sink at slow_cold
+
+- **Failure.** The headroom row reads 23.6 mV at slow_cold against 50, in XMGN1, the drain-end unit of the replica's gate sink. vgr sits only 107 mV above vss there.
+- **Cause.** The replica needs 0.54 V of VSG at 1 pA a unit at slow_cold, and vdiv is 0.648 V at 1.62 V.
+- **Tried.** Three changes, each run with the core extracted at the four corners (ac and headroom benches, and for the third the tone, overload, offset, noise, loop and model benches too). A third of the sink current (XMGD m=300) gave 55.7 mV at slow_cold, but out - vcm rose to 21.2 mV at fast_hot. A larger leakage diode in the bias block (135 um^2) brought it to 20.2 mV. With the follower's diode XDG also at 135 um^2 in the drawn core (DRC and LVS clean), out - vcm was 18.3 mV and every row of those benches held at the nominal corners, but 23 of 120 offset mismatch samples at the fast corners left the 20 mV DC window.
+- **Outcome.** Not fixed. Lower sink current raises Rf at every temperature, and the hot DC shift grows with it. The design keeps 13.4 mV of hot DC shift and the row stays open.
+
+## Top mirror of the OTA at ss and 85 C
+
+- **Failure.** `make crossings` found 21.3 mV of headroom in the OTA's top mirror at ss, 85 C and 1.62 V, where its VDSAT is 252 mV.
+- **Tried.** vbpc moved through the bias block's diode XMDPC (1 by 1.5 um as built): 0.42 by 2 um gave 46.2 mV there but took the top cascode XMCPR to 42.3 mV at fast_hot, 0.6 by 1.5 um gave 22.8 mV, and 0.42 by 1.5 um gave 28.7 mV (headroom bench, core extracted).
+- **Outcome.** Not fixed. The mirror and its cascode share about 90 mV of margin over the slow-hot and fast-hot corners, so vbpc alone cannot give both 50 mV. Wider top-mirror units in the drawn OTA would lower VDSAT and were not tried.
