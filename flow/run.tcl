@@ -25,7 +25,7 @@ proc flow_make {folder arguments} {
         NUM_CORES=2 {*}$arguments]
 }
 
-# Each corner in its own session with its own Liberty. The flow extracts one set of parasitics, with the
+# Each corner in its own OpenROAD run with its own Liberty. The flow extracts one set of parasitics, with the
 # platform's only OpenRCX rules, and both corners read it. The SDC sets the same derates, and they are
 # set again here so that the figure holds to 5% whatever the SDC says.
 proc timing_script {libraries results report} {
