@@ -187,7 +187,7 @@ case plots_corners_in_order_without_temperature_runs {
         write_table [file join $folder $corner fit_noise.txt] {frequency density} {{20.0 200.0} {2e-6 1e-6}}
     }
     file mkdir [file join $folder fast_hot_low_supply]
-    same [plots::corners $folder fit_noise.txt] {tt slow_cold fast_hot} corners
+    same [sweeps::corners $folder fit_noise.txt] {tt slow_cold fast_hot} corners
     near_list [dict get [lindex [plots::noise_series $folder] 0] ys] {2.0 1.0} 1e-9 "density in uV/rtHz"
 }
 

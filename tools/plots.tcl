@@ -9,27 +9,11 @@ namespace eval plots {
     variable full_scale 0.3
 }
 
-# Corner folders under folder that hold the file, typical first. Runs at a row's
-# own temperature (tt_temp_70) are left out.
-proc plots::corners {folder name} {
-    set corners [list]
-    foreach path [glob -nocomplain -directory $folder -types d *] {
-        set corner [file tail $path]
-        if {[file isfile [file join $path $name]] && ![string match *_temp_* $corner]} {
-            lappend corners $corner
-        }
-    }
-    if {[llength $corners] == 0} {
-        error "no corner under $folder holds $name"
-    }
-    return [sweeps::order $corners]
-}
-
 # GAIN
 
 proc plots::gain_series {model_runs} {
     set series [list]
-    foreach corner [corners $model_runs fit_ac.txt] {
+    foreach corner [sweeps::corners $model_runs fit_ac.txt] {
         set table [measure::read_table [file join $model_runs $corner fit_ac.txt]]
         set gains [lmap re [measure::column $table out_re] im [measure::column $table out_im] {
             set magnitude [expr {hypot($re, $im)}]
@@ -61,7 +45,7 @@ proc plots::gain {model_runs path} {
 
 proc plots::noise_series {model_runs} {
     set series [list]
-    foreach corner [corners $model_runs fit_noise.txt] {
+    foreach corner [sweeps::corners $model_runs fit_noise.txt] {
         set table [measure::read_table [file join $model_runs $corner fit_noise.txt]]
         set densities [lmap density [measure::column $table density] {expr {$density * 1e6}}]
         lappend series [dict create name $corner xs [measure::column $table frequency] ys $densities]
@@ -82,7 +66,7 @@ proc plots::noise {model_runs path} {
 # Model lines at every corner, then the tone bench's points at slow_cold
 proc plots::thd_series {sweeps_folder} {
     set series [list]
-    foreach corner [corners $sweeps_folder thd.txt] {
+    foreach corner [sweeps::corners $sweeps_folder thd.txt] {
         set table [measure::read_table [file join $sweeps_folder $corner thd.txt]]
         lappend series [dict create name "$corner, model" \
             xs [measure::column $table peak] ys [measure::column $table thd_db]]

@@ -181,6 +181,22 @@ proc sweeps::order {corners} {
     return $ordered
 }
 
+# Corner folders under folder that hold the file, typical first. Runs at a row's
+# own temperature (tt_temp_70) are left out.
+proc sweeps::corners {folder name} {
+    set corners [list]
+    foreach path [glob -nocomplain -directory $folder -types d *] {
+        set corner [file tail $path]
+        if {[file isfile [file join $path $name]] && ![string match *_temp_* $corner]} {
+            lappend corners $corner
+        }
+    }
+    if {[llength $corners] == 0} {
+        error "no corner under $folder holds $name"
+    }
+    return [order $corners]
+}
+
 # MAIN
 
 proc sweeps::main {arguments} {
@@ -189,17 +205,7 @@ proc sweeps::main {arguments} {
         error "usage: sweeps.tcl MODEL_RUNS TRANSISTOR_RUNS TRANSISTOR_CORNER OUT SUMMARY"
     }
     lassign $arguments model_runs transistor_runs transistor_corner out summary_path
-    set corners [list]
-    foreach path [lsort [glob -nocomplain -directory $model_runs -types d *]] {
-        # runs at a row's own temperature (tt_temp_70) are left out
-        if {[file isfile [file join $path model_parameters.txt]] && ![string match *_temp_* [file tail $path]]} {
-            lappend corners [file tail $path]
-        }
-    }
-    if {[llength $corners] == 0} {
-        error "no fitted model under $model_runs"
-    }
-    set corners [order $corners]
+    set corners [corners $model_runs model_parameters.txt]
     if {$transistor_corner ni $corners} {
         error "no fitted model at $transistor_corner"
     }
