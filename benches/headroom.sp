@@ -1,9 +1,9 @@
 megcharge headroom at the output extremes
 * The top cell is copied here with its output joint broken. A DC source from fb_out to
 * ota_out then sets the output, while Rf carries no DC current and holds fb_out at vcm.
-* The OTA and feedback network are their schematics, so that every device keeps its name.
-* The drawn core is extracted with capacitance only, which leaves the operating points
-* the same. The pair's well diode of the surroundings finds no tail node here.
+* The OTA and feedback network are their hand-written netlists, so that every device keeps
+* its name, and the figures belong to those netlists rather than to the drawn core. The
+* pair's well diode of the surroundings finds no tail node here.
 .include spice/megcharge_ota.spice
 .include spice/megcharge_feedback.spice
 .subckt megcharge_swing vdd vss ibias settle_n inn ota_out fb_out
@@ -19,7 +19,7 @@ Xdut vdd 0 ibias settle_n inn out fb_out megcharge_swing
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
-Vplate plate 0 dc 0 ac 1 sin(0 1m 1k)
+Vplate plate 0 0
 Vswing out fb_out dc 0 pwl(0 0 1m 0)
 
 .nodeset v(inn)={0.4*vdd} v(fb_out)={0.4*vdd} v(xdut.vcm)={0.4*vdd} v(xdut.vdiv)={0.4*vdd}
@@ -43,7 +43,7 @@ let low = -0.3 - (v(out) - v(xdut.vcm))
 let high = 0.3 - (v(out) - v(xdut.vcm))
 
 * SATURATED DEVICES
-* The gate sink stacks are checked at their drain ends (XMGP5, XMGN1) alone, because the
+* The gate sink stacks are checked at their drain ends (XMGP22, XMGN1) alone, because the
 * units below run in the linear region by design. The replica XMREP is left out.
 set devices = (
 + m.xdut.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt
@@ -58,7 +58,7 @@ set devices = (
 + m.xdut.xbias.xmcnn.msky130_fd_pr__nfet_01v8_lvt m.xdut.xbias.xmdn.msky130_fd_pr__nfet_01v8_lvt
 + m.xdut.xbias.xmsnc.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmdnc.msky130_fd_pr__nfet_01v8
 + m.xdut.xbias.xmspc.msky130_fd_pr__nfet_01v8 m.xdut.xbias.xmdpc.msky130_fd_pr__pfet_01v8
-+ m.xdut.xbias.xmgp5.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmgd.msky130_fd_pr__nfet_01v8
++ m.xdut.xbias.xmgp22.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmgd.msky130_fd_pr__nfet_01v8
 + m.xdut.xbias.xmgn1.msky130_fd_pr__nfet_01v8 )
 
 * DEVICE TABLE AT EACH EXTREME
@@ -83,16 +83,5 @@ foreach extreme low high
   end
 end
 
-* TONE AT 0.3 V PEAK
-alter @Vswing[pwl] = [ 0 0 1m 0 ]
-ac lin 1 1k 1k
-let plate_peak = 0.3/mag(v(out))
-echo "plate_peak_v = $&plate_peak"
-alter @Vplate[sin] = [ 0 $&plate_peak 1k ]
-tran 1u 15m 10m 1u
-linearize v(out) v(xdut.xfb.gf)
-let out = v(out)
-let gf = v(xdut.xfb.gf)
-wrdata headroom_tone.txt out gf
 .endc
 .end

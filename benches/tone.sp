@@ -4,12 +4,14 @@ megcharge tone at a set output amplitude
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
-Vplate plate 0 dc 0 ac 1 sin(0 1m 1k)
+Vplate plate 0 dc 0 ac 1 sin(0 1m {tone_hz})
 
-* OUTPUT AMPLITUDE
-* 0.3 V peak for the rows; other amplitudes with --at out_peak=0.45
+* OUTPUT AMPLITUDE AND TONE
+* 0.3 V peak at 1 kHz for the rows; others with --at out_peak=0.45 or --at tone_hz=100
 .param out_peak = 0.3
+.param tone_hz = 1k
 Vtarget target 0 dc {out_peak}
+Vtone tone 0 dc {tone_hz}
 
 .control
 set num_threads=1
@@ -23,42 +25,67 @@ let vcm_div = (v(xdut.vcm) - 0.4*v(vdd))*1000
 echo "out_vcm_mv = $&out_vcm"
 echo "vcm_div_mv = $&vcm_div"
 let target = v(target)
+let tone = v(tone)
 echo "target_peak_v = $&target"
+echo "tone_hz = $&tone"
 set target = $&target
+set tone = $&tone
 
 * PLATE AMPLITUDE FROM THIS CORNER'S GAIN
 ac dec 40 10m 10k
 let gain = db(v(out))
-meas ac gain_1k find gain at=1k
-let edge = gain_1k - 3
+meas ac gain_tone find gain at=$tone
+let edge = gain_tone - 3
 meas ac low_edge when gain=$&edge rise=1
-let plate_peak = $target/(10^(gain_1k/20))
+let plate_peak = $target/(10^(gain_tone/20))
 let tau = 1/(2*pi*low_edge)
-echo "plate_peak_v = $&plate_peak"
 echo "tau_s = $&tau"
-alter @Vplate[sin] = [ 0 $&plate_peak 1k ]
+set plate_peak = $&plate_peak
 
-* RECORD
-* Cycle means from 10 ms on show the drift. The last ten whole cycles, 4096 samples
-* with no padding and no window, give the spectrum.
-tran 2.44140625u 40m 10m 2.44140625u
-linearize v(out)
-let out = v(out)
-wrdata tone_wave.txt out
-let samples = length(time)
-let first = samples - 4097
-let last = samples - 2
-let window_time = time[first,last]
-let window_out = out[first,last]
-set record = $curplot
-setplot new
-let time = {$record}.window_time
-let out = {$record}.window_out
-settype time time
-setscale time
-set specwindow=none
-fft out
-let mag = mag(out)
-wrdata tone_spectrum.txt mag
+* RECORD LENGTH
+* Cycle means after 30 cycles at 1 kHz, or 10 at lower tones, show the drift. The last ten
+* whole cycles, 4096 samples with no padding and no window, give the spectrum.
+let period = 1/$tone
+let step = period/409.6
+let settle = 10*period
+if $tone > 500
+  let settle = 30*period
+end
+let stop = settle + 10*period
+set step = $&step
+set settle = $&settle
+set stop = $&stop
+
+* RECORD, TWICE
+* Near the lower edge the saturating Rf lifts the large-signal gain above the .ac figure, so
+* the second record runs with the plate scaled by the first one's fundamental.
+repeat 2
+  alter @Vplate[sin] = [ 0 $plate_peak $tone ]
+  set used_plate = $plate_peak
+  tran $step $stop $settle $step
+  linearize v(out) v(xdut.xcore.xfb.gf)
+  let out = v(out)
+  let gf = v(xdut.xcore.xfb.gf)
+  wrdata tone_wave.txt out gf
+  let samples = length(time)
+  let first = samples - 4097
+  let last = samples - 2
+  let window_time = time[first,last]
+  let window_out = out[first,last]
+  set record = $curplot
+  setplot new
+  let time = {$record}.window_time
+  let out = {$record}.window_out
+  settype time time
+  setscale time
+  set specwindow=none
+  fft out
+  let mag = mag(out)
+  wrdata tone_spectrum.txt mag
+  let fund = mag[10]
+  let plate_peak = $plate_peak*$target/fund
+  set plate_peak = $&plate_peak
+end
+echo "plate_peak_v = $used_plate"
 .endc
 .end

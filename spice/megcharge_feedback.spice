@@ -8,39 +8,36 @@ XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74
 * Gates sit on the replica line, so VSG is fixed while inn is the source.
 * The well is inn itself. Every junction of the stack then sits at the small VSD of
 * this half, and no conductance runs from inn to a fixed node, which at 85 C would
-* multiply the OTA's offset by about four. The well's own leakage to the substrate
-* moves the output DC level instead, by about 13 mV at 85 C.
+* multiply the OTA's offset by about four. The well's own leakage to the substrate is
+* returned by the injector in the OTA's pair well.
+* The lvt unit at the midpoint end conducts far more than the two units before it, so it
+* adds no resistance, but its junction on the midpoint leaks a fifth of a standard one. When
+* hot, the junctions of the stack carry as much as the channel in the saturated direction.
 XRA1 ra1 vgr inn inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
 XRA2 ra2 vgr ra1 inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRA3 mid vgr ra2 inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
+XRAS mid vgr ra2 inn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.06 ad=0.12 ps=0.71 pd=1.42
 
 * PSEUDO-RESISTOR, OUTPUT HALF
 * Gates follow the output through the follower below and the well is the output, so VSG and VBS
 * stay fixed while fb_out is the source. The 0.3 V swing then appears as VSD only.
 XRB1 rb1 gf fb_out fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
 XRB2 rb2 gf rb1 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRB3 mid gf rb2 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.12 ps=0.71 pd=1.42
+XRBS mid gf rb2 fb_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.06 ad=0.12 ps=0.71 pd=1.42
 
 * GATE FOLLOWER
-* A copy of the replica hung from the output: twenty units at 1 pA each hold
+* A copy of the replica hung from the output: 28 units at 0.32 pA each hold
 * fb_out - gf at the replica's VSG, junction leakage included, so gf tracks the output
 * at DC. XCC carries the swing above a few kHz.
-XGF gf gf fb_out fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=20 mult=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XGF gf gf fb_out fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=28 mult=28 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XCC gf fb_out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * FOLLOWER SINK
-* Same ten-unit stack as the replica's sink, from the same gate line
-XGS1 gf vsink gs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS2 gs1 vsink gs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS3 gs2 vsink gs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS4 gs3 vsink gs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS5 gs4 vsink gs5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS6 gs5 vsink gs6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS7 gs6 vsink gs7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS8 gs7 vsink gs8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS9 gs8 vsink gs9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGS10 gs9 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XDG vss gs1 sky130_fd_pr__diode_pw2nd_05v5 area=90 perim=38 ; copy of the replica sink's leakage diode
+* Same five-unit stack as the replica's sink, from the same gate line
+XGS1 gf vsink gs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS2 gs1 vsink gs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS3 gs2 vsink gs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS4 gs3 vsink gs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGS5 gs4 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * SETTLE SWITCH
 * Two lvt PMOS in series conduct with settle_n at vss even at 1.62 V and -40 C. The

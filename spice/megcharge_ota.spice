@@ -28,4 +28,10 @@ XMCPO ota_out vbpc top_out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 m=12 mult=1
 XMTOPR top_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=10 m=8 mult=8 as=0.319 ad=0.319 ps=2.78 pd=2.78
 XMTOPO top_out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=10 m=8 mult=8 as=0.319 ad=0.319 ps=2.78 pd=2.78
 
+* LEAKAGE INJECTOR
+* Both junctions on inn in the pair's well, gate on inn, so no channel current flows. Their
+* reverse leakage into inn matches the inn well's leakage to the substrate, which Rf would
+* otherwise carry (70 mV at 85 C). The width is set on the drawn inn well.
+XDI inn inn inn tail sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 as=0.522 ad=0.522 ps=4.18 pd=4.18
+
 .ends megcharge_ota

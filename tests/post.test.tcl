@@ -124,23 +124,30 @@ case post_noise_missing_divider_fails {
 
 # TONE
 
-proc tone_folder {fundamental {wave 1} {target "target_peak_v = 0.3"}} {
-    set folder [run_folder "plate_peak_v = 0.03\ntau_s = 0.5\n$target"]
-    lassign [spectrum_of $fundamental] freqs mags
+proc tone_folder {fundamental {wave 1} {target "target_peak_v = 0.3"} {tone 1000.0} {gf_low 0.06}} {
+    set tone_line [expr {$tone eq "" ? "" : "tone_hz = $tone"}]
+    set folder [run_folder "plate_peak_v = 0.03\ntau_s = 0.5\n$target\n$tone_line"]
+    set bin [expr {$tone eq "" ? 125.0 : $tone / 8.0}]
+    lassign [spectrum_of $fundamental $bin] freqs mags
     write_table [file join $folder tone_spectrum.txt] {frequency mag} [list $freqs $mags]
     if {$wave} {
-        lassign [samples 0 10e-3 1e-5 {0.72 - 0.4 * $t + 0.3 * sin(2 * $pi * 1000 * $t)}] times values
-        write_table [file join $folder tone_wave.txt] {time out} [list $times $values]
+        set f [expr {$tone eq "" ? 1000.0 : $tone}]
+        lassign [samples 0 [expr {10.0 / $f}] [expr {0.01 / $f}] \
+            "0.72 - 0.0004 * $f * \$t + 0.3 * sin(2 * \$pi * $f * \$t)"] times out
+        lassign [samples 0 [expr {10.0 / $f}] [expr {0.01 / $f}] \
+            "$gf_low + 0.3 + 0.3 * sin(2 * \$pi * $f * \$t)"] times gf
+        write_table [file join $folder tone_wave.txt] {time out gf} [list $times $out $gf]
     }
     return $folder
 }
 
-# 125 Hz bins as ngspice gives for 8 ms, harmonics 2 and 3 at 1.5 and 3 mV
-proc spectrum_of {fundamental} {
+# Bins an eighth of the tone apart, as ngspice gives for eight cycles, harmonics 2 and 3 at 1.5
+# and 3 mV
+proc spectrum_of {fundamental {bin 125.0}} {
     set freqs [list]
     set mags [list]
     for {set i 0} {$i <= 160} {incr i} {
-        lappend freqs [expr {$i * 125.0}]
+        lappend freqs [expr {$i * $bin}]
         lappend mags 1e-9
     }
     lset mags 8 $fundamental
@@ -155,6 +162,25 @@ case post_tone_figures {
     near [figure_of $output gain_db] 20.0 0.001 gain_db
     near [figure_of $output thd_db] [expr {20 * log10(sqrt(0.0015 ** 2 + 0.003 ** 2) / 0.3)}] 0.01 thd_db
     near [figure_of $output drift_mv] -200.0 2.0 drift_mv
+    near [figure_of $output gf_trough_mv] 60.0 1e-3 gf_trough_mv
+}
+
+# A tenth of the tone: the harmonics are read at 200 and 300 Hz and the drift over 10 ms cycles
+case post_tone_at_100_hz {
+    set output [post_output [tone_folder 0.300 1 "target_peak_v = 0.3" 100.0] tone 0]
+    near [figure_of $output thd_db] [expr {20 * log10(sqrt(0.0015 ** 2 + 0.003 ** 2) / 0.3)}] 0.01 thd_db
+    near [figure_of $output drift_mv] -20.0 0.2 drift_mv
+}
+
+case post_tone_harmonics_off_the_tone {
+    set folder [tone_folder 0.300 1 "target_peak_v = 0.3" 100.0]
+    write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nplate_peak_v = 0.03\ntau_s = 0.5\ntarget_peak_v = 0.3\ntone_hz = 1000\n"
+    post_output $folder tone 1
+}
+
+case post_tone_gf_below_vss {
+    set output [post_output [tone_folder 0.300 1 "target_peak_v = 0.3" 1000.0 -0.05] tone 0]
+    near [figure_of $output gf_trough_mv] -50.0 1e-3 gf_trough_mv
 }
 
 case post_tone_amplitude_outside {
@@ -163,6 +189,7 @@ case post_tone_amplitude_outside {
     holds {[string match "*no figures: fundamental 0.29 V is outside 1% of 0.300 V*" $output]} "no-figures line"
     absent $output gain_db
     absent $output thd_db
+    absent $output gf_trough_mv
     near [figure_of $output drift_mv] -200.0 2.0 drift_mv
 }
 
@@ -178,8 +205,19 @@ case post_tone_missing_target_fails {
     post_output [tone_folder 0.300 1 ""] tone 1
 }
 
+case post_tone_missing_tone_fails {
+    post_output [tone_folder 0.300 1 "target_peak_v = 0.3" ""] tone 1
+}
+
 case post_tone_missing_wave_fails {
     post_output [tone_folder 0.300 0] tone 1
+}
+
+case post_tone_missing_gf_fails {
+    set folder [tone_folder 0.300]
+    lassign [samples 0 10e-3 1e-5 {0.72 + 0.3 * sin(2 * $pi * 1000 * $t)}] times values
+    write_table [file join $folder tone_wave.txt] {time out} [list $times $values]
+    post_output $folder tone 1
 }
 
 case post_tone_garbled_spectrum_fails {
@@ -398,7 +436,7 @@ set headroom_high {m.xdut.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt 0.684 0.092
 m.xdut.xota.xmsinko.msky130_fd_pr__nfet_01v8_lvt 0.170 0.086
 m.xdut.xbias.xmdn.msky130_fd_pr__nfet_01v8_lvt 0.164 0.094}
 
-proc headroom_folder {{extremes {}} {tables {}} {tone {}}} {
+proc headroom_folder {{extremes {}} {tables {}}} {
     set extremes [dict merge {low_out_vcm_mv -299.9 low_vcm_div_mv 0.2 high_out_vcm_mv 299.9 high_vcm_div_mv 0.2} $extremes]
     set lines [list]
     dict for {name value} $extremes {
@@ -410,18 +448,6 @@ proc headroom_folder {{extremes {}} {tables {}} {tone {}}} {
     dict for {extreme rows} $tables {
         write [file join $folder headroom_$extreme.txt] "device vds vdsat\n$rows\n"
     }
-
-    set tone [dict merge {peak 0.3 gf_low 0.06 gf 1} $tone]
-    dict with tone {}
-    lassign [samples 10e-3 15e-3 1e-6 "0.72 + $peak * sin(2 * \$pi * 1000 * \$t)"] times out
-    set names {time out}
-    set columns [list $times $out]
-    if {$gf} {
-        lassign [samples 10e-3 15e-3 1e-6 "$gf_low + 0.3 + 0.3 * sin(2 * \$pi * 1000 * \$t)"] times values
-        lappend names gf
-        lappend columns $values
-    }
-    write_table [file join $folder headroom_tone.txt] $names $columns
     return $folder
 }
 
@@ -433,9 +459,6 @@ case post_headroom_figures {
     holds {[string match "*least at the low extreme: m.xdut.xota.xmsinko.*" $output]} "device at the low extreme"
     holds {[string match "*least at the high extreme: m.xdut.xbias.xmdn.*" $output]} "device at the high extreme"
     holds {[string match "*least overall: m.xdut.xbias.xmdn.* at the high extreme*" $output]} "device overall"
-    near [figure_of $output out_peak_v] 0.3 1e-6 out_peak_v
-    near [figure_of $output out_trough_mv] 420.0 1e-3 out_trough_mv
-    near [figure_of $output gf_trough_mv] 60.0 1e-3 gf_trough_mv
 }
 
 case post_headroom_least_at_low {
@@ -450,30 +473,17 @@ case post_headroom_reversed_pmos {
     near [figure_of $output headroom_mv] -125.0 1e-6 headroom_mv
 }
 
-case post_headroom_gf_below_vss {
-    set output [post_output [headroom_folder {} {} {gf_low -0.05}] headroom 0]
-    near [figure_of $output gf_trough_mv] -50.0 1e-3 gf_trough_mv
-}
-
 case post_headroom_extreme_off_target {
     set output [post_output [headroom_folder {low_out_vcm_mv -290.0}] headroom 0]
     holds {[string match "*no figures: out - vcm at the low extreme is -290 mV*" $output]} "no-figures line"
     absent $output headroom_mv
     absent $output headroom_low_mv
-    near [figure_of $output gf_trough_mv] 60.0 1e-3 gf_trough_mv
 }
 
 case post_headroom_vcm_off_at_extreme {
     set output [post_output [headroom_folder {high_vcm_div_mv 12.0}] headroom 0]
     holds {[string match "*no figures: vcm - 0.4 VDD at the high extreme is 12 mV*" $output]} "no-figures line"
     absent $output headroom_mv
-}
-
-case post_headroom_tone_amplitude_outside {
-    set output [post_output [headroom_folder {} {} {peak 0.28}] headroom 0]
-    holds {[string match "*no figures: output peak 0.28 V is outside 2% of 0.300 V*" $output]} "no-figures line"
-    absent $output gf_trough_mv
-    near [figure_of $output headroom_mv] 70.0 1e-6 headroom_mv
 }
 
 case post_headroom_missing_table_fails {
@@ -491,10 +501,6 @@ case post_headroom_missing_extreme_figure_fails {
     set folder [headroom_folder]
     write [file join $folder run.log] "$::chatter\nout_vcm_mv = 1.5\nvcm_div_mv = -0.8\nlow_out_vcm_mv = -299.9\nlow_vcm_div_mv = 0.2\nhigh_vcm_div_mv = 0.2\n"
     post_output $folder headroom 1
-}
-
-case post_headroom_missing_gf_fails {
-    post_output [headroom_folder {} {} {gf 0}] headroom 1
 }
 
 # OVERLOAD

@@ -78,23 +78,27 @@ proc post::bench_noise {} {
 proc post::bench_tone {} {
     set plate [positive plate_peak_v [logged plate_peak_v]]
     set tau [positive tau_s [logged tau_s]]
+    set tone [positive tone_hz [logged tone_hz]]
 
     set spectrum [table tone_spectrum.txt]
     set amplitudes [measure::harmonics [measure::column $spectrum frequency] \
-        [measure::column $spectrum mag] 1000.0 9]
+        [measure::column $spectrum mag] $tone 9]
     set fundamental [lindex $amplitudes 0]
     set target [positive target_peak_v [logged target_peak_v]]
+    set wave [table tone_wave.txt]
+    set times [measure::column $wave time]
+    set gf [measure::column $wave gf]
     emit fund_peak_v $fundamental
     if {abs($fundamental - $target) <= 0.01 * $target} {
         emit gain_db [expr {20.0 * log10($fundamental / $plate)}]
         emit thd_db [measure::thd_db $amplitudes]
+        emit gf_trough_mv [expr {[lindex [measure::lowest $times $gf] 1] * 1e3}]
     } else {
         no_figures "fundamental [format %.4g $fundamental] V is outside 1% of [format %.3f $target] V"
     }
 
-    set wave [table tone_wave.txt]
-    set times [measure::column $wave time]
-    set cycles [measure::cycle_means $times [measure::column $wave out] 1e-3 [lindex $times 0]]
+    set cycles [measure::cycle_means $times [measure::column $wave out] [expr {1.0 / $tone}] \
+        [lindex $times 0]]
     set drift [measure::drift [dict get $cycles times] [dict get $cycles means] $tau]
     emit drift_mv [expr {[dict get $drift shift] * 1e3}]
 }
@@ -249,21 +253,6 @@ proc post::bench_headroom {} {
         }
         emit headroom_mv [expr {$least * 1e3}]
         puts "least overall: $least_where"
-    }
-
-    # GATE LINE AT THE TROUGH
-    set tone [table headroom_tone.txt]
-    set times [measure::column $tone time]
-    set out [measure::column $tone out]
-    set out_trough [lindex [measure::lowest $times $out] 1]
-    set gf_trough [lindex [measure::lowest $times [measure::column $tone gf]] 1]
-    set peak [expr {([tcl::mathfunc::max {*}$out] - $out_trough) / 2.0}]
-    emit out_peak_v $peak
-    emit out_trough_mv [expr {$out_trough * 1e3}]
-    if {abs($peak - 0.300) <= 0.006} {
-        emit gf_trough_mv [expr {$gf_trough * 1e3}]
-    } else {
-        no_figures "output peak [format %.4g $peak] V is outside 2% of 0.300 V"
     }
 }
 
