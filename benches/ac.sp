@@ -1,8 +1,12 @@
 megcharge ac response
 .include benches/fixture.spice
 
+* BIAS INPUT
+* 100 nA for the rows. The replica current follows it, so --at ibias=90n moves Rf.
+.param ibias = 100n
+
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 100n
+Ibias vdd ibias {ibias}
 Rsettle vdd settle_n 1k
 Vplate plate 0 dc 0 ac 1
 
