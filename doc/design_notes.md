@@ -165,3 +165,8 @@ The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vc
 - **Failure.** `make crossings` found 21.3 mV of headroom in the OTA's top mirror at ss, 85 C and 1.62 V, where its VDSAT is 252 mV.
 - **Tried.** vbpc moved through the bias block's diode XMDPC (1 by 1.5 um as built): 0.42 by 2 um gave 46.2 mV there but took the top cascode XMCPR to 42.3 mV at fast_hot, 0.6 by 1.5 um gave 22.8 mV, and 0.42 by 1.5 um gave 28.7 mV (headroom bench, core extracted).
 - **Outcome.** Not fixed. The mirror and its cascode share about 90 mV of margin over the slow-hot and fast-hot corners, so vbpc alone cannot give both 50 mV. Wider top-mirror units in the drawn OTA would lower VDSAT and were not tried.
+
+## Operating point by transient
+
+- **Failure.** When plain iteration, gmin stepping and source stepping all fail, ngspice 45 takes the operating point from a 10 us transient at fixed sources and reports no error. vcm, inn and gf cannot move in 10 us, so such a run carries levels that the transient started from rather than DC levels, and they can sit inside the DC window.
+- **Fix.** Both configurations give `init = ["optran 1 1 1 0 0 0"]` in [spice]. A step of 0 turns the transient off, and the first three flags keep plain iteration, gmin stepping and source stepping on (a 0 in the first flag would skip plain iteration). A failed operating point now ends with "The operating point could not be simulated successfully", which voids the run. tests/cases/optran_fallback.sp shows both behaviours in the test suite. In the schematic runs of the benches at the four corners (startup at tt only) and of the offset and lower-edge mismatch rows, no operating point needed source stepping or the transient, and 516 of 550 needed true gmin stepping after dynamic gmin stepping failed.
