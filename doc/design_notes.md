@@ -170,3 +170,31 @@ The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vc
 
 - **Failure.** When plain iteration, gmin stepping and source stepping all fail, ngspice 45 takes the operating point from a 10 us transient at fixed sources and reports no error. vcm, inn and gf cannot move in 10 us, so such a run carries levels that the transient started from rather than DC levels, and they can sit inside the DC window.
 - **Fix.** Both configurations give `init = ["optran 1 1 1 0 0 0"]` in [spice]. A step of 0 turns the transient off, and the first three flags keep plain iteration, gmin stepping and source stepping on (a 0 in the first flag would skip plain iteration). A failed operating point now ends with "The operating point could not be simulated successfully", which voids the run. tests/cases/optran_fallback.sp shows both behaviours in the test suite. In the schematic runs of the benches at the four corners (startup at tt only) and of the offset and lower-edge mismatch rows, no operating point needed source stepping or the transient, and 516 of 550 needed true gmin stepping after dynamic gmin stepping failed.
+
+## Rf's saturation at low frequency when hot
+
+- **Failure.** A 100 Hz tone at 0.3 V peak gave -36.6 dB of THD at fast_hot on the schematics (-37.9 dB with the core extracted), against -55.7 dB at 1 kHz. The second harmonic led (-37.9 dB), the third followed (-44.2 dB).
+- **Cause.** Two effects. The gate-sink diodes raised Rf's current near fivefold at 85 C, so at 100 Hz Rf carried a third of the feedback current, and an Rf half saturates at about 2 kT/q over its resistance. A DC sweep of the element alone at 85 C showed the same shape for 3 units of 0.42/1, 6 of 0.84/1 and 12 of 1.68/1 in series, all flat beyond 0.1 V, because the units of a half share one gate and behave as one long device. More units in series therefore lower the VT spread but not the distortion. The even harmonic came from the leakage of the inn well, which biased the element 13.5 mV off its centre: with that diode removed the second harmonic fell to -67.5 dB and THD to -40.0 dB.
+- **Fix.** The saturated current of the element is the lever, since the distortion at 100 Hz follows it almost in proportion (-40.0, -43.7 and -47.8 dB for lower edges of 31.9, 21.9 and 13.7 Hz at fast_hot with the well leakage removed). The design now holds Rf's saturated current near 0.16 to 0.2 pA at every temperature (next notes), and returns the well's leakage through an injector rather than through Rf. On the schematics the 100 Hz tone gives -57.5, -61.2, -54.1 and -56.4 dB at tt, slow_cold, fast_hot and fast_hot_low_supply, and the lower edge lies between 4.3 and 6.6 Hz at every corner and temperature.
+
+## Junctions inside Rf when hot
+
+- **Failure.** With the gate-sink diodes removed and the replica at 0.71 pA a unit, the lower edge still rose from 10.5 Hz at 70 C to 14.7 Hz at 85 C at fast_hot.
+- **Cause.** The junctions of the stack's own nodes conduct. At 85 C a contacted pfet_01v8 junction of 0.12 um^2 has a zero-bias conductance near 6e-12 S, as much as a whole half of Rf at these currents, and in the saturated direction the reverse current of the midpoint's junction adds to the channel's. A DC sweep of the element alone at 85 C gave 478 fA of saturated current against 173 fA with every junction area set to zero.
+- **Fix.** Each half ends at the midpoint in an lvt unit (0.42/0.5), whose junctions leak a fifth of a standard one and whose channel, far stronger than the standard units', adds no resistance. The replica's 28 drains on vgr leak in step with Rf's junctions, so when hot they take a growing share of the sink current from the replica's channel. With two standard units and the lvt unit a half and the replica at 0.32 pA a unit, the element alone saturates at 159, 162, 173 and 200 fA at -40, 27, 70 and 85 C at ff (161 to 194 fA at ss). A stack of three 0.42/1 units carries 2.6 times the current of one 0.42/3 unit at the same VSG, so the element keeps the replica's unit.
+
+## Leakage of the inn well
+
+- **Failure.** With Rf near 3.8e11 Ohm at 85 C, the inn well's 0.25 pA to the substrate would put the output 70 mV above vcm.
+- **Fix.** A pfet_01v8_lvt whose drain, source and gate are all on inn sits in the input pair's well, reverse biased by the pair's VSG. Its junction leakage into inn returns the well's current. The two leakages differ in temperature (the well's rises 6.3 times from 70 to 85 C, the junction's 4.1 times), so the match holds within a few mV only over the hot end: at fast_hot on the schematics out - vcm is -1.3, -5.4 and 3.3 mV at 50, 70 and 85 C with a width of 1.8 um. The cancellation rests on the kit's junction models, which carry no process spread of leakage.
+
+## Kit diodes on a high-impedance node
+
+- **Failure.** The first injector, a sky130_fd_pr__diode_pd2nw_05v5_lvt from inn to the pair's well, put out at a rail. At tt the operating point showed 10.7 nA through the closed settle switches from inn, and on the release of settle_n the output went to 0.03 V within 10 us.
+- **Cause.** The kit's diode subcircuits carry a series resistance well under a nanoohm. Currents through such a diode are resolved to about 1.5e-8 A (a 0 V source in series read 0 or 1.49e-8 A at any bias), which on a node of pA currents is a phantom source. With a 0 V source in series the same circuit settled correctly.
+- **Fix.** The injector is a MOSFET's junction, which the transistor model evaluates without such a resistance. No kit diode sits on inn, vcm, gf or the Rf midpoint. The gate-sink diodes, which were on stack nodes of the bias block and of the follower's sink, went with the change of Rf.
+
+## Headroom of the gate sink, fourth attempt
+
+- **Change.** The replica's sink and the follower's sink are five nfet_01v8 units of 0.42/3 in series instead of ten of 0.42/1.5, from a diode of 100 such units fed through 22 bias units in series. The drain-end unit's source sits at kT/q ln 5 above vss instead of ln 10. The replica's 0.32 pA a unit, chosen for the THD at the hot end, also lowers its VSG by about 30 mV at slow_cold.
+- **Outcome.** The headroom row reads 72.6 mV at slow_cold on the schematics (OTA cascode XMCPR least), and the gate sink 80 mV at the ff, 1.62 V, -40 C crossing, where it read 32.3 mV.
