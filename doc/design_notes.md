@@ -192,7 +192,7 @@ The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vc
 
 - **Failure.** The first injector, a sky130_fd_pr__diode_pd2nw_05v5_lvt from inn to the pair's well, put out at a rail. At tt the operating point showed 10.7 nA through the closed settle switches from inn, and on the release of settle_n the output went to 0.03 V within 10 us.
 - **Cause.** The kit's diode subcircuits carry a series resistance well under a nanoohm. Currents through such a diode are resolved to about 1.5e-8 A (a 0 V source in series read 0 or 1.49e-8 A at any bias), which on a node of pA currents is a phantom source. With a 0 V source in series the same circuit settled correctly.
-- **Fix.** The injector is a MOSFET's junction, which the transistor model evaluates without such a resistance. No kit diode sits on inn, vcm, gf or the Rf midpoint. The gate-sink diodes, which were on stack nodes of the bias block and of the follower's sink, went with the change of Rf.
+- **Fix.** The injector is a MOSFET's junction, which the transistor model evaluates without such a resistance. No kit diode device sits on inn, vcm, gf or the Rf midpoint. The gate-sink diodes, which were on stack nodes of the bias block and of the follower's sink, went with the change of Rf. The benches' well diodes use the kit's parasitic well model, and in these runs out - vcm stayed within 0.1 mV of zero at 27 C, where no leakage acts, so none of them showed a phantom current.
 
 ## Headroom of the gate sink, fourth attempt
 
