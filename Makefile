@@ -8,7 +8,7 @@ JOBS ?= 3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff gds layout pex crossings ctrl flow model-check sweeps plots datasheet clean
+.PHONY: sim test unit signoff gds layout pex crossings ctrl flow model-check sweeps bias-sweep plots datasheet clean
 
 comma := ,
 
@@ -100,14 +100,19 @@ sweeps: model-check
 	-signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --samples 0 -j $(JOBS) --out build/sweeps/transistors
 	tclsh tools/sweeps.tcl build/model-check/spec/model build/sweeps/transistors slow_cold build/sweeps doc/sweeps.md
 
+# LOWER EDGE AGAINST THE BIAS CURRENT
+# The replica current is ibias over 11000, so the lower edge follows the bias input
+bias-sweep: gds
+	signoff sim signoff/megcharge.toml ac --corner fast_hot --at temp=70 --at ibias=90n,100n,110n --samples 0 -j $(JOBS) --out build/bias-sweep
+
 # DATASHEET PLOTS
 # Gain and noise from the model bench's transistor runs in the channel sign-off, THD from the sweeps
 plots: pex sweeps
 	tclsh tools/plots.tcl build/signoff/megcharge/spec/model build/sweeps doc/plots
 
 # DATASHEET FROM THE LAST RUNS
-datasheet: layout plots
-	tclsh tools/datasheet.tcl build/signoff/megcharge build/signoff/megcharge_core tools/datasheet_template.md doc/datasheet.md
+datasheet: layout plots bias-sweep
+	tclsh tools/datasheet.tcl build/signoff/megcharge build/signoff/megcharge_core build/bias-sweep tools/datasheet_template.md doc/datasheet.md
 
 clean:
 	rm -rf build

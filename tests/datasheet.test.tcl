@@ -65,6 +65,7 @@ case datasheet_sources {
     datasheet::load channel [run_folder_of $::values_text $::report_text]
     same [datasheet::source_of channel gain] "extracted core" "channel row with the core's layout"
     same [datasheet::source_of channel logic_bench] logic "logic row"
+    same [datasheet::source_of channel headroom] schematic "headroom row, whose bench keeps the hand-written netlists"
     set schematic [string map {build/layout/megcharge_core.gds spice/megcharge_core.spice} $::report_text]
     datasheet::load plain [run_folder_of $::values_text $schematic]
     same [datasheet::source_of plain gain] schematic "channel row without a layout"
@@ -87,4 +88,17 @@ m.xdut.xbias.xmgn1.msky130_fd_pr__nfet_01v8 0.06 0.05
     }
     datasheet::load channel $folder
     same [datasheet::ota_headroom channel slow_cold] 90 "least OTA headroom in mV"
+}
+
+case datasheet_sim_run_without_report {
+    set folder [new_folder]
+    write [file join $folder spec values.csv] "row,where,value,unit,netlist
+lower_edge,fast_hot ibias=90n temp=70.0,5.751,Hz,schematic
+lower_edge,fast_hot ibias=110n temp=70.0,6.8475,Hz,schematic
+"
+    datasheet::load_sim sweep $folder
+    near [datasheet::value sweep lower_edge "fast_hot ibias=110n temp=70.0"] 6.8475 1e-9 "edge at 110 nA"
+    near [datasheet::value sweep lower_edge "fast_hot ibias=90n temp=70.0"] 5.751 1e-9 "edge at 90 nA"
+    fails {datasheet::value sweep lower_edge "fast_hot ibias=100n temp=70.0"} "*no value at*"
+    fails {datasheet::load_sim empty [new_folder]} "*values.csv*"
 }

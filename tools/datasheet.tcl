@@ -8,6 +8,9 @@ namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt slow_cold fast_hot fast_hot_low_supply}
 
+    # rows whose bench includes the hand-written netlists, so that every device keeps its name
+    variable schematic_rows {headroom}
+
     # configuration -> dict of: rows (name -> {{where value unit netlist} ...}),
     # items (name -> {status text}), verdict, inputs, folder
     variable runs [dict create]
@@ -71,6 +74,13 @@ proc datasheet::load {configuration folder} {
     dict set run rows [read_values [file join $folder spec values.csv]]
     dict set run folder $folder
     dict set runs $configuration $run
+}
+
+# A signoff sim run leaves values.csv but no report
+proc datasheet::load_sim {name folder} {
+    variable runs
+    dict set runs $name [dict create rows [read_values [file join $folder spec values.csv]] \
+        folder $folder items {} inputs {} figures {} verdict none]
 }
 
 # FIGURES
@@ -158,6 +168,10 @@ proc datasheet::ota_headroom {configuration where} {
 # Where a row's figure comes from
 proc datasheet::source_of {configuration row} {
     variable runs
+    variable schematic_rows
+    if {$row in $schematic_rows} {
+        return "schematic"
+    }
     set netlists [lsort -unique [lmap entry [entries $configuration $row] {lindex $entry 3}]]
     if {$row eq "model_gain"} {
         return "model against extracted"
@@ -243,12 +257,13 @@ proc datasheet::document {template} {
 
 proc datasheet::main {arguments} {
     variable root
-    if {[llength $arguments] != 4} {
-        error "usage: datasheet.tcl CHANNEL_RUN CORE_RUN TEMPLATE OUT"
+    if {[llength $arguments] != 5} {
+        error "usage: datasheet.tcl CHANNEL_RUN CORE_RUN BIAS_SWEEP_RUN TEMPLATE OUT"
     }
-    lassign $arguments channel core template out
+    lassign $arguments channel core bias template out
     load megcharge $channel
     load megcharge_core $core
+    load_sim bias_sweep $bias
     set text [document $template]
     set channel_out [open $out w]
     puts -nonewline $channel_out $text
