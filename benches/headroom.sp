@@ -44,7 +44,8 @@ let high = 0.3 - (v(out) - v(xdut.vcm))
 
 * SATURATED DEVICES
 * The gate sink stacks are checked at their drain ends (XMGP22, XMGN1) alone, because the
-* units below run in the linear region by design. The replica XMREP is left out.
+* units below run in the linear region by design. The replica XMREP is left out, and so are
+* the vbpc stack's units XMTPC1 to XMTPC4, which run in the linear region too.
 set devices = (
 + m.xdut.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt
 + m.xdut.xota.xminp.msky130_fd_pr__pfet_01v8_lvt m.xdut.xota.xminn.msky130_fd_pr__pfet_01v8_lvt
@@ -57,7 +58,7 @@ set devices = (
 + m.xdut.xbias.xmsn.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmcpn.msky130_fd_pr__pfet_01v8_lvt
 + m.xdut.xbias.xmcnn.msky130_fd_pr__nfet_01v8_lvt m.xdut.xbias.xmdn.msky130_fd_pr__nfet_01v8_lvt
 + m.xdut.xbias.xmsnc.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmdnc.msky130_fd_pr__nfet_01v8
-+ m.xdut.xbias.xmspc.msky130_fd_pr__nfet_01v8 m.xdut.xbias.xmdpc.msky130_fd_pr__pfet_01v8
++ m.xdut.xbias.xmspc.msky130_fd_pr__nfet_01v8_lvt m.xdut.xbias.xmdpc.msky130_fd_pr__pfet_01v8_lvt
 + m.xdut.xbias.xmgp22.msky130_fd_pr__pfet_01v8_lvt m.xdut.xbias.xmgd.msky130_fd_pr__nfet_01v8
 + m.xdut.xbias.xmgn1.msky130_fd_pr__nfet_01v8 )
 

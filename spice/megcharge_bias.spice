@@ -21,9 +21,18 @@ XMSNC vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.
 XMDNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=16 as=0.49 ad=0.49 ps=4.2 pd=4.2 ; l above 16 fails the ss model check
 
 * VBPC
-* same VT-difference scheme, about 0.4 V across the top mirror
-XMSPC vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMDPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* A copy of the OTA's top branch at one bias unit. XMDPC is a cascode unit, and the four
+* units above it have the top mirror's width and their gates on vbpc, so they run in the
+* linear region. Their drop takes the place of the mirror's VSD and follows its VDSAT over
+* process and temperature.
+XMSPC vbpc ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMDPC vbpc vbpc casp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* l=9.4 rather than the mirror's 10 splits the margin at ff and 85 C evenly between the
+* mirror and its cascode
+XMTPC1 top_p1 vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=9.4 as=0.319 ad=0.319 ps=2.78 pd=2.78
+XMTPC2 top_p2 vbpc top_p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=9.4 as=0.319 ad=0.319 ps=2.78 pd=2.78
+XMTPC3 top_p3 vbpc top_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=9.4 as=0.319 ad=0.319 ps=2.78 pd=2.78
+XMTPC4 casp vbpc top_p3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=9.4 as=0.319 ad=0.319 ps=2.78 pd=2.78
 
 * PSEUDO-RESISTOR GATE SINK
 * Divides the vbp unit current by 11000 in two steps of unit stacks (22, then 100 and 5).

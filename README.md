@@ -122,7 +122,7 @@ make test
 signoff/pending lists what is not met, and CI prints it. At present:
 
 - The headroom row misses at slow_cold (23.6 mV against 50, in the replica's gate sink) and the gf row misses there (-40 mV against 0). Three attempts at each are recorded in signoff/pending and the design notes.
-- Two crossings are open: the OTA's top mirror has 21 mV of headroom at ss, 85 C, and the replica's gate sink 32 mV at ff, 1.62 V, -40 C. Three attempts on the top mirror are recorded.
+- Headroom holds at the six crossings in the headroom bench (72.6 mV at worst, the replica's gate sink at ss, -40 C), since vbpc comes from a copy of the OTA's top branch. `make crossings` has not been rerun on the extracted core since that change.
 - The supply rejection stretch row (40 dB) is missed at every corner, 30 dB at worst.
 - The model's curvature is fitted at 0.3 V peak and does not follow the transistors at 0.1 and 0.45 V (doc/sweeps.md).
 

@@ -93,7 +93,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 ## Crossings of the ranges
 
-`make crossings` ran the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. Every row of those benches held except headroom and gf at the trough. The two headroom cases that the sign-off corners do not already show are listed in signoff/pending.
+`make crossings` ran the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. Every row of those benches held except headroom and gf at the trough. Headroom now holds at every crossing (below).
 
 | Row | Worst at the crossings | Where |
 |---|---|---|
@@ -105,12 +105,11 @@ Failures met while building the first cut, each with its cause and the fix that 
 | start-up (ms) | 28.2 | fast, -40 C, 1.62 V |
 | out - vcm (mV) | 14.1 | slow, 85 C, 1.62 V |
 | tone drift (mV) | -4.0 | slow, -40 C, low passives |
-| headroom (mV) | 21.3, OTA top mirror | slow, 85 C, 1.62 V (20.9 at 1.98 V) |
-| headroom (mV) | 32.3, replica's gate sink | fast, -40 C, 1.62 V |
-| headroom (mV) | 23.6, replica's gate sink | slow, -40 C, low passives (as at slow_cold) |
+| headroom (mV) | 72.6, replica's gate sink | slow, -40 C, low passives (as at slow_cold) |
+| headroom of the OTA (mV) | 80.4, top cascode | fast, 85 C, 1.98 V, high passives |
 | gf at the trough (mV) | -37.3 | fast, -40 C, 1.62 V |
 
-The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vcm + 0.3 V. Moving vbpc gives one of them room only by taking it from the other, which has about 60 mV at fast_hot_low_supply, so no change was made.
+The headroom figures come from the headroom bench with vbpc taken from a copy of the OTA's top branch (next section). The bench runs the hand-written netlists whether or not the core is extracted. The first run had 21.3 mV in the OTA's top mirror at slow, 85 C, 1.62 V, and 32.3 and 23.6 mV in the replica's gate sink at fast, -40 C, 1.62 V and at slow, -40 C. The gate sink as now built has 80.3 and 72.6 mV there, with the old vbpc as with the new.
 
 ## Noise shape of the model at 85 C
 
@@ -163,5 +162,20 @@ The top mirror and the PMOS cascode share 0.67 V at 1.62 V with the output at vc
 ## Top mirror of the OTA at ss and 85 C
 
 - **Failure.** `make crossings` found 21.3 mV of headroom in the OTA's top mirror at ss, 85 C and 1.62 V, where its VDSAT is 252 mV.
-- **Tried.** vbpc moved through the bias block's diode XMDPC (1 by 1.5 um as built): 0.42 by 2 um gave 46.2 mV there but took the top cascode XMCPR to 42.3 mV at fast_hot, 0.6 by 1.5 um gave 22.8 mV, and 0.42 by 1.5 um gave 28.7 mV (headroom bench, core extracted).
-- **Outcome.** Not fixed. The mirror and its cascode share about 90 mV of margin over the slow-hot and fast-hot corners, so vbpc alone cannot give both 50 mV. Wider top-mirror units in the drawn OTA would lower VDSAT and were not tried.
+- **Cause.** The mirror's VSD is the VSG of the vbpc line less the VSG of its cascode XMCPR. For both devices to keep 50 mV, it must lie between the mirror's VDSAT plus 50 mV and the mirror's VSG less the cascode's VDSAT and 50 mV. That is 323 to 387 mV at fast_hot and at least 302 mV at ss, 85 C. The old diode XMDPC, a pfet_01v8 fed by an nfet_01v8 on the lvt reference's VGS, gave 376 and 274 mV there, because its VSG rose only 36 mV from ff to ss at 85 C while the cascode's rose 138 mV.
+- **Tried.** XMDPC resized (1 by 1.5 um as built): 0.42 by 2 um gave 46.2 mV at ss, 85 C but took XMCPR to 42.3 mV at fast_hot, 0.6 by 1.5 um gave 22.8 mV, and 0.42 by 1.5 um gave 28.7 mV (headroom bench, core extracted). Wider mirror units with the old vbpc (w=1.65 and 2.2) gave the mirror 69 and 95 mV at ss, 85 C, but XMCPR 14 and -16 mV at fast_hot. Other generators of vbpc, each fed by one lvt bias unit (XMSPC as XMSP), were run in the headroom bench on the schematics at the four corners and the six crossings:
+
+| vbpc generator | Least of the mirror and cascode (mV) | Where |
+|---|---|---|
+| lvt diode, 0.42 by 16 um | 74.1, mirror | ff, 85 C, 1.62 V |
+| lvt diode, 0.42 by 18 um | 66.6, cascode | ff, 85 C, 1.98 V |
+| lvt diode, 0.42 by 20 um | 46.8, cascode | ff, 85 C, 1.98 V |
+| cascode unit under one 0.42 by 16 um device in the linear region | 77.3, cascode | ff, 85 C, 1.98 V |
+| the same with 0.42 by 4 or 8 um, or 1 by 8 or 16 um | -21.7 or less, mirror | ff, 85 C, 1.62 V |
+| cascode unit under three 1.1 by 10 um mirror units | 45.0, mirror | ff, 85 C, 1.62 V |
+| the same with four units | 69.9, cascode | ff, 85 C, 1.98 V |
+| the same with five units | 29.3, cascode | ff, 85 C, 1.98 V |
+| four units of 1.1 by 9 um | 74.6, mirror | ff, 85 C, 1.62 V |
+| four units of 1.1 by 9.4 um | 80.4, cascode | ff, 85 C, 1.98 V |
+
+- **Fix.** vbpc comes from the last of these, a cascode unit XMDPC under four units of the mirror's width (XMTPC1 to XMTPC4) with their gates on vbpc. The mirror keeps 81 to 90 mV at every corner and crossing, and the lvt diode of 0.42 by 16 um, which also held, left it 74 to 118 mV. The mirror itself is unchanged (eight units of 1.1 by 10 um each side). The least headroom of the bench is 72.6 mV (XMGN1 at slow_cold, as before), and the other rows at the four corners moved by 0.004 dB of gain or less, by at most 0.4 dB of supply rejection (39.2 to 39.6 dB at fast_hot) and by 0.13 uW of power at tt (10.95 uW).
