@@ -211,4 +211,4 @@ The headroom figures come from the headroom bench with vbpc taken from a copy of
 ## Headroom of the gate sink, fourth attempt
 
 - **Change.** The replica's sink and the follower's sink are five nfet_01v8 units of 0.42/3 in series instead of ten of 0.42/1.5, from a diode of 100 such units fed through 22 bias units in series. The drain-end unit's source sits at kT/q ln 5 above vss instead of ln 10. The replica's 0.32 pA a unit, chosen for the THD at the hot end, also lowers its VSG by about 30 mV at slow_cold.
-- **Outcome.** The headroom row reads 72.6 mV at slow_cold on the schematics (OTA cascode XMCPR least), and the gate sink 80 mV at the ff, 1.62 V, -40 C crossing, where it read 32.3 mV.
+- **Outcome.** Met. The headroom bench reads 72.6 mV at slow_cold in XMGN1, the drain-end unit, on the schematics, and 80.3 mV at the ff, 1.62 V, -40 C crossing, where it read 32.3 mV.
