@@ -1,29 +1,36 @@
 # FEEDBACK NETWORK UNITS
-# One line per element, so that a unit count or a W/L changes here alone. Chains (XRA, XRB,
-# XGS) are drawn as one diffusion with a contact between units, XGF as two halves in parallel.
+# One line per element, so that a unit count or a W/L changes here alone. Each half of Rf is
+# two standard units and an lvt unit in one diffusion, XGF is two halves in parallel and XGS
+# is one diffusion with a contact between units.
 set feedback_units {
-    XRA  sky130_fd_pr__pfet_01v8     0.42 1    3
-    XRB  sky130_fd_pr__pfet_01v8     0.42 1    3
-    XGF  sky130_fd_pr__pfet_01v8     0.42 1    20
-    XGS  sky130_fd_pr__nfet_01v8     0.42 1.5  10
+    XRA  sky130_fd_pr__pfet_01v8     0.42 1    2
+    XRAS sky130_fd_pr__pfet_01v8_lvt 0.42 0.5  1
+    XRB  sky130_fd_pr__pfet_01v8     0.42 1    2
+    XRBS sky130_fd_pr__pfet_01v8_lvt 0.42 0.5  1
+    XGF  sky130_fd_pr__pfet_01v8     0.42 1    28
+    XGS  sky130_fd_pr__nfet_01v8     0.42 3    5
     XSF1 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1
     XSF2 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1
     XSC  sky130_fd_pr__nfet_01v8     0.42 0.15 1
 }
 set feedback_caps {
-    XCF 6.74
+    XCF 6.75
     XCC 7
 }
-set feedback_diodes {
-    XDG 10 9
-}
+
+# OTA UNITS
+# The injector's width is set so that its leakage into inn matches the drawn inn well's
+set injector_width 0.9
+set top_mirror_width 1.1 ;# unit width of XMTOPR and XMTOPO
 
 # SPINES
 # Vertical metal3 trunks, one a net. Every row reaches them on a metal2 line at its own height.
-set spine(left) {vdd vss tail fold_ref fold_out mirror ota_out top_ref top_out vbp vbpc vbn vbnc inp}
-set spine(right) {fb_out gf sx vgr vdiv vsink settle_n vss}
-set ports(left) {vdd vss inp ota_out vbp vbpc vbn vbnc}
-set ports(right) {fb_out vgr vdiv vsink settle_n}
+# The right spine stands between Cf and the follower, with gf and fb_out nearest the band, so
+# that the switch lines below never pass under gf's trunk.
+set spine(left) {vdd vss tail fold_ref fold_out mirror ota_out top_ref top_out vbp vbpc vbn vbnc inp vgr}
+set spine(right) {fb_out gf vss vsink vdiv settle_n sx}
+set ports(left) {vdd vss inp ota_out vbp vbpc vbn vbnc vgr}
+set ports(right) {fb_out vdiv vsink settle_n}
 
 set bus_pitch 0.8
 set trunk_pitch 1.3
@@ -62,16 +69,57 @@ proc via3 {x y} {
     square via3 $x $y 0.2
 }
 
+# Metal2 between two via1 stacks, over metal1 that must not be touched
+proc hop {x1 y1 x2 y2} {
+    via1 $x1 $y1
+    via1 $x2 $y2
+    rect metal2 [expr {min($x1, $x2) - 0.16}] [expr {min($y1, $y2) - 0.16}] \
+        [expr {max($x1, $x2) + 0.16}] [expr {max($y1, $y2) + 0.16}]
+}
+
 # Moves the selection by dx, dy
 proc shift {dx dy} {
     if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
     if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
 }
 
+# Tap ring on the centre lines of a box, with contacts, metal1 and mcon on every side
+proc tap_ring {kind x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    tech unlock *
+    sky130::guard_ring_draw ${kind}sc ${kind}sd
+    tech revert
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+    }
+    if {$kind eq "n"} {
+        foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+            rect nwell [expr {$a - 0.42}] [expr {$b - 0.42}] [expr {$c + 0.42}] [expr {$d + 0.42}]
+        }
+    }
+}
+
+# Well tap beside a device drawn without a ring: one contact, metal1 over the diffusion's height
+proc well_tap {x y1 y2} {
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect nsd [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    square nsc $x $y 0.085
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    square mcon $x $y 0.085
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    rect nwell [expr {$x - 0.265}] [expr {$y1 - 0.18}] [expr {$x + 0.265}] [expr {$y2 + 0.18}]
+}
+
 # DEVICES
 # A generated cell is centred on its origin. Offsets below are those of the kit's generator
-# with gate contacts on one side only (topc 1, botc 0) and a guard ring with metal1 on its
-# left side; the nfet cells report a bounding box 0.055 um larger than their drawn layers.
+# with gate contacts on one side only (topc 1, botc 0) and a guard ring with mcon and metal1 on
+# its top and bottom (viagt, viagb), to which frame adds its sides; the nfet cells report a
+# bounding box 0.055 um larger than their drawn layers.
 
 # Each new cell starts at its own spot, because Magic drops a second use of a cell placed
 # exactly over a first one.
@@ -79,12 +127,12 @@ proc make {inst device args} {
     global geo
     set spot [expr {1000 + 40 * [array size geo]}]
     box ${spot}um 0um ${spot}um 0um
-    magic::gencell sky130::$device $inst {*}$args topc 1 botc 0 guard 1 viagl 100
+    set params [dict merge {topc 1 botc 0 guard 1 viagt 100 viagb 100} $args]
+    magic::gencell sky130::$device $inst {*}$params
     select cell $inst
     set b [box values]
     set kind [expr {[string match *pfet* $device] ? "p" : "n"}]
-    set trim [expr {$kind eq "p" ? 0.0 : 0.055}]
-    set params [dict create {*}$args]
+    set trim [expr {$kind eq "p" || ![dict get $params guard] ? 0.0 : 0.055}]
     set geo($inst) [dict create kind $kind \
         w [dict get $params w] l [dict get $params l] nf [dict get $params nf] \
         overlap [expr {[dict exists $params doverlap] ? [dict get $params doverlap] : 1}] \
@@ -92,7 +140,8 @@ proc make {inst device args} {
         y0 [expr {([lindex $b 1] + [lindex $b 3]) / 400.0}] \
         hw [expr {([lindex $b 2] - [lindex $b 0]) / 400.0 - $trim}] \
         hh [expr {([lindex $b 3] - [lindex $b 1]) / 400.0 - $trim}] \
-        cx 0 cy 0 flip 0]
+        oy [expr {[dict exists $params dev_sub_type] ? 0.0025 : 0.085}] \
+        ring [dict get $params guard] cx 0 cy 0 flip 0]
 }
 
 proc put {inst cx cy {flip 0}} {
@@ -107,6 +156,31 @@ proc put {inst cx cy {flip 0}} {
     dict set geo($inst) cx [grid $cx]
     dict set geo($inst) cy [grid $cy]
     dict set geo($inst) flip $flip
+    if {[dict get $geo($inst) ring]} {
+        frame $inst
+    }
+}
+
+# Metal1 over the whole ring of a placed cell, with mcon down its sides. The generator's own
+# mcon on the sides would meet those of the top and bottom too closely at the corners.
+proc frame {inst} {
+    set x1 [ring_x $inst left]
+    set x2 [ring_x $inst right]
+    set y1 [expr {[g $inst cy] - [g $inst hh] + [ring_inset $inst]}]
+    set y2 [expr {[g $inst cy] + [g $inst hh] - [ring_inset $inst]}]
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+    }
+    foreach x [list $x1 $x2] {
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    }
+}
+
+# A cell without a ring, placed by its origin. The origin is 0.085 um above the middle of the
+# cell's box, which its well sets, or 0.0025 um where the cell has no well.
+proc put_origin {inst x y {flip 0}} {
+    set dy [g $inst oy]
+    put $inst $x [expr {$flip ? $y + $dy : $y - $dy}] $flip
 }
 
 proc g {inst key} {
@@ -133,6 +207,11 @@ proc abs_y {inst y} {
 # -1 where the source and drain side faces down
 proc sd_dir {inst} {
     return [expr {[g $inst flip] ? 1 : -1}]
+}
+
+# +1 where a face ("sd" or "gate") of the cell is at its top
+proc face_dir {inst face} {
+    return [expr {$face eq "sd" ? [sd_dir $inst] : -[sd_dir $inst]}]
 }
 
 proc diff_top {inst} {
@@ -172,23 +251,39 @@ proc stripe_x {inst j side} {
     return [expr {[finger_x $inst $j] + $half}]
 }
 
-proc ring_x {inst} {
-    return [expr {[g $inst cx] - [g $inst hw] + ([g $inst kind] eq "p" ? 0.265 : 0.21)}]
+proc ring_inset {inst} {
+    return [expr {[g $inst kind] eq "p" ? 0.265 : 0.21}]
+}
+
+proc ring_x {inst {side left}} {
+    if {$side eq "left"} {
+        return [expr {[g $inst cx] - [g $inst hw] + [ring_inset $inst]}]
+    }
+    return [expr {[g $inst cx] + [g $inst hw] - [ring_inset $inst]}]
 }
 
 proc ring_y {inst} {
-    return [abs_y $inst [expr {0.6 - [g $inst hh]}]]
+    return [abs_y $inst [expr {0.75 - [g $inst hh]}]]
+}
+
+# Centre line of the ring along a face
+proc ring_face_y {inst face} {
+    return [expr {[g $inst cy] + [face_dir $inst $face] * ([g $inst hh] - [ring_inset $inst])}]
+}
+
+# Where a stripe's or a pad's metal1 starts on a face
+proc face_start {inst face} {
+    if {$face eq "sd"} {
+        return [expr {[diff_edge $inst] - [sd_dir $inst] * 0.1}]
+    }
+    return [pad_y $inst]
 }
 
 # Height of the k-th metal2 line beside a cell, on its source/drain side or its gate side
 proc channel_y {inst side k} {
     global bus_pitch
-    set dir [sd_dir $inst]
-    set step [expr {0.6 + $k * $bus_pitch}]
-    if {$side eq "sd"} {
-        return [expr {[g $inst cy] + $dir * ([g $inst hh] + $step)}]
-    }
-    return [expr {[g $inst cy] - $dir * ([g $inst hh] + $step)}]
+    set step [expr {0.8 + $k * $bus_pitch}]
+    return [expr {[g $inst cy] + [face_dir $inst $side] * ([g $inst hh] + $step)}]
 }
 
 # LINES AND TRUNKS
@@ -231,16 +326,36 @@ proc stub {x y0 y1 net side {wide 0.3}} {
     line $net $y1 $side $x
 }
 
-# Stripe to the k-th line on the source/drain side
-proc sd {inst x net k side {wide 0.3}} {
-    set y0 [expr {[diff_edge $inst] - [sd_dir $inst] * 0.1}]
-    stub $x $y0 [channel_y $inst sd $k] $net $side $wide
+# Metal2 run from a via at y0 up or down to a line at y1
+proc riser {x y0 y1 net side} {
+    via1 $x $y0
+    set over [expr {$y1 > $y0 ? -0.2 : 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y0 + $over}] [expr {$x + 0.2}] $y1
+    line $net $y1 $side $x
 }
 
-# Stripe to a line at a given height
-proc sd_to {inst x net y side {wide 0.3}} {
-    set y0 [expr {[diff_edge $inst] - [sd_dir $inst] * 0.1}]
-    stub $x $y0 $y $net $side $wide
+# Stripe or pad on a face to a line at y. The cell's ring has metal1 all round, so the run
+# crosses it on metal2 between two vias.
+proc cross {inst face x y net side {wide 0.3}} {
+    set out [face_dir $inst $face]
+    set ring [ring_face_y $inst $face]
+    set inner [expr {$ring - $out * 0.43}]
+    set outer [expr {$ring + $out * 0.43}]
+    set half [expr {$wide / 2.0}]
+    rect metal1 [expr {$x - $half}] [face_start $inst $face] [expr {$x + $half}] $inner
+    hop $x $inner $x $outer
+    stub $x $outer $y $net $side $wide
+}
+
+# Stripe or pad on a face straight to the ring, where both are on the same net
+proc tie {inst face x {wide 0.3}} {
+    set half [expr {$wide / 2.0}]
+    rect metal1 [expr {$x - $half}] [face_start $inst $face] [expr {$x + $half}] [ring_face_y $inst $face]
+}
+
+# Stripe to the k-th line on the source/drain side
+proc sd {inst x net k side {wide 0.3}} {
+    cross $inst sd $x [channel_y $inst sd $k] $net $side $wide
 }
 
 # Metal1 strap over every gate contact of a cell
@@ -252,10 +367,10 @@ proc strap {inst} {
         [expr {[finger_x $inst $last] + $half}] [expr {$y + 0.115}]
 }
 
-# Gate strap straight to a spine at the height of the gate contacts
+# Gate strap straight to a spine at the height of the gate contacts, from the end nearer it
 proc gate_wire {inst net side} {
     strap $inst
-    if {$side eq "left"} {
+    if {[trunk_x $side $net] < [g $inst cx]} {
         set x [finger_x $inst 0]
     } else {
         set x [finger_x $inst [expr {[g $inst nf] - 1}]]
@@ -264,31 +379,18 @@ proc gate_wire {inst net side} {
     line $net [pad_y $inst] $side $x
 }
 
-# Guard ring straight to a spine
+# Guard ring straight to a spine, from its side nearer the spine
 proc ring_wire {inst net side} {
-    via1 [ring_x $inst] [ring_y $inst]
-    line $net [ring_y $inst] $side [ring_x $inst]
+    set end [expr {[trunk_x $side $net] < [g $inst cx] ? "left" : "right"}]
+    via1 [ring_x $inst $end] [ring_y $inst]
+    line $net [ring_y $inst] $side [ring_x $inst $end]
 }
 
-# Guard ring down or up its metal1 side to a line at y
+# Guard ring down or up its left side to a line at y
 proc ring_to {inst net y side} {
     set x [ring_x $inst]
     set y0 [expr {[g $inst cy] + [sd_dir $inst] * ([g $inst hh] - 0.6)}]
     stub $x $y0 $y $net $side
-}
-
-# p-tap ring with local interconnect
-proc ptap_ring {x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect psd [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
-        rect locali [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect psc [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect psc [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
-    }
 }
 
 # BUILD
@@ -310,8 +412,8 @@ foreach {name device w l units} $feedback_units {
 # the bulk terminals.
 set lvt sky130_fd_pr__pfet_01v8_lvt
 set nlvt sky130_fd_pr__nfet_01v8_lvt
-make XMTOP1 $lvt w 1.1 l 10 nf 8 m 1 doverlap 0
-make XMTOP2 $lvt w 1.1 l 10 nf 8 m 1 doverlap 0
+make XMTOP1 $lvt w $top_mirror_width l 10 nf 8 m 1 doverlap 0
+make XMTOP2 $lvt w $top_mirror_width l 10 nf 8 m 1 doverlap 0
 make XMCP $lvt w 2 l 2.5 nf 24 m 1 doverlap 0
 make XMTAIL $lvt w 2 l 3 nf 25 m 1
 make XMPAIRB $lvt w 6 l 1.2 nf 10 m 1
@@ -321,25 +423,34 @@ make XMCN2 $nlvt w 8 l 16 nf 12 m 1 doverlap 0
 foreach row {1 2 3 4 5} {
     make XMSINK$row $nlvt w 2 l 15 nf 10 m 1 doverlap 0
 }
+make XDI $lvt w $injector_width l 0.35 nf 1 m 1 guard 0
 
 # FEEDBACK
-foreach name {XRA XRB XGS XSF1 XSF2 XSC} {
+# The lvt unit of each half of Rf moves its contacts out (gate_to_diffcont), so that its
+# source contact falls on the last contact of the standard units while its gate stays the
+# 0.415 um that the LVTN rules ask from their gates. The shared diffusion is then as short
+# as those rules allow.
+# Their wells are drawn here rather than by the generator, which would extend them under the
+# gate contacts and couple vgr and gf to the well through the contact pads.
+foreach name {XRA XRB} {
+    lassign $unit($name) device w l units
+    make $name $device w $w l $l nf $units m 1 guard 0 dev_sub_type ""
+    lassign $unit(${name}S) device w l units
+    make ${name}S $device w $w l $l nf $units m 1 guard 0 dev_sub_type "" gate_to_diffcont 0.27
+}
+lassign $unit(XSF1) device w l units
+make XSF1 $device w $w l $l nf $units m 1 guard 0
+foreach name {XGS XSF2} {
     lassign $unit($name) device w l units
     make $name $device w $w l $l nf $units m 1
 }
+# XSC's contacts sit 0.44 um apart, too close for two metal2 runs over its ring, so the ring
+# is drawn wider and each contact leaves sideways first
+lassign $unit(XSC) device w l units
+make XSC $device w $w l $l nf $units m 1 set_x_to_guard 1.0
 lassign $unit(XGF) device w l units
 make XGF1 $device w $w l $l nf [expr {($units + 1) / 2}] m 1
 make XGF2 $device w $w l $l nf [expr {$units / 2}] m 1
-foreach {name w l} $feedback_diodes {
-    box 4000um 0um 4000um 0um
-    magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 $name w $w l $l
-    select cell $name
-    set b [box values]
-    set diode($name) [dict create x0 [expr {([lindex $b 0] + [lindex $b 2]) / 400.0}] \
-        y0 [expr {([lindex $b 1] + [lindex $b 3]) / 400.0}] \
-        hw [expr {([lindex $b 2] - [lindex $b 0]) / 400.0 - 0.055}] \
-        hh [expr {([lindex $b 3] - [lindex $b 1]) / 400.0 - 0.055}] l $l]
-}
 foreach {name side} $feedback_caps {
     set spot [expr {3000 + 40 * [array size cap]}]
     box ${spot}um 0um ${spot}um 0um
@@ -353,21 +464,22 @@ foreach {name side} $feedback_caps {
 }
 
 # PLACEMENT, TOP DOWN
-# Rows are left-aligned at x = 0. The left spine sits left of them.
-set spine_x(left) -2.0
+# Rows are left-aligned at x = 0. The left spine sits left of them, outside the input guard.
+set spine_x(left) -3.5
 set y 0.0
 
-# Top mirror, two rows of alternating fingers, the second row starting on the other device
+# Top mirror, two rows of alternating fingers, the second row starting on the other device.
+# Sources go straight to the vdd ring.
 foreach inst {XMTOP1 XMTOP2} first {0 1} {
     put $inst [g $inst hw] [expr {$y - [g $inst hh]}]
     for {set j 0} {$j < 8} {incr j} {
         set out [expr {($j + $first) % 2}]
-        sd $inst [stripe_x $inst $j left] vdd 0 left
-        sd $inst [stripe_x $inst $j right] [expr {$out ? "top_out" : "top_ref"}] [expr {1 + $out}] left
+        tie $inst sd [stripe_x $inst $j left]
+        sd $inst [stripe_x $inst $j right] [expr {$out ? "top_out" : "top_ref"}] $out left
     }
     gate_wire $inst mirror left
     ring_wire $inst vdd left
-    set y [expr {[channel_y $inst sd 2] - 0.9}]
+    set y [expr {[channel_y $inst sd 1] - 0.9}]
 }
 
 # PMOS cascodes
@@ -384,88 +496,120 @@ set y [expr {[channel_y XMCP sd 3] - 0.9}]
 # Tail, sources and drains alternating in one diffusion
 put XMTAIL [g XMTAIL hw] [expr {$y - [g XMTAIL hh]}]
 for {set k 0} {$k <= 25} {incr k} {
-    sd XMTAIL [strip_x XMTAIL $k] [expr {$k % 2 ? "tail" : "vdd"}] [expr {$k % 2}] left
+    if {$k % 2} {
+        sd XMTAIL [strip_x XMTAIL $k] tail 0 left
+    } else {
+        tie XMTAIL sd [strip_x XMTAIL $k]
+    }
 }
 gate_wire XMTAIL vbp left
 ring_wire XMTAIL vdd left
-set band_top [expr {[channel_y XMTAIL sd 1] - 0.9}]
+set band_top [expr {[channel_y XMTAIL sd 0] - 0.9}]
 
 # INPUT BAND
+# Everything on inn lies inside two rings: a p-tap ring at vss, and outside it an n-well ring
+# at vdd, which collects the substrate electrons that the inn well would otherwise take.
+set y_ntop [expr {$band_top - 0.75}]
+set y_ptop [expr {$y_ntop - 1.1}]
+set y_vgr [expr {$y_ptop - 0.9}]
+
 # The pair is common-centroid, so that linear gradients of VT and oxide across it cancel in the
 # offset: two rows of D A A B B B B A A D and D B B A A A A B B D, sharing their sources on tail.
-# The rows face one gate channel (tail, inn, inp), the upper row flipped, and the channel's inn
-# line runs straight on to the input half of Rf, the settle switch and Cf. The dummies keep the
-# outer fingers' surroundings like the inner ones'; gate, source and drain are on tail, so
-# they are off.
-set pair_h [height_of XMPAIRA]
-set above [expr {0.8 + 0.6 + $pair_h + 0.6 + 2 * $bus_pitch + 1.3}]
-set y_inn [expr {$band_top - $above}]
-put XMPAIRB [g XMPAIRB hw] [expr {$y_inn + 1.4 + [g XMPAIRB hh]}] 1
-put XMPAIRA [g XMPAIRA hw] [expr {$y_inn - 1.4 - [g XMPAIRA hh]}]
+# The rows face one gate channel, the upper row flipped. Its inn line runs on to the input half
+# of Rf, the injector, the inner settle switch and Cf's riser, between two vss lines. The
+# dummies keep the outer fingers' surroundings like the inner ones'; gate, source and drain are
+# on tail, so they are off.
+set pair_w [width_of XMPAIRA]
+put XMPAIRB [g XMPAIRB hw] [expr {$y_vgr - 2 * $bus_pitch - 0.8 - [g XMPAIRB hh]}] 1
+set y_inn [expr {[g XMPAIRB cy] - [g XMPAIRB hh] - 1.6}]
+set y_lower_top [expr {$y_inn - 2.4}]
+put XMPAIRA [g XMPAIRA hw] [expr {$y_lower_top - [g XMPAIRA hh]}]
 set pair_strips(XMPAIRA) {tail tail fold_ref tail fold_out tail fold_out tail fold_ref tail tail}
 set pair_strips(XMPAIRB) {tail tail fold_out tail fold_ref tail fold_ref tail fold_out tail tail}
 set pair_gates(XMPAIRA) {tail inp inp inn inn inn inn inp inp tail}
 set pair_gates(XMPAIRB) {tail inn inn inp inp inp inp inn inn tail}
-set gate_line [dict create tail [expr {$y_inn + 0.8}] inn $y_inn inp [expr {$y_inn - 0.8}]]
+set gate_line [dict create inn $y_inn inp [expr {$y_inn - 2 * $bus_pitch}]]
 foreach inst {XMPAIRA XMPAIRB} shift {-0.3 0.3} {
     foreach net $pair_strips($inst) k {0 1 2 3 4 5 6 7 8 9 10} {
-        sd $inst [strip_x $inst $k] $net [lsearch {tail fold_ref fold_out} $net] left
+        if {$net eq "tail"} {
+            tie $inst sd [strip_x $inst $k]
+        } else {
+            sd $inst [strip_x $inst $k] $net [lsearch {fold_ref fold_out} $net] left
+        }
     }
     # Upper and lower rows reach the channel beside each other on the same contact
     foreach net $pair_gates($inst) j {0 1 2 3 4 5 6 7 8 9} {
-        set side [expr {$net eq "inn" ? "none" : "left"}]
-        stub [expr {[finger_x $inst $j] + $shift}] [pad_y $inst] [dict get $gate_line $net] $net $side
+        if {$net eq "tail"} {
+            tie $inst gate [finger_x $inst $j]
+        } else {
+            set side [expr {$net eq "inn" ? "none" : "left"}]
+            cross $inst gate [expr {[finger_x $inst $j] + $shift}] [dict get $gate_line $net] $net $side
+        }
     }
     ring_wire $inst tail left
 }
-set pair_right [expr {[width_of XMPAIRA]}]
 
-# Input half of Rf above the inn line, settle switch below it, flipped. Their lines run right
-# between the two MIM capacitors, which keeps the switching lines out from under the plates.
-# The midpoint of Rf runs between inn and fb_out, whose coupling splits the swing across Rf
-# as its junctions do. A quiet neighbour would hold the midpoint still, and at 1 kHz a few fF
-# there already outweigh a half of Rf, which rectifies the tone into a drift of the output.
-set gap [dict create fb_out 1.6 mid 0.8 inn 0 vgr -0.8 sx -1.6 vdiv -2.4 gf -3.2 vss -4.0 gs1 -4.8 settle_n -5.6]
-proc gap_y {net} {
-    global gap y_inn
-    return [expr {$y_inn + [dict get $gap $net]}]
+# Leakage injector in the pair's well: its own well touches the lower row's, so that both are
+# one well on tail, and its gate faces the inn line
+set di_x [expr {$pair_w + 0.15 + 0.29 + 0.175}]
+set di_y [expr {$y_lower_top - $injector_width / 2.0 - 0.32}]
+put_origin XDI $di_x $di_y
+set di_pad [expr {$di_y + $injector_width / 2.0 + 0.14}]
+rect metal1 [expr {$di_x - 0.435}] [expr {$di_pad - 0.6}] [expr {$di_x + 0.435}] [expr {$di_pad + 0.115}]
+stub $di_x $di_pad $y_inn inn none
+
+# Inner settle switch below the inn line, flipped, with its gate and both switch lines facing
+# away from inn. Its vdiv well is tapped on the far side from the inn contact.
+set sf_x [expr {$di_x + 0.645 + 1.27 + 0.645}]
+set sf_y [expr {$y_inn - 2.19}]
+put_origin XSF1 $sf_x $sf_y 1
+set y_settle [expr {$y_inn - 5 * $bus_pitch}]
+set y_vdiv [expr {$y_settle - $bus_pitch}]
+set y_sx [expr {$y_vdiv - $bus_pitch}]
+well_tap [expr {$sf_x + 0.89}] [expr {$sf_y - 0.03}] [expr {$sf_y + 0.39}]
+rect nwell [expr {$sf_x + 0.6}] [expr {$sf_y - 0.53}] [expr {$sf_x + 1.155}] [expr {$sf_y + 0.7}]
+stub [expr {$sf_x - 0.32}] [expr {$sf_y + 0.29}] $y_inn inn none
+stub [expr {$sf_x + 0.41}] [expr {$sf_y + 0.34}] $y_sx sx right 0.23
+stub [expr {$sf_x - 0.05}] [expr {$sf_y - 0.35}] $y_settle settle_n right 0.26
+stub [expr {$sf_x + 0.89}] [expr {$sf_y + 0.39}] $y_vdiv vdiv right 0.23
+
+# Halves of Rf in one row above the inn line, the input half on the left in the inn well and the
+# output half mirrored in the fb_out well, each tapped at its outer end. Their lvt units face
+# each other, so that the midpoint is a 2 um link between a well on inn and one on fb_out, and
+# its coupling splits the swing across Rf as its junctions do. A quiet neighbour would hold the
+# midpoint still, and at 1 kHz a few fF there already outweigh a half of Rf, which rectifies
+# the tone into a drift of the output. vgr and gf leave the row upward from its two ends.
+set ra_x [expr {$pair_w + 1.27 + 2.125}]
+set rb_x [expr {$ra_x + 6.6}]
+set rf_y [expr {$y_inn + 2.29}]
+put_origin XRA $ra_x $rf_y
+put_origin XRAS [expr {$ra_x + 1.81}] $rf_y
+put_origin XRB $rb_x $rf_y
+put_origin XRBS [expr {$rb_x - 1.81}] $rf_y
+set rf_pad [expr {$rf_y + 0.35}]
+foreach x [list [expr {$ra_x - 1.86}] [expr {$rb_x + 1.86}]] {
+    well_tap $x [expr {$rf_y - 0.39}] [expr {$rf_y + 0.03}]
 }
-set col_x [expr {$pair_right + 1.6}]
-put XRA [expr {$col_x + [g XRA hw]}] [expr {[gap_y fb_out] + 0.8 + [g XRA hh]}]
-put XSF1 [expr {$col_x + [g XRA hw]}] [expr {[gap_y settle_n] - 0.8 - [g XSF1 hh]}] 1
-set chain [g XRA nf]
-sd_to XRA [strip_x XRA 0] inn [gap_y inn] none
-sd_to XRA [strip_x XRA $chain] mid [gap_y mid] none
-ring_to XRA inn [gap_y inn] none
-strap XRA
-stub [finger_x XRA [expr {$chain - 1}]] [pad_y XRA] [gap_y vgr] vgr right
-sd_to XSF1 [strip_x XSF1 0] inn [gap_y inn] none
-sd_to XSF1 [strip_x XSF1 1] sx [gap_y sx] right
-ring_to XSF1 vdiv [gap_y vdiv] right
-set x [finger_x XSF1 0]
-via1 $x [pad_y XSF1]
-rect metal2 [expr {$x - 0.2}] [expr {[pad_y XSF1] - 0.2}] [expr {$x + 0.2}] [gap_y settle_n]
-line settle_n [gap_y settle_n] right $x
-set guard_right [expr {$col_x + [width_of XRA] + 1.0}]
+rect nwell [expr {$ra_x - 2.125}] [expr {$rf_y - 0.63}] [expr {$ra_x + 2.655}] [expr {$rf_y + 0.21}]
+rect nwell [expr {$rb_x - 2.655}] [expr {$rf_y - 0.63}] [expr {$rb_x + 2.125}] [expr {$rf_y + 0.21}]
+rect metal1 [expr {$ra_x - 1.86}] [expr {$rf_y - 0.39}] [expr {$ra_x - 1.29}] [expr {$rf_y - 0.16}]
+rect metal1 [expr {$rb_x + 1.29}] [expr {$rf_y - 0.39}] [expr {$rb_x + 1.86}] [expr {$rf_y - 0.16}]
+stub [expr {$ra_x - 1.29}] [expr {$rf_y - 0.29}] $y_inn inn none 0.23
+rect metal1 [expr {$ra_x - 1.125}] [expr {$rf_pad - 0.115}] [expr {$ra_x + 2.04}] [expr {$rf_pad + 0.115}]
+rect metal1 [expr {$rb_x - 2.04}] [expr {$rf_pad - 0.115}] [expr {$rb_x + 1.125}] [expr {$rf_pad + 0.115}]
+hop [expr {$ra_x + 2.33}] [expr {$rf_y - 0.18}] [expr {$rb_x - 2.33}] [expr {$rf_y - 0.18}]
+set mid_x [expr {($ra_x + $rb_x) / 2.0}]
 
-# Guard ring around the pair, the input half of Rf and the settle switch. It collects substrate
-# current near inn, which has no DC path but Rf. No line but settle_n switches inside it.
-set guard_top [expr {[channel_y XMPAIRB sd 2] + 1.0}]
-set guard_bottom [expr {[channel_y XMPAIRA sd 2] - 1.0}]
-set guard_left -1.0
-ptap_ring $guard_left $guard_bottom $guard_right $guard_top
-rect mcon [expr {$guard_left - 0.085}] [expr {$guard_bottom - 0.085}] [expr {$guard_left + 0.085}] [expr {$guard_bottom + 0.3}]
-rect metal1 [expr {$guard_left - 0.2}] [expr {$guard_bottom - 0.2}] [expr {$guard_left + 0.2}] [expr {$guard_bottom + 0.4}]
-via1 $guard_left [expr {$guard_bottom + 0.1}]
-line vss [expr {$guard_bottom + 0.1}] left $guard_left
+# An fb_out plate under the link, reached from the output half's tap below its diffusion,
+# gives the midpoint as much coupling to fb_out as it has to the substrate
+rect metal1 [expr {$ra_x + 2.63}] [expr {$rf_y - 0.83}] [expr {$rb_x - 2.63}] [expr {$rf_y + 0.24}]
+rect metal1 [expr {$rb_x - 2.63}] [expr {$rf_y - 0.83}] [expr {$rb_x + 1.975}] [expr {$rf_y - 0.6}]
+rect metal1 [expr {$rb_x + 1.745}] [expr {$rf_y - 0.83}] [expr {$rb_x + 1.975}] [expr {$rf_y - 0.39}]
+riser [expr {$ra_x - 0.645}] $rf_pad $y_vgr vgr left
 
-# MIM capacitors, Cf above the gap and Cc below it. Cf's top plate (the kit's first terminal)
-# is inn and its bottom plate fb_out. Nothing is drawn under either, so that no line couples
-# into a plate from below.
-# The output half of Rf sits just outside the guard ring, next to the input half, so that the
-# midpoint between them stays a few um long.
-set rb_x [expr {$guard_right + 1.0}]
-set cap_x [expr {$rb_x + [width_of XRB] + 3.5}]
+# MIM capacitors. Cf sits right of the output half inside the guard, Cc with the follower
+# outside it. Cf's top plate (the kit's first terminal) is inn and its bottom plate fb_out.
+# Nothing is drawn under either, so that no line couples into a plate from below.
 proc put_cap {name left y bottom_edge} {
     global cap
     set c $cap($name)
@@ -482,98 +626,127 @@ proc put_cap {name left y bottom_edge} {
     dict set cap($name) cx [grid $cx]
     dict set cap($name) cy [grid $cy]
 }
-put_cap XCF $cap_x [expr {[gap_y fb_out] + 0.9}] 1
-put_cap XCC $cap_x [expr {[gap_y settle_n] - 0.9}] 0
+set cf_x [expr {$rb_x + 2.125 + 1.2}]
+put_cap XCF $cf_x [expr {$y_inn + 1.5}] 1
+set cf [dict get $cap(XCF) cy]
+set cf_top [expr {$cf + [dict get $cap(XCF) hh]}]
 
-# inn climbs to Cf's top plate left of the capacitor, clear of the bottom plate
-set x [expr {$cap_x - 1.8}]
-line inn [gap_y inn] none $x
-via2 $x [gap_y inn]
-via3 $x [gap_y inn]
-set ycf [dict get $cap(XCF) cy]
-rect metal4 [expr {$x - 0.3}] [expr {[gap_y inn] - 0.3}] [expr {$x + 0.3}] [expr {$ycf + 0.5}]
-rect metal4 [expr {$x - 0.3}] [expr {$ycf - 0.5}] [expr {$cap_x + 1.2}] [expr {$ycf + 0.5}]
+# The output half's tap reaches the bottom plate on metal3 from the left
+set x [expr {$rb_x + 1.86}]
+set y [expr {$rf_y - 0.18}]
+via1 $x $y
+via2 $x $y
+rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$cf_x + 0.5}] [expr {$y + 0.3}]
 
-# Remaining feedback devices right of the capacitors: above the gap the output half of Rf with
-# the outer switch and, higher, the follower; below it the follower sink, the clamp and the
-# sink's leakage diode
-set f_x [expr {$cap_x + 2 * [dict get $cap(XCC) hw] + 3.0}]
-put XRB [expr {$rb_x + [g XRB hw]}] [expr {[gap_y fb_out] + 0.8 + [g XRB hh]}]
-put XSF2 [expr {$f_x + [g XSF2 hw]}] [g XRB cy]
-set chain [g XRB nf]
-sd_to XRB [strip_x XRB 0] fb_out [gap_y fb_out] right
-sd_to XRB [strip_x XRB $chain] mid [gap_y mid] none
-ring_to XRB fb_out [gap_y fb_out] right
-sd_to XSF2 [strip_x XSF2 0] sx [gap_y sx] right
-sd_to XSF2 [strip_x XSF2 1] fb_out [gap_y fb_out] right
-ring_to XSF2 fb_out [gap_y fb_out] right
-strap XRB
-set x [finger_x XRB [expr {$chain - 1}]]
-# down to the gap line, so that gf does not run under Cf
-stub $x [pad_y XRB] [gap_y gf] gf right
-stub [finger_x XSF2 0] [pad_y XSF2] [channel_y XRB gate 1] settle_n right
+# inn climbs to Cf's top plate from below its left edge, clear of the bottom plate
+set riser_x [expr {$cf_x + 1.4}]
+line inn $y_inn none $riser_x
+via2 $riser_x $y_inn
+via3 $riser_x $y_inn
+rect metal4 [expr {$riser_x - 0.3}] [expr {$y_inn - 0.3}] [expr {$riser_x + 0.3}] [expr {$y_inn + 2.6}]
 
-set y_follow [expr {[channel_y XRB gate 1] + 0.6 + 2 * $bus_pitch + [g XGF1 hh]}]
+# Guard rings
+set x_pl -1.0
+set x_pr [expr {$cf_x + 2 * [dict get $cap(XCF) hw] + 1.0}]
+set y_pbot [expr {[channel_y XMPAIRA sd 1] - 1.0}]
+tap_ring p $x_pl $y_pbot $x_pr $y_ptop
+set x_nl [expr {$x_pl - 1.1}]
+set x_nr [expr {$x_pr + 1.1}]
+set y_nbot [expr {$y_pbot - 1.1}]
+tap_ring n $x_nl $y_nbot $x_nr $y_ntop
+via1 $x_pl [expr {$y_pbot + 0.45}]
+line vss [expr {$y_pbot + 0.45}] left $x_pl
+via1 $x_nl [expr {$y_nbot + 0.45}]
+line vdd [expr {$y_nbot + 0.45}] left $x_nl
+
+# vss lines on both sides of inn, tied to the p-tap ring
+foreach y [list [expr {$y_inn + $bus_pitch}] [expr {$y_inn - $bus_pitch}]] {
+    via1 $x_pl $y
+    rect metal2 [expr {$x_pl - 0.2}] [expr {$y - 0.2}] [expr {$riser_x + 0.8}] [expr {$y + 0.2}]
+}
+
+# gf leaves the output half's gates over Cf to the follower
+set y_gf [expr {$cf_top + 0.7}]
+riser [expr {$rb_x + 0.645}] $rf_pad $y_gf gf right
+
+# FOLLOWER AND OUTER SWITCHES
+# Right of the guard and of the right spine: above the inn line the follower, its sink and Cc,
+# all on gf; below it the outer switch and the clamp, on settle_n, sx and vdiv.
+set spine_x(right) [expr {$x_nr + 0.42 + 1.5}]
+set f_x [expr {[trunk_x right sx] + 1.8}]
+
+# Follower, two cells in one row with their rings joined; fb_out contacts go to the ring
+set y_follow [expr {$y_gf + 0.8 + [g XGF1 hh]}]
 put XGF1 [expr {$f_x + [g XGF1 hw]}] $y_follow
-put XGF2 [expr {$f_x + [width_of XGF1] + 1.5 + [g XGF2 hw]}] $y_follow
+put XGF2 [expr {$f_x + [width_of XGF1] + 1.6 + [g XGF2 hw]}] $y_follow
 foreach inst {XGF1 XGF2} {
     for {set k 0} {$k <= [g $inst nf]} {incr k} {
-        set net [expr {$k % 2 ? "gf" : "fb_out"}]
-        sd $inst [strip_x $inst $k] $net [expr {$k % 2}] right
+        if {$k % 2} {
+            sd $inst [strip_x $inst $k] gf 0 right
+        } else {
+            tie $inst sd [strip_x $inst $k]
+        }
     }
-    ring_to $inst fb_out [channel_y $inst sd 0] right
+    gate_wire $inst gf right
+}
+ring_wire XGF1 fb_out right
+rect metal1 [ring_x XGF1 right] [expr {$y_follow - 0.15}] [ring_x XGF2 left] [expr {$y_follow + 0.15}]
+
+# Follower sink below the gf line, flipped
+put XGS [expr {$f_x + [g XGS hw]}] [expr {$y_gf - 0.8 - [g XGS hh]}] 1
+sd XGS [strip_x XGS 0] gf 0 right
+tie XGS sd [strip_x XGS [g XGS nf]]
+gate_wire XGS vsink right
+ring_wire XGS vss right
+
+# Cc right of the sink, mirrored so that its bottom plate's contact column faces the spine.
+# Its top plate climbs to the gf line at its upper right corner.
+set cc_x [expr {$f_x + [width_of XGS] + 2.0}]
+put_cap XCC $cc_x [expr {$y_gf - 1.6}] 0
+select cell XCC
+sideways
+set cc [dict get $cap(XCC) cy]
+set x [expr {$cc_x + 2 * [dict get $cap(XCC) hw] - 1.0}]
+rect metal4 [expr {$x - 0.3}] [expr {$cc + 2.0}] [expr {$x + 0.3}] [expr {$y_gf + 0.3}]
+via3 $x $y_gf
+via2 $x $y_gf
+line gf $y_gf right $x
+
+# Outer switch and clamp below the switch lines, flipped. Rings go down to their lines below.
+set y_switch [expr {$y_sx - 0.8}]
+put XSF2 [expr {$f_x + [g XSF2 hw]}] [expr {$y_switch - [g XSF2 hh]}] 1
+put XSC [expr {$f_x + [width_of XSF2] + 1.5 + [g XSC hw]}] [expr {$y_switch - [g XSC hh]}] 1
+sd XSF2 [strip_x XSF2 0] sx 0 right
+tie XSF2 sd [strip_x XSF2 1]
+set y_below [expr {min([g XSF2 cy] - [g XSF2 hh], [g XSC cy] - [g XSC hh]) - 0.8}]
+foreach inst {XSF2 XSC} {
     strap $inst
-    set x [finger_x $inst [expr {[g $inst nf] - 1}]]
-    stub $x [pad_y $inst] [channel_y $inst gate 0] gf right
+    cross $inst gate [finger_x $inst 0] $y_below settle_n right 0.26
+}
+ring_to XSF2 fb_out [expr {$y_below - 2 * $bus_pitch}] right
+ring_to XSC vss [expr {$y_below - $bus_pitch}] right
+set y [expr {[diff_edge XSC] - [sd_dir XSC] * 0.21}]
+set outer [expr {[ring_face_y XSC sd] + [face_dir XSC sd] * 0.43}]
+foreach k {0 1} net {sx vdiv} dx {-0.45 0.45} {
+    set x [expr {[strip_x XSC $k] + $dx}]
+    rect metal1 [strip_x XSC $k] [expr {$y - 0.16}] $x [expr {$y + 0.16}]
+    hop $x $y $x $outer
+    stub $x $outer [channel_y XSC sd $k] $net right 0.26
 }
 
-put XGS [expr {$f_x + [g XGS hw]}] [expr {[gap_y settle_n] - 0.8 - [g XGS hh]}] 1
-put XSC [expr {$f_x + [width_of XGS] + 1.5 + [g XSC hw]}] [g XGS cy] 1
-set chain [g XGS nf]
-sd_to XGS [strip_x XGS 0] gf [gap_y gf] right
-sd_to XGS [strip_x XGS $chain] vss [gap_y vss] right
-ring_to XGS vss [gap_y vss] right
-strap XGS
-stub [finger_x XGS [expr {$chain - 1}]] [pad_y XGS] [channel_y XGS gate 0] vsink right
-sd_to XSC [strip_x XSC 0] sx [gap_y sx] right 0.26
-sd_to XSC [strip_x XSC 1] vdiv [gap_y vdiv] right 0.26
-ring_to XSC vss [gap_y vss] right
-stub [finger_x XSC 0] [pad_y XSC] [channel_y XGS gate 1] settle_n right
+set band_bottom [expr {$y_nbot - 0.42 - 0.6}]
 
-# Leakage diode on the sink's first node, its cathode plate reached from the gs1 line
-sd_to XGS [strip_x XGS 1] gs1 [gap_y gs1] none
-set d $diode(XDG)
-set diode_x [grid [expr {[g XSC cx] + [g XSC hw] + 1.5 + [dict get $d hw]}]]
-set diode_y [grid [expr {[g XSC cy] + [g XSC hh] - [dict get $d hh]}]]
-select cell XDG
-set mx [grid [expr {$diode_x - [dict get $d x0]}]]
-set my [grid [expr {$diode_y - [dict get $d y0]}]]
-shift $mx $my
-stub $diode_x [expr {$diode_y + [dict get $d l] / 2.0 - 0.5}] [gap_y gs1] gs1 none
-
-set f_right [expr {max([g XGF2 cx] + [g XGF2 hw], [g XSF2 cx] + [g XSF2 hw], $diode_x + [dict get $d hw])}]
-set spine_x(right) [expr {$f_right + 2.0}]
-
-# Capacitor plates to the right spine on metal4: the bottom plates' contact column (right
-# side of the cell) for fb_out, Cc's top plate from below its cell for gf
-foreach name {XCF XCC} {
-    set c $cap($name)
-    set xs [expr {[dict get $c cx] + [dict get $c hw] - 0.5}]
-    set xt [trunk_x right fb_out]
-    rect metal4 $xs [expr {[dict get $c cy] - 0.3}] [expr {$xt + 0.3}] [expr {[dict get $c cy] + 0.3}]
-    via3 $xt [dict get $c cy]
-    tap_trunk right fb_out [dict get $c cy]
-}
-set c $cap(XCC)
-set xg [expr {[dict get $c cx] - 1.0}]
-set yg [expr {[dict get $c cy] - [dict get $c hh] - 0.8}]
-rect metal4 [expr {$xg - 0.3}] $yg [expr {$xg + 0.3}] [expr {[dict get $c cy] - 1.0}]
-rect metal4 [expr {$xg - 0.3}] [expr {$yg - 0.3}] [expr {[trunk_x right gf] + 0.3}] [expr {$yg + 0.3}]
-via3 [trunk_x right gf] $yg
-tap_trunk right gf $yg
-
-set band_bottom [expr {min($guard_bottom - 0.6, [channel_y XGS gate 1] - 0.6, $yg - 0.6, \
-    [dict get $cap(XCC) cy] - [dict get $cap(XCC) hh] - 1.0, $diode_y - [dict get $d hh] - 1.0)}]
+# Capacitor plates to the right spine on metal4 from their bottom plates' contact columns
+set c $cap(XCF)
+set xs [expr {[dict get $c cx] + [dict get $c hw] - 0.5}]
+set xt [trunk_x right fb_out]
+rect metal4 $xs [expr {$cf - 0.3}] [expr {$xt + 0.3}] [expr {$cf + 0.3}]
+via3 $xt $cf
+tap_trunk right fb_out $cf
+set xs [expr {$cc_x + 0.5}]
+rect metal4 [expr {$xt - 0.3}] [expr {$cc - 0.3}] $xs [expr {$cc + 0.3}]
+via3 $xt $cc
+tap_trunk right fb_out $cc
 
 # NMOS cascodes
 set y [expr {$band_bottom - 0.5}]
@@ -589,23 +762,26 @@ foreach inst {XMCN1 XMCN2} first {0 1} {
     set y [expr {[channel_y $inst sd 3] - 0.9}]
 }
 
-# Fold sinks, five rows of alternating fingers
+# The right spine's vss trunk lands on the first cascode row's ring
+set x [trunk_x right vss]
+set y_tie [ring_face_y XMCN1 gate]
+via1 $x $y_tie
+via2 $x $y_tie
+tap_trunk right vss $y_tie
+
+# Fold sinks, five rows of alternating fingers, sources straight to the vss ring
 foreach row {1 2 3 4 5} {
     set inst XMSINK$row
     put $inst [g $inst hw] [expr {$y - [g $inst hh]}]
     for {set j 0} {$j < 10} {incr j} {
         set out [expr {($j + $row) % 2}]
-        sd $inst [stripe_x $inst $j left] vss 0 left
-        sd $inst [stripe_x $inst $j right] [expr {$out ? "fold_out" : "fold_ref"}] [expr {1 + $out}] left
+        tie $inst sd [stripe_x $inst $j left]
+        sd $inst [stripe_x $inst $j right] [expr {$out ? "fold_out" : "fold_ref"}] $out left
     }
     gate_wire $inst vbn left
     ring_wire $inst vss left
-    set y [expr {[channel_y $inst sd 2] - 0.9}]
+    set y [expr {[channel_y $inst sd 1] - 0.9}]
 }
-
-# The right spine's vss trunk lands on the first sink row's vss line
-set y_vss [channel_y XMSINK1 sd 0]
-line vss $y_vss right [trunk_x right vss]
 
 # LINES AND TRUNKS
 foreach key [array names lines] {
@@ -641,8 +817,18 @@ foreach side {left right} {
         label $net c metal3
     }
 }
-box [grid [expr {$pair_right + 0.6}]]um [grid $y_inn]um [grid [expr {$pair_right + 0.6}]]um [grid $y_inn]um
+box [grid [expr {$pair_w + 1.2}]]um [grid $y_inn]um [grid [expr {$pair_w + 1.2}]]um [grid $y_inn]um
 label inn c metal2
+
+# INNER NET LABELS
+# Named by their path in the schematic, so that the extracted netlist calls them xfb_gf and
+# xfb_mid whether or not lvs matches. The gf label sits beside its trunk rather than on the
+# output half's riser, so that it stays on the follower's net when that riser is moved.
+set x [expr {[trunk_x right gf] + 0.8}]
+box [grid $x]um [grid $y_gf]um [grid $x]um [grid $y_gf]um
+label xfb.gf c metal2
+box [grid $mid_x]um [grid [expr {$rf_y - 0.18}]]um [grid $mid_x]um [grid [expr {$rf_y - 0.18}]]um
+label xfb.mid c metal2
 
 file mkdir build/layout
 select top cell

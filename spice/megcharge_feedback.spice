@@ -1,8 +1,9 @@
 .subckt megcharge_feedback fb_out inn vgr vdiv vsink settle_n vss
 
 * FEEDBACK CAPACITOR
-* 6.74 um square, re-centred after extraction: the drawn plates add about 5 fF
-XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74
+* 6.75 um square, re-centred on the extracted core, where the riser and the plates' edges add
+* 4.7 fF between inn and fb_out
+XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 
 * PSEUDO-RESISTOR, INPUT HALF
 * Gates sit on the replica line, so VSG is fixed while inn is the source.
@@ -13,16 +14,18 @@ XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.74 l=6.74
 * The lvt unit at the midpoint end conducts far more than the two units before it, so it
 * adds no resistance, but its junction on the midpoint leaks a fifth of a standard one. When
 * hot, the junctions of the stack carry as much as the channel in the saturated direction.
+* Junction areas are the drawn ones. The LVTN rules keep the lvt gate 0.415 um from the
+* standard gate beside it, so the lvt unit's diffusions on ra2 and mid are 0.415 um long.
 XRA1 ra1 vgr inn inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
-XRA2 ra2 vgr ra1 inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRAS mid vgr ra2 inn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.06 ad=0.12 ps=0.71 pd=1.42
+XRA2 ra2 vgr ra1 inn sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.087 ps=0.71 pd=0.835
+XRAS mid vgr ra2 inn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.087 ad=0.174 ps=0.835 pd=1.67
 
 * PSEUDO-RESISTOR, OUTPUT HALF
 * Gates follow the output through the follower below and the well is the output, so VSG and VBS
 * stay fixed while fb_out is the source. The 0.3 V swing then appears as VSD only.
 XRB1 rb1 gf fb_out fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.06 ps=1.42 pd=0.71
-XRB2 rb2 gf rb1 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.06 ps=0.71 pd=0.71
-XRBS mid gf rb2 fb_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.06 ad=0.12 ps=0.71 pd=1.42
+XRB2 rb2 gf rb1 fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.06 ad=0.087 ps=0.71 pd=0.835
+XRBS mid gf rb2 fb_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.087 ad=0.174 ps=0.835 pd=1.67
 
 * GATE FOLLOWER
 * A copy of the replica hung from the output: 28 units at 0.32 pA each hold
