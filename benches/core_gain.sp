@@ -1,7 +1,7 @@
 megcharge core open-loop gain
 * The core's two outputs are joined here as in the top cell. The loop stays closed, so the
 * ratio of ota_out to the differential input is the OTA's own gain at the real operating point.
-Xdut vdd 0 vcm inn out out vbp vbpc vbn vbnc vgr vdiv vsink settle_n megcharge_core
+Xdut vdd 0 vcm inn out out vbp vbpc vbn vbnc vgr vdiv vsink settle_n gf megcharge_core
 XBIAS vdd 0 ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
 XCMREF vdd 0 vgr settle_n vcm vdiv megcharge_cmref
 .include spice/megcharge_bias.spice

@@ -10,7 +10,7 @@ megcharge headroom at the output extremes
 XBIAS vdd vss ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
 XCMREF vdd vss vgr settle_n vcm vdiv megcharge_cmref
 XOTA vdd vss vcm inn ota_out vbp vbpc vbn vbnc megcharge_ota
-XFB fb_out inn vgr vdiv vsink settle_n vss megcharge_feedback
+XFB fb_out inn vgr vdiv vsink settle_n vss gf megcharge_feedback
 .ends
 
 Xdut vdd 0 ibias settle_n inn out fb_out megcharge_swing

@@ -4,7 +4,7 @@ megcharge loop gain
 .subckt megcharge_open vdd vss ibias settle_n inn ota_out fb_out
 XBIAS vdd vss ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
 XCMREF vdd vss vgr settle_n vcm vdiv megcharge_cmref
-XCORE vdd vss vcm inn ota_out fb_out vbp vbpc vbn vbnc vgr vdiv vsink settle_n megcharge_core
+XCORE vdd vss vcm inn ota_out fb_out vbp vbpc vbn vbnc vgr vdiv vsink settle_n gf megcharge_core
 .ends
 
 Xdut vdd 0 ibias settle_n inn out fb_out megcharge_open

@@ -63,9 +63,9 @@ repeat 2
   alter @Vplate[sin] = [ 0 $plate_peak $tone ]
   set used_plate = $plate_peak
   tran $step $stop $settle $step
-  linearize v(out) v(xdut.xcore.xfb.gf)
+  linearize v(out) v(xdut.gf)
   let out = v(out)
-  let gf = v(xdut.xcore.xfb.gf)
+  let gf = v(xdut.gf)
   wrdata tone_wave.txt out gf
   let samples = length(time)
   let first = samples - 4097

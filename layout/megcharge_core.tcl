@@ -30,7 +30,7 @@ set top_mirror_width 1.1 ;# unit width of XMTOPR and XMTOPO
 set spine(left) {vdd vss tail fold_ref fold_out mirror ota_out top_ref top_out vbp vbpc vbn vbnc inp vgr}
 set spine(right) {fb_out gf vss vsink vdiv settle_n sx}
 set ports(left) {vdd vss inp ota_out vbp vbpc vbn vbnc vgr}
-set ports(right) {fb_out vdiv vsink settle_n}
+set ports(right) {fb_out vdiv vsink settle_n gf}
 
 set bus_pitch 0.8
 set trunk_pitch 1.3
@@ -423,7 +423,7 @@ make XMCN2 $nlvt w 8 l 16 nf 12 m 1 doverlap 0
 foreach row {1 2 3 4 5} {
     make XMSINK$row $nlvt w 2 l 15 nf 10 m 1 doverlap 0
 }
-make XDI $lvt w $injector_width l 0.35 nf 1 m 1 guard 0
+make XDI $lvt w $injector_width l 0.35 nf 1 m 1 guard 0 viasrc 0
 
 # FEEDBACK
 # The lvt unit of each half of Rf moves its contacts out (gate_to_diffcont), so that its
@@ -821,12 +821,8 @@ box [grid [expr {$pair_w + 1.2}]]um [grid $y_inn]um [grid [expr {$pair_w + 1.2}]
 label inn c metal2
 
 # INNER NET LABELS
-# Named by their path in the schematic, so that the extracted netlist calls them xfb_gf and
-# xfb_mid whether or not lvs matches. The gf label sits beside its trunk rather than on the
-# output half's riser, so that it stays on the follower's net when that riser is moved.
-set x [expr {[trunk_x right gf] + 0.8}]
-box [grid $x]um [grid $y_gf]um [grid $x]um [grid $y_gf]um
-label xfb.gf c metal2
+# Named by their path in the schematic, so that the extracted netlist calls it xfb_mid whether
+# or not lvs matches. gf is a port of its own, for the benches' probes.
 box [grid $mid_x]um [grid [expr {$rf_y - 0.18}]]um [grid $mid_x]um [grid [expr {$rf_y - 0.18}]]um
 label xfb.mid c metal2
 

@@ -1,4 +1,4 @@
-.subckt megcharge_core vdd vss inp inn ota_out fb_out vbp vbpc vbn vbnc vgr vdiv vsink settle_n
+.subckt megcharge_core vdd vss inp inn ota_out fb_out vbp vbpc vbn vbnc vgr vdiv vsink settle_n gf
 XOTA vdd vss inp inn ota_out vbp vbpc vbn vbnc megcharge_ota
-XFB fb_out inn vgr vdiv vsink settle_n vss megcharge_feedback
+XFB fb_out inn vgr vdiv vsink settle_n vss gf megcharge_feedback
 .ends

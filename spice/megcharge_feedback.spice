@@ -1,4 +1,4 @@
-.subckt megcharge_feedback fb_out inn vgr vdiv vsink settle_n vss
+.subckt megcharge_feedback fb_out inn vgr vdiv vsink settle_n vss gf
 
 * FEEDBACK CAPACITOR
 * 6.75 um square, re-centred on the extracted core, where the riser and the plates' edges add
