@@ -16,11 +16,12 @@ Xsensor plate_in inn 0 sensor
 Cadc out 0 2p
 
 * WELL DIODES
-* The same drawn-area estimates as the whole channel's benches; Magic extracts no well diode.
+* The drawn areas of the whole channel's benches; Magic extracts no well diode. The core is
+* always extracted here, so the pair's well is its net xota_tail.
 Xwell_div 0 vdiv sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=80
-Xwell_inn 0 inn sky130_fd_pr__model__parasitic__diode_pd2nw area=6 perim=12
-Xwell_out 0 out sky130_fd_pr__model__parasitic__diode_pd2nw area=15 perim=20
-Xwell_pair 0 xdut.xota.tail sky130_fd_pr__model__parasitic__diode_pd2nw area=200 perim=60
+Xwell_inn 0 inn sky130_fd_pr__model__parasitic__diode_pd2nw area=4.015 perim=11.24
+Xwell_out 0 out sky130_fd_pr__model__parasitic__diode_pd2nw area=98.42 perim=108.34
+Xwell_pair 0 xdut.xota_tail sky130_fd_pr__model__parasitic__diode_pd2nw area=261.97 perim=100.16
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n

@@ -12,7 +12,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 - **Failure.** With an nfet_01v8 settle switch on inn, the operating point at fast_hot put out 1.7 V above vcm (ideal stand-in amplifier) and vcm 17 mV below 0.4 VDD.
 - **Cause.** In the kit's models a 0.12 um^2 n+ or p+ junction leaks about 0.3 pA at 85 C under reverse bias, against a pseudo-resistor current of about 0.2 pA. Every reverse-biased junction on inn, vcm or a stack node shifts the DC level by that current times Rf or Rref.
-- **Fix.** The settle switches are pfet_01v8_lvt in wells that sit at the level of the node they touch (vdiv for inn and vcm, fb_out for the output side), so their junctions on high-impedance nodes are at zero bias. The inner half of Rf has its well on vdiv rather than on inn, and no well of its own touches inn.
+- **Fix.** The settle switches are pfet_01v8_lvt in wells that sit at the level of the node they touch (vdiv for inn and vcm, fb_out for the output side), so their junctions on high-impedance nodes are at zero bias. The inner half of Rf had its well on vdiv at first; it later moved to a well on inn (below, offset at 85 C).
 
 ## Output swing pumping vdiv
 
@@ -54,7 +54,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 - **Failure.** With the well on inn, out sat 18 mV above vcm at fast_hot (estimated well), and with the drawn well of 12.5 um^2 and 15.6 um of edge 16.5 mV. Mismatch samples then left the 20 mV window.
 - **Cause.** The well's junction to the substrate draws a current from inn that only Rf can supply, and the output half saturates near 0.33 pA.
-- **Fix.** An n+ diode on the first node of each gate sink stack (XDR on the replica's, XDG on the follower's, 90 um^2 each) adds a sink current that grows with temperature like the well leakage, so both halves fall when hot. out - vcm is 13.4 mV at worst, and the lower edge 18.8 Hz at 70 C and 33.9 Hz at 85 C (fast_hot). Two other sources were tried and dropped: a reverse-biased pd2nw diode feeding a mirror, whose operating point left the mirror off (not understood), and the drain junction of an off pfet, whose current rose only 2.9 times from 70 to 85 C. A diode directly on gf would load the gate line that Cc must carry.
+- **Fix.** An n+ diode on the first node of each gate sink stack (XDR on the replica's, XDG on the follower's, 90 um^2 each) adds a sink current that grows with temperature like the well leakage, so both halves fall when hot. out - vcm was 13.4 mV at worst, and the lower edge 18.8 Hz at 70 C and 33.9 Hz at 85 C (fast_hot). The diodes went when Rf was rebuilt for the hot end (below), and an injector on inn now returns the well's current. Two other sources were tried and dropped: a reverse-biased pd2nw diode feeding a mirror, whose operating point left the mirror off (not understood), and the drain junction of an off pfet, whose current rose only 2.9 times from 70 to 85 C. A diode directly on gf would load the gate line that Cc must carry.
 
 ## Midpoint of Rf in the extracted core
 
@@ -66,7 +66,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 - **Failure.** The extracted core gave a tt gain of 19.50 dB, so the high-C corners would have fallen below 18.5 dB.
 - **Cause.** The drawn plates and their wiring added about 5 fF to the 6.92 um MIM.
-- **Fix.** Cf is a 6.74 um square. The ac bench reads 101.2 fF at tt on the extracted core, against 101.1 fF for the 6.92 um square on the first cut's schematic.
+- **Fix.** Cf was a 6.74 um square on the first drawn core, and is a 6.75 um square on the core redrawn with the guard. The ac bench reads 101.2 fF at tt on the extracted core, against 101.1 fF for the 6.92 um square on the first cut's schematic.
 
 ## Open-loop gain of the core
 
@@ -212,3 +212,20 @@ The headroom figures come from the headroom bench with vbpc taken from a copy of
 
 - **Change.** The replica's sink and the follower's sink are five nfet_01v8 units of 0.42/3 in series instead of ten of 0.42/1.5, from a diode of 100 such units fed through 22 bias units in series. The drain-end unit's source sits at kT/q ln 5 above vss instead of ln 10. The replica's 0.32 pA a unit, chosen for the THD at the hot end, also lowers its VSG by about 30 mV at slow_cold.
 - **Outcome.** Met. The headroom bench reads 72.6 mV at slow_cold in XMGN1, the drain-end unit, on the schematics, and 80.3 mV at the ff, 1.62 V, -40 C crossing, where it read 32.3 mV.
+
+## Core redrawn with the input guarded
+
+- **Failure.** The first core left Cf, inn's riser and about 10 um of inn outside the p-tap ring, which reached vss through one contact, and its device rings had metal1 on one side only. vgr, vdiv, sx and settle_n coupled 2.07, 0.65, 0.53 and 0.13 fF into inn, and gf had 4.26 fF to vdiv and 3.66 fF to settle_n.
+- **Fix.** A p-tap ring strapped in metal1 on all four sides, and outside it an n-well ring at vdd, enclose the pair, the injector, both halves of Rf, the inner settle switch, Cf, its riser and the whole inn route. Every device ring has metal1 all round, so every line that crosses a ring does so on metal2. vss lines run on both sides of inn's metal2 run, vgr leaves the input half upward to the left spine, sx, settle_n and vdiv leave the inner switch downward to a bundle about 4 um below inn, and gf runs above Cf to the follower outside the guard. The wells of the two halves are drawn by the script and end just above their diffusion, because the generator's well reached under the gate pads and put 0.39 fF from vgr onto inn. The extracted core couples 0.25 fF from vgr into inn (most of it the input half's own gate over its well), 0.06 fF from sx, 0.05 fF from settle_n, 0.06 fF from vdd and 0.03 fF from vdiv. The drawn inn well is 4.0 um^2 with 11.2 um of edge, against 12.5 um^2 and 15.6 um before.
+- **Smaller faults met on the way.** The generator's contacts on all four ring sides met at the corners (mcon.2, m1.1), so the generator draws them on two sides and the script the rest. The second standard unit and the lvt unit of each half had half-overlapping end contacts at the LVTN spacing, so the lvt unit's contacts moved out to coincide. Cc was too close to gf's via stack (capm.11) and moved 0.8 um down.
+
+## Injector area in the extraction
+
+- **Failure.** On the first extracted core out - vcm read -80.9 mV at fast_hot and 85 C, against +1.3 mV on the hand-written netlist.
+- **Cause.** The injector had drain and source on inn. Magic gave its source the whole p+ area of inn (its own two diffusions, XRA1's source and XSF1's drain, as=0.77 um^2 against 0.26), all of it reverse biased into the pair's well.
+- **Fix.** The injector's source is a node of its own with no other connection. Its junction current reaches inn through the channel, which sits at zero VSG, so the injected current is the same. The extraction then gives each terminal its own area, and out - vcm on the extracted core lies within 3.7 mV of zero at every corner from -40 to 85 C.
+
+## Probes of the gate line
+
+- **Failure.** The tone bench probed v(xdut.xcore.xfb.gf), which the extracted core does not have (the net is xcore's xfb_gf). signoff passed that probe on as written. Its help describes probes of the form v(xdut.x1.n), and here the drawn core sits one level further down, inside the top cell.
+- **Fix.** gf is a port of the core, left open in the top cell, and the benches probe v(xdut.gf) on either netlist.
