@@ -11,11 +11,13 @@ Ibias vdd ibias dc 100n pwl(0 0 {ramp} 100n)
 Vpor rst_n 0 dc {vdd} pwl(0 0 {por} 0 {por + 1u} {vdd})
 
 * 32.768 KHZ CLOCK
-* 50 ns edges, as from a clock buffer. It runs through the whole record, so that a
-* late glitch of settle_n would reach the channel.
+* 50 ns edges, as from a clock buffer. It runs for the first 10 ms, well past the block's
+* release near 2.1 ms, and then stops, because each edge costs the transient about 17
+* points. The block's own testbench holds settle_n high after the release.
 .param period = {1/32768}
 .param edge = 50n
-Vclk clk 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+.param cycles = 328
+Vclk clk 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period} {cycles})
 
 * CONTROL BLOCK
 * The block runs in Verilator. Icarus's engine runs once in a process, and ngspice starts
