@@ -171,3 +171,50 @@ The landed first cut was run again over mismatch at every corner and read block 
      - model_own_gain, model_upper_edge, model_lower_edge (70 C), model_lower_edge_hot, model_noise and model_thd at every corner (``make model-check``). Planted fault cf_drawn_small: the model's gain read 22.05 dB at tt against 21.5, while model_gain stayed at 0.007 dB.
 
 The drawn core added cases of its own, each with a note in the design notes: the extracted midpoint of Rf (drift of 48 mV until the output half was drawn beside the input half), Cf re-centred to a 6.74 um square after extraction, and NMOS cascodes lengthened for the 70 dB open-loop budget (71.8 dB at slow_cold on the extracted core).
+
+Review of the third landing
+---------------------------
+
+The landed channel was run again from a clean clone, and one reader took the netlists, the layout script and an extracted core and hunted faults in the drawn design. Figures below are from ``signoff run signoff/megcharge.toml`` with the redrawn core extracted (capacitance only) and the bias and reference as schematics, unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - D1
+     - Supply rejection of 30 to 33 dB against the 40 dB stretch. The extracted core coupled 2.07 fF from vgr, 0.65 fF from vdiv, 0.53 fF from sx and 0.13 fF from settle_n into inn, and vgr, vdiv and sx carry 0.4 of the ripple.
+     - serious
+     - The core is redrawn with vss lines beside inn's run and vgr, vdiv, sx and settle_n led away from inn, the midpoint and gf. The extracted core couples 0.25 fF from vgr (mostly the input half's own gate over its well), 0.06 fF from sx, 0.05 fF from settle_n, 0.06 fF from vdd and 0.03 fF from vdiv into inn. vgr is not filtered yet, and the bias and reference blocks are not drawn.
+     - Open. supply_rejection (stretch) reads 40.0, 40.4, 39.3 and 40.9 dB at tt, slow_cold, fast_hot and fast_hot_low_supply, so fast_hot still misses by 0.7 dB. It stays open until the reference is drawn and vgr filtered.
+   * - D2
+     - The gate-sink diodes made the lower edge rise with temperature, and 30 fixed-seed samples at fast_hot gave mean plus three sigma of 23.4 Hz at 70 C (limit 20) and 41.8 Hz at 85 C (limit 40).
+     - serious
+     - The diodes are gone. Rf's saturated current is held near 0.16 to 0.25 pA at every temperature: the replica runs at 0.32 pA a unit, and its drains on vgr take a share of the sink current that grows as Rf's own junctions start to conduct when hot (design notes). The lower edge lies between 4.1 and 8.4 Hz at every corner from -40 to 85 C.
+     - lower_edge_mismatch (70 C) and lower_edge_mismatch_hot (85 C), 30 samples, 3sigma, at fast_hot and fast_hot_low_supply: 8.46 Hz and 10.07 Hz at worst (fast_hot).
+   * - D3
+     - headroom.sp ran the hand-written OTA and feedback netlists, so the headroom and gf figures never saw the drawn core, while the datasheet called them extracted.
+     - serious
+     - gf's trough is measured by the tone bench on the whole channel, core extracted, through a gf port of the core. The headroom bench keeps the hand-written netlists, because its device table needs their names, and the datasheet tags its row schematic.
+     - gf_trough: -49.5 mV at slow_cold on the extracted core, out of reach by analysis with its three attempts in the row. headroom: 72.6 mV at worst (slow_cold), schematic.
+   * - D4
+     - inn was not inside its guard, the p-tap ring reached vss through one contact, no n-well ring collected substrate electrons, and device rings had metal1 on one side only.
+     - moderate
+     - A p-tap ring strapped in metal1 on all four sides and an n-well ring at vdd around it enclose the pair, the injector, both halves of Rf, the inner switch, Cf, its riser and the whole inn route. Every device ring has metal1 all round.
+     - ``signoff run signoff/megcharge_core.toml``: DRC-clean (KLayout and Magic), LVS match, SIGNOFF PASS, and the layout fault rf_well_on_vdiv caught by LVS.
+   * - D5
+     - ngspice fell back to a 10 us transient when gmin and source stepping failed, and the pseudo-resistor nodes kept their starting levels inside the DC guard.
+     - serious
+     - Both configurations turn the fallback off (``optran 1 1 1 0 0 0`` in [spice] init), so a failed operating point voids the run. A kit diode on inn, tried as the first injector, gave a false operating point of its own (design notes), and no kit diode device sits on a high-impedance node.
+     - tests/optran.test.tcl with tests/cases/optran_fallback.sp: the deck takes the fallback under ngspice's defaults and fails under the project's init. Every sample of the offset and lower-edge mismatch rows gave a value.
+   * - D6
+     - At 85 C Rf carried a third of the feedback current at 100 Hz, and a 100 Hz tone at 0.3 V peak gave -37.9 dB of THD at fast_hot.
+     - serious
+     - More units in series do not help, because the units of a half share one gate and saturate together (element alone at 85 C). Rf's saturated current is cut about fivefold at 85 C, lvt units at the midpoint end of each half leak a fifth of a standard junction there, and the inn well's leakage, which biased the element off its centre, is returned by an injector rather than by Rf.
+     - Open. thd_100hz: -54.9, -59.8, -48.1 and -50.1 dB at tt, slow_cold, fast_hot and fast_hot_low_supply. At 85 C the drawn junctions of the midpoint-side nodes conduct about 200 fA, so fast_hot misses by 1.9 dB with three attempts recorded in signoff/pending. The 1 kHz row reads -57.0 dB at worst.
+
+The open items of the earlier reviews moved with this work: the replica's gate sink now has 72.6 mV at slow_cold (five long units and the lower replica current, headroom row met), and the OTA's top mirror keeps 81 mV at ss, 85 C since vbpc comes from a copy of the top branch (design notes).

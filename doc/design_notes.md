@@ -150,7 +150,7 @@ The headroom figures come from the headroom bench with vbpc taken from a copy of
 
 - **Failure.** About 3 min 50 s a corner with the clock running, against 8 s before.
 - **Cause.** Every clock edge is two breakpoints. ngspice restarts at a tenth of the last step inside the edge and at most doubles the step each time, so each half-period costs 16 to 18 points whatever the channel does. A larger trtol changed nothing, and KLU gave about 8%.
-- **Fix.** Edges of 50 ns saved about 10%. The clock still runs through the whole record, so that a late glitch of settle_n would reach the channel.
+- **Fix.** Edges of 50 ns saved about 10%. On the redrawn core the bench took about 10 minutes a corner in the sign-off run, and its planted fault, whose settle_n never rises, 19 minutes for four corners, so the clock now runs for 328 cycles (10 ms, well past the release near 2.1 ms) and then stops. The block's own testbench checks that settle_n stays high after its release. A run at tt took 54 s, with the same release time and settling.
 
 ## Headroom of the replica's gate sink at slow_cold
 
@@ -229,3 +229,10 @@ The headroom figures come from the headroom bench with vbpc taken from a copy of
 
 - **Failure.** The tone bench probed v(xdut.xcore.xfb.gf), which the extracted core does not have (the net is xcore's xfb_gf). signoff passed that probe on as written. Its help describes probes of the form v(xdut.x1.n), and here the drawn core sits one level further down, inside the top cell.
 - **Fix.** gf is a port of the core, left open in the top cell, and the benches probe v(xdut.gf) on either netlist.
+
+## Rf at the hot end, drawn
+
+- **Failure.** On the extracted core the 100 Hz tone gives -48.1 dB of THD at fast_hot, against -54.1 dB on the hand-written netlist with the first junction areas. The lower edge at 85 C is 8.4 Hz against 6.5 Hz.
+- **Cause.** The drawn diffusion between the second standard unit of each half and its lvt unit is 0.415 um long, the LVTN rule's least spacing from a standard gate, and the midpoint's contacted diffusion 0.174 um^2. Alone at ff and 85 C the element then saturates at 254 fA, against 201 fA with the diffusions of a standard stack. The junctions set a floor near 200 fA at 85 C whatever the channel carries (202 fA with a 1 pA sink).
+- **Tried.** A lower sink current (XMGD of 130 and 170 units) gave -48.6 and -49.3 dB at fast_hot, with the lower edge at tt down to 3.8 and 3.0 Hz. A larger share of the replica's current taken by extra drain on vgr gave 227 fA at 85 C with 8 um of drain (element alone).
+- **Outcome.** Not fixed. The row misses at fast_hot by 1.9 dB and is open in signoff/pending. It holds at the other corners (-50.1 dB at fast_hot_low_supply). Closing it needs smaller junctions on the midpoint-side nodes than the LVTN rules allow, or a feedback network that keeps the swing off Rf.
