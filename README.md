@@ -5,26 +5,27 @@ megcharge is a microwatt read-out channel for a capacitive MEMS microphone in SK
 ## Block diagram
 
 ```
-                      +-------- Cf 100 fF (cap_mim_m3_1, 6.74 um) -----------+
+                      +-------- Cf 100 fF (cap_mim_m3_1, 6.75 um) -----------+
                       |                                                       |
-                      +--- Rf: 3 units, gates vgr, | 3 units, gates gf, -------+ fb_out
-                      |         well inn    (mid)    well out, gf = out - VSG   |
+                      +--- Rf: 2 units + lvt, gates vgr | lvt + 2 units, gf ---+ fb_out
+                      |         well inn        (mid)     well out, gf = out - VSG |
  plate --1k-- Cs 1 pF +-- inn ----(-)\                                       |
   (sensor bench part) |               OTA >---- ota_out -----------------------+-- out --> 2 pF
                  Cp 2 pF   vcm ---(+)/  pfet_01v8_lvt pair, folded cascode
                            |
   cmref:  res_xhigh_po divider -- vdiv (0.4 VDD) -- Rref (2 units) -- vcm -- 10 pF
   bias:   ibias 100 nA -- cascoded mirrors -- vbp vbpc vbn vbnc
-          replica: 20 units from vdiv to vgr at 20 pA, hot leakage diode -- vgr, vsink
-  core:   OTA and feedback network, drawn and extracted (ota_out and fb_out apart)
+          replica: 28 units from vdiv to vgr at 0.32 pA each -- vgr, vsink
+  core:   OTA and feedback network, drawn and extracted (ota_out and fb_out apart),
+          leakage injector on inn in the pair's well, gf brought out for the benches
   settle_n low: lvt switches close inn-out and vdiv-vcm
 ```
 
-Mid-band gain is Cs/Cf, or 20 dB. Both halves of Rf are stacks of the same 0.42/1 um pfet_01v8 unit as the replica, which runs at 1 pA a unit, so each half saturates near a third of that unit current. The input half has static gates, because inn does not move, and its own well on inn, so no junction of the stack conducts from inn to a fixed node. The output half has its gates on gf, which a copy of the replica holds one VSG below the output, and its well on the output. The output swing therefore appears across Rf as drain-source voltage only, and the element conducts the same current in both directions. With static gates on the output half, the element conducts exponentially on the positive half-cycles, and the planted fault that does this (tests/faults) gave -40.5 dB THD at tt.
+Mid-band gain is Cs/Cf, or 20 dB. Each half of Rf is two 0.42/1 um pfet_01v8 units, the unit of the replica, followed at the midpoint end by a 0.42/0.5 um pfet_01v8_lvt unit. The replica runs at 0.32 pA a unit, so a half saturates near 0.16 pA at 27 C. The lvt unit conducts far more than the standard units at the same gate voltage, so it adds no resistance, and its junction on the midpoint leaks a fifth of a standard one. The input half has static gates, because inn does not move, and its own well on inn, so no junction of the stack conducts from inn to a fixed node. The output half has its gates on gf, which a copy of the replica holds one VSG below the output, and its well on the output. The output swing therefore appears across Rf as drain-source voltage only, and the element conducts the same current in both directions. With static gates on the output half, the element conducts exponentially on the positive half-cycles, and the planted fault that does this (tests/faults) fails the THD row.
 
-The input half's well leaks to the substrate when hot, and that current reaches inn through Rf. An n+ diode on the first node of each gate sink (XDR in the bias block, XDG in the feedback network) adds a sink current that grows with the same leakage, so both halves of Rf fall when hot. At fast_hot the diode carries 1.9 pA at 50 C, 12 pA at 70 C and 38 pA at 85 C, beside the 22 pA of the replica's sink at 27 C (operating points of the schematic core). The lower edge rises from 12 Hz at 27 C to 34 Hz at 85 C at fast_hot, and the output sits 13 mV above vcm there.
+When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as its channel. The replica's drains on vgr leak in step with them and take a growing share of the fixed sink current from the replica's channel, so Rf's saturated current stays near 0.16 to 0.25 pA from -40 to 85 C and the lower edge between 4.1 and 8.4 Hz at every corner. A small saturated current keeps the distortion low at the bottom of the band, because Rf then carries a small share of the feedback current. The input half's well leaks to the substrate when hot, and Rf (about 4e11 Ohm at 85 C) would turn that into a DC shift of the output. A pfet_01v8_lvt in the input pair's well, with drain and gate on inn and its source on a node of its own, returns that current through its reverse-biased junctions, and the output sits within 3.7 mV of vcm at every corner from -40 to 85 C on the extracted core. The two leakages follow different temperature laws, and their match rests on the kit's junction models, which carry no process spread of leakage.
 
-The OTA and the feedback network are drawn as one core cell (layout/megcharge_core.tcl, picture in doc/megcharge_core.png). Cf is a 6.74 um MIM square, whose drawn plates bring the feedback capacitance that the ac bench reads at tt to 101.2 fF on the extracted core (the sensor's 1 pF over the mid-band gain, which includes a loop-gain error near 1%).
+The OTA and the feedback network are drawn as one core cell (layout/megcharge_core.tcl, picture in doc/megcharge_core.png), with a p-tap ring and an n-well ring at vdd around the input band, Cf and the whole inn route. Cf is a 6.75 um MIM square, whose drawn plates bring the feedback capacitance that the ac bench reads at tt to 101.2 fF on the extracted core (the sensor's 1 pF over the mid-band gain, which includes a loop-gain error near 1%).
 
 ## Results
 
@@ -32,20 +33,23 @@ doc/datasheet.md holds every figure of the last runs, each tagged model, extract
 
 | Figure | Limit | Worst | Corner |
 |---|---|---|---|
-| Gain at 1 kHz (dB) | 18.5 to 21.5 | 18.78 and 21.07 | fast_hot_low_supply, fast_hot |
+| Gain at 1 kHz (dB) | 18.5 to 21.5 | 18.77 and 21.06 | fast_hot_low_supply, fast_hot |
 | Upper -3 dB edge (kHz) | 20 or more | 42.6 | fast_hot |
-| Lower -3 dB edge up to 70 C (Hz) | 20 or less | 18.7 | fast_hot at 70 C |
-| Lower -3 dB edge at 85 C (Hz) | 40 or less | 33.9 | fast_hot |
-| Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 489 | fast_hot |
-| THD at 0.3 V peak out (dB) | -50 or less | -56.8 | fast_hot |
-| Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.45 | fast_hot_low_supply |
-| Quiescent power (uW) | 14 or less | 10.85 | tt |
+| Lower -3 dB edge up to 70 C (Hz) | 20 or less | 6.5 | fast_hot at 70 C |
+| Lower -3 dB edge at 85 C (Hz) | 40 or less | 8.4 | fast_hot |
+| Lower edge over mismatch, mean plus 3 sigma, 70 C and 85 C (Hz) | 20 and 40 (project rows) | 8.5 and 10.1 | fast_hot |
+| Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 488 | fast_hot |
+| THD at 0.3 V peak out, 1 kHz (dB) | -50 or less | -57.0 | fast_hot_low_supply |
+| THD at 0.3 V peak out, 100 Hz (dB) | -50 or less (project row) | -48.1 (missed) | fast_hot |
+| Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.44 | fast_hot |
+| Quiescent power (uW) | 14 or less | 10.95 | tt |
 | Phase margin (deg) | 60 or more | 85.0 | fast_hot_low_supply |
-| Start-up from a 100 us ramp, control block in the loop (ms) | 100 or less | 8.0 | fast_hot_low_supply |
-| Model against transistors, 1 kHz gain (dB) | 0.3 or less | 0.010 | fast_hot_low_supply |
-| Supply rejection at 1 kHz (dB) | 40 (stretch) | 30.3 | fast_hot |
+| Start-up from a 100 us ramp, control block in the loop (ms) | 100 or less | 0.59 | fast_hot_low_supply |
+| Model against transistors, 1 kHz gain (dB) | 0.3 or less | 0.011 | fast_hot_low_supply |
+| Headroom, hand-written netlists (mV) | 50 or more (project row) | 72.6 | slow_cold |
+| Supply rejection at 1 kHz (dB) | 40 (stretch) | 39.3 | fast_hot |
 
-The headroom row misses at slow_cold, where the drain-end unit of the replica's gate sink has 23.6 mV against 50, and the gf row misses there too (-40 mV against 0). Both are open in signoff/pending with their reasons. The core alone (`signoff run signoff/megcharge_core.toml`) is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS and has 71.8 dB of open-loop gain at worst.
+The 100 Hz THD row misses at fast_hot, where the drawn junctions of Rf's midpoint-side nodes conduct about 200 fA at 85 C, and it holds at the other three corners (-50.1 dB at fast_hot_low_supply). The gf row misses at slow_cold (-49.5 mV against 0 on the extracted core), which is out of reach for this topology by analysis. Both are open in signoff/pending with their attempts. The core alone (`signoff run signoff/megcharge_core.toml`) is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS and has 71.4 dB of open-loop gain at worst.
 
 ## Model
 
@@ -88,11 +92,11 @@ The bench ctrl (`tclsh tools/ctrl.tcl`) runs the self-checking testbench around 
 
 With settle_n low, lvt PMOS switches short inn to out and vcm to the divider tap. With it high, an NMOS clamp holds the midpoint of the inn-to-out switch pair at vdiv, so every slow node starts at its operating point. The control block (see below) drives it.
 
-In the startup bench, settle_n comes from the control block through d_cosim (compiled with Verilator by `make ctrl`; the design notes say why not Icarus there). The block is clocked by a 32.768 kHz pulse with 50 ns edges for the whole record and reset by a power-on reset that rises 50 us after the end of the 100 us supply ramp. settle_n rises 2.14 ms after the ramp starts and reaches the channel with a 1 us edge through 1 kOhm.
+In the startup bench, settle_n comes from the control block through d_cosim (compiled with Verilator by `make ctrl`; the design notes say why not Icarus there). The block is clocked by a 32.768 kHz pulse with 50 ns edges for the first 10 ms, well past its release, and reset by a power-on reset that rises 50 us after the end of the 100 us supply ramp. settle_n rises 2.14 ms after the ramp starts and reaches the channel with a 1 us edge through 1 kOhm.
 
-Runs of the startup bench over the hold time on the extracted core, at every corner and with a PWL source in place of the block, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. Those runs used a largest time step of 100 us, which overstated the settling after the release (see the design notes). A hold of 0.16 ms was run again with a 2 us largest step, and settled in 0.8, 30.9, 6.3 and 5.9 ms at tt, slow_cold, fast_hot and fast_hot_low_supply. The 0.14 ms hold that failed at slow_cold was not run again. The block's 2.01 ms is well above it.
+Runs of the startup bench over the hold time on the first extracted core, before Rf was rebuilt for the hot end, at every corner and with a PWL source in place of the block, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. Those runs used a largest time step of 100 us, which overstated the settling after the release (see the design notes). A hold of 0.16 ms was run again with a 2 us largest step, and settled in 0.8, 30.9, 6.3 and 5.9 ms at tt, slow_cold, fast_hot and fast_hot_low_supply. The 0.14 ms hold that failed at slow_cold was not run again, and none of these hold runs was repeated on the present core. The block's 2.01 ms is well above them.
 
-If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 11.0 ms at worst, and settle_n is not needed.
+If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core of that earlier design, not repeated since, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 18.5 ms at worst (fast_hot), and settle_n is not needed.
 
 ## Use
 
@@ -113,7 +117,8 @@ make test
 | `make model-check` | the model bench at every corner on the extracted core, results in build/model-check/ |
 | `make sweeps` | THD against amplitude and long spectra from the model at every corner, and the tone bench at slow_cold at 0.1, 0.3 and 0.45 V peak, into build/sweeps/ and doc/sweeps.md |
 | `make flow` | the control block through the stock OpenROAD flow, results in build/flow/ |
-| `make datasheet` | the two sign-off runs, the sweeps and the plots, then doc/datasheet.md from their results (about 20 minutes) |
+| `make bias-sweep` | the ac bench at fast_hot and 70 C with ibias at 90, 100 and 110 nA, into build/bias-sweep/ |
+| `make datasheet` | the two sign-off runs, the sweeps, the bias sweep and the plots, then doc/datasheet.md from their results |
 
 `make sim` runs at typical (CORNER=tt VDD=1.8 TEMP=27) unless told otherwise, for example `make sim CORNER=ss VDD=1.62 TEMP=-40`, and `BENCH="ac noise"` picks benches. CORNER is the process (tt, ss or ff), and with RES and CAP it selects a corner of the configuration. RES and CAP default to the specification's corner of that process (ss high, ff low, tt nominal), so `CORNER=ff` runs fast_hot and `CORNER=ff RES=high CAP=high` runs fast_hot_low_supply. VDD and TEMP replace that corner's supply and temperature. A process or RES and CAP pair with no corner in the configuration, an unknown bench, a supply outside 1.62 to 1.98 V, a temperature outside -40 to 85 C and a value that is not a number are refused in one line before anything runs.
 
@@ -121,9 +126,9 @@ make test
 
 signoff/pending lists what is not met, and CI prints it. At present:
 
-- The headroom row misses at slow_cold (23.6 mV against 50, in the replica's gate sink) and the gf row misses there (-40 mV against 0). Three attempts at each are recorded in signoff/pending and the design notes.
-- Headroom holds at the six crossings in the headroom bench (72.6 mV at worst, the replica's gate sink at ss, -40 C), since vbpc comes from a copy of the OTA's top branch. `make crossings` has not been rerun on the extracted core since that change.
-- The supply rejection stretch row (40 dB) is missed at every corner, 30 dB at worst.
+- The 100 Hz THD row misses at fast_hot (-48.1 dB against -50), with three attempts recorded.
+- The gf row misses at slow_cold (-49.5 mV against 0) and is out of reach by analysis, with its three attempts in the row.
+- The supply rejection stretch row (40 dB) is missed at fast_hot (39.3 dB).
 - The model's curvature is fitted at 0.3 V peak and does not follow the transistors at 0.1 and 0.45 V (doc/sweeps.md).
 
 ## Files

@@ -13,6 +13,7 @@ Every figure below names the run that made it.
 | channel | `signoff run signoff/megcharge.toml` on commit {{commit}} | core (OTA and feedback network) extracted from its layout, capacitance only; bias and reference blocks as schematics with estimated wire loads; model rows from the real-number model in Icarus, fitted on those netlists at each corner; logic rows from Icarus and the OpenROAD flow | SIGNOFF {{verdict megcharge}} |
 | core | `signoff run signoff/megcharge_core.toml` on commit {{commit}} | core extracted, DRC and LVS | SIGNOFF {{verdict megcharge_core}} |
 | sweeps | `make sweeps` | model at each corner, and the tone bench on the extracted core at slow_cold | doc/sweeps.md |
+| bias sweep | `make bias-sweep` | ac bench on the extracted core at fast_hot and 70 C, ibias at 90, 100 and 110 nA | below |
 
 ## Ports
 
@@ -83,20 +84,32 @@ The drawn core (layout/megcharge_core.tcl):
 
 ### Input headroom at 1.62 V, slow and cold
 
-The input pair sits at vcm, 0.4 VDD, which leaves 0.97 V above it at 1.62 V for the pair's source-gate voltage and the tail. At the slow corner and -40 C a pfet_01v8 needs 0.93 to 1.11 V of VSG at 1 uA, so its tail would have no headroom at all. The pair is therefore pfet_01v8_lvt, which needs about 0.62 V there, and no bias branch stacks two PMOS diodes. In the channel run the OTA's least VDS - VDSAT at slow_cold is {{ota_headroom megcharge slow_cold}} mV over both output extremes (vcm -0.3 V and +0.3 V), and the gain there is {{fig megcharge gain slow_cold %.2f}} dB with {{fig megcharge thd slow_cold %.1f}} dB of THD. The least headroom over the whole channel at slow_cold is {{fig megcharge headroom slow_cold %.1f}} mV, in the replica's gate sink of the bias block, below the project's 50 mV row and open in signoff/pending.
+The input pair sits at vcm, 0.4 VDD, which leaves 0.97 V above it at 1.62 V for the pair's source-gate voltage and the tail. At the slow corner and -40 C a pfet_01v8 needs 0.93 to 1.11 V of VSG at 1 uA, so its tail would have no headroom at all. The pair is therefore pfet_01v8_lvt, which needs about 0.62 V there, and no bias branch stacks two PMOS diodes. In the channel run the OTA's least VDS - VDSAT at slow_cold is {{ota_headroom megcharge slow_cold}} mV over both output extremes (vcm -0.3 V and +0.3 V), and the gain there is {{fig megcharge gain slow_cold %.2f}} dB with {{fig megcharge thd slow_cold %.1f}} dB of THD. The least headroom over the whole channel at slow_cold is {{fig megcharge headroom slow_cold %.1f}} mV, in the replica's gate sink of the bias block (project row, 50 mV). The headroom bench reads the devices of the hand-written netlists, whose names its table needs.
 
 ### Pseudo-resistors when hot, and the DC shift from leakage
 
-A pseudo-resistor's value falls by decades from -40 to 85 C, and junction leakage grows by decades over the same range, so both the lower edge and the DC level of the sensor node move when hot. Rf is biased from a replica, so that it stays within a window at every corner: the lower edge is {{fig megcharge lower_edge {slow_cold temp=-40} %.1f}} Hz at slow_cold and -40 C, {{fig megcharge lower_edge {fast_hot temp=70} %.1f}} Hz at fast_hot and 70 C (limit 20 Hz) and {{fig megcharge lower_edge_hot {fast_hot temp=85} %.1f}} Hz at fast_hot and 85 C (limit 40 Hz). Leakage into the input node would be multiplied by Rf, so the input half of Rf sits in its own well on inn, and no junction of that stack conducts from inn to a fixed node. The well's own leakage to the substrate reaches inn through Rf. An n+ diode on the first node of each gate sink adds a current that grows with the same leakage, so both halves of Rf fall when hot and the shift stays bounded: the output sits {{fig megcharge dc_out fast_hot %.1f}} mV above vcm at fast_hot and {{fig megcharge dc_out fast_hot_low_supply %.1f}} mV at fast_hot_low_supply (limit 20 mV, project row), against {{fig megcharge dc_out tt %.2f}} mV at tt. The output offset over mismatch is {{fig megcharge offset_sigma {fast_hot_low_supply, sigma of 30 samples} %.2f}} mV sigma at fast_hot_low_supply (limit 5 mV).
+A pseudo-resistor's value falls by decades from -40 to 85 C when its gate is free, and junction leakage grows by decades over the same range. Rf is biased from a replica at a fixed current, so its channel current does not follow temperature. When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as the channel, and the replica's drains on vgr take a matching share of the fixed sink current from the replica's channel, so that Rf's saturated current stays near 0.16 to 0.25 pA over the whole range. The lower edge is {{fig megcharge lower_edge {slow_cold temp=-40} %.1f}} Hz at slow_cold and -40 C, {{fig megcharge lower_edge {fast_hot temp=70} %.1f}} Hz at fast_hot and 70 C (limit 20 Hz) and {{fig megcharge lower_edge_hot {fast_hot temp=85} %.1f}} Hz at fast_hot and 85 C (limit 40 Hz). Over 30 fixed-seed mismatch samples at fast_hot its mean plus three sigma is {{lindex [worst megcharge lower_edge_mismatch] 0}} Hz at 70 C and {{lindex [worst megcharge lower_edge_mismatch_hot] 0}} Hz at 85 C.
+
+The small saturated current keeps the distortion low at the bottom of the band, where Rf carries its largest share of the feedback current. A 100 Hz tone at 0.3 V peak gives {{fig megcharge thd_100hz {tt tone_hz=100} %.1f}} dB of THD at tt and {{fig megcharge thd_100hz {fast_hot_low_supply tone_hz=100} %.1f}} dB at fast_hot_low_supply, but {{fig megcharge thd_100hz {fast_hot tone_hz=100} %.1f}} dB at fast_hot, where the drawn junctions of Rf's midpoint-side nodes conduct about 200 fA at 85 C. That project row is open in signoff/pending.
+
+Leakage into the input node would be multiplied by Rf, about 4e11 Ohm at 85 C, so the input half of Rf sits in its own well on inn, and no junction of that stack conducts from inn to a fixed node. The well's own leakage to the substrate is returned by the reverse-biased junctions of a pfet_01v8_lvt in the input pair's well, whose drain and gate are on inn. The two leakages follow different temperature laws, so the match holds within a few mV over the hot end only: the output sits {{fig megcharge dc_out fast_hot %.1f}} mV from vcm at fast_hot and {{fig megcharge dc_out fast_hot_low_supply %.1f}} mV at fast_hot_low_supply (limit 20 mV, project row), against {{fig megcharge dc_out tt %.2f}} mV at tt. The match rests on the kit's junction models, which carry no process spread of leakage. The output offset over mismatch is {{fig megcharge offset_sigma {fast_hot, sigma of 30 samples} %.2f}} mV sigma at fast_hot (limit 5 mV).
+
+The replica's current is ibias over 11000, so the lower edge follows the bias input (bias sweep run, fast_hot at 70 C):
+
+| ibias (nA) | Lower edge (Hz) |
+|---|---|
+| 90 | {{fig bias_sweep lower_edge {fast_hot ibias=90n temp=70} %.2f}} |
+| 100 | {{fig bias_sweep lower_edge {fast_hot ibias=100n temp=70} %.2f}} |
+| 110 | {{fig bias_sweep lower_edge {fast_hot ibias=110n temp=70} %.2f}} |
 
 ### Gain set by the MIM capacitor's absolute value
 
-The gain is the sensor's capacitance over Cf. The sensor is off chip and does not track the MIM capacitor, whose area capacitance moves by about 11% either way over the corners, so the gain moves with Cf alone. Cf is a 6.74 um square, re-centred after extraction, because the drawn plates add about 5 fF. The ac bench reads the sensor's 1 pF over the mid-band gain as {{printed megcharge ac tt cf_ff %.1f}} fF at tt, {{printed megcharge ac slow_cold cf_ff %.1f}} fF at slow_cold and {{printed megcharge ac fast_hot cf_ff %.1f}} fF at fast_hot (loop-gain error of about 1% included), and the gain is {{fig megcharge gain fast_hot %.2f}} dB at the low-capacitance corner and {{fig megcharge gain slow_cold %.2f}} dB at the high one, inside the 18.5 to 21.5 dB window.
+The gain is the sensor's capacitance over Cf. The sensor is off chip and does not track the MIM capacitor, whose area capacitance moves by about 11% either way over the corners, so the gain moves with Cf alone. Cf is a 6.75 um square, re-centred after extraction, because the drawn plates add about 5 fF. The ac bench reads the sensor's 1 pF over the mid-band gain as {{printed megcharge ac tt cf_ff %.1f}} fF at tt, {{printed megcharge ac slow_cold cf_ff %.1f}} fF at slow_cold and {{printed megcharge ac fast_hot cf_ff %.1f}} fF at fast_hot (loop-gain error of about 1% included), and the gain is {{fig megcharge gain fast_hot %.2f}} dB at the low-capacitance corner and {{fig megcharge gain slow_cold %.2f}} dB at the high one, inside the 18.5 to 21.5 dB window.
 
 ## Using settle_n
 
-At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the extracted core, outside CI.
+At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the first extracted core, outside CI, before Rf was rebuilt for the hot end. Those runs were not repeated.
 
-Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core outside CI. Until then the channel sits away from its operating point.
+Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core of that earlier design outside CI. Until then the channel sits away from its operating point.
 
 settle_n is not needed after an overload. After the plate has been stepped by +0.1 V and then -0.1 V for 5 ms each, the output returns within 10 mV of its operating point in {{lindex [worst megcharge overload_recovery] 0}} ms at worst ({{lindex [worst megcharge overload_recovery] 1}}, channel run).
