@@ -93,23 +93,23 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 ## Crossings of the ranges
 
-`make crossings` ran the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. Every row of those benches held except headroom and gf at the trough. Headroom now holds at every crossing (below).
+`make crossings` runs the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. The first run, on the first core, left two headroom items open (below). The run on the present design (redrawn core, rebuilt Rf, new vbpc) held every row except the 100 Hz THD at the slow, 85 C, 1.98 V, low-passive point and gf at the trough at the cold points, the mechanisms of the two open rows.
 
 | Row | Worst at the crossings | Where |
 |---|---|---|
-| gain (dB) | 18.75 | slow, 85 C, 1.62 V |
-| upper edge (kHz) | 41.4 | slow, 85 C, 1.98 V, low passives |
-| lower edge at 70 C / 85 C (Hz) | 18.3 / 33.1 | fast, -40 C corner run at those temperatures |
-| THD (dB) | -56.7 | slow, 85 C, 1.98 V, low passives |
-| phase margin (deg) | 84.8 | fast, 85 C, 1.98 V, high passives |
-| start-up (ms) | 28.2 | fast, -40 C, 1.62 V |
-| out - vcm (mV) | 14.1 | slow, 85 C, 1.62 V |
-| tone drift (mV) | -4.0 | slow, -40 C, low passives |
+| gain (dB) | 18.77 | slow, 85 C, 1.62 V |
+| upper edge (kHz) | 40.9 | slow, 85 C, 1.98 V, low passives |
+| lower edge at 70 C / 85 C (Hz) | 6.3 / 8.2 | fast, -40 C corner run at those temperatures |
+| THD at 1 kHz (dB) | -57.4 | slow, 85 C, 1.62 V |
+| THD at 100 Hz (dB) | -48.3 (missed) | slow, 85 C, 1.98 V, low passives |
+| phase margin (deg) | 84.8 | fast, -40 C, 1.98 V, high passives |
+| start-up (ms) | 0.68 | slow, 85 C, 1.62 V |
+| out - vcm (mV) | 1.1 | fast, 85 C, 1.98 V, high passives |
+| tone drift (mV) | -5.6 | slow, 85 C, 1.62 V |
 | headroom (mV) | 72.6, replica's gate sink | slow, -40 C, low passives (as at slow_cold) |
-| headroom of the OTA (mV) | 80.4, top cascode | fast, 85 C, 1.98 V, high passives |
-| gf at the trough (mV) | -37.3 | fast, -40 C, 1.62 V |
+| gf at the trough (mV) | -48.8 (missed) | slow, -40 C, low passives |
 
-The headroom figures come from the headroom bench with vbpc taken from a copy of the OTA's top branch (next section). The bench runs the hand-written netlists whether or not the core is extracted. The first run had 21.3 mV in the OTA's top mirror at slow, 85 C, 1.62 V, and 32.3 and 23.6 mV in the replica's gate sink at fast, -40 C, 1.62 V and at slow, -40 C. The gate sink as now built has 80.3 and 72.6 mV there, with the old vbpc as with the new.
+The headroom bench runs the hand-written netlists whether or not the core is extracted. The first run had 21.3 mV in the OTA's top mirror at slow, 85 C, 1.62 V, and 32.3 and 23.6 mV in the replica's gate sink at fast, -40 C, 1.62 V and at slow, -40 C. The OTA keeps 80.4 mV at worst (top cascode, fast, 85 C) since vbpc comes from a copy of its top branch (next section), and the gate sink as now built 80.3 and 72.6 mV at those two points.
 
 ## Noise shape of the model at 85 C
 
