@@ -1,6 +1,6 @@
 # FEEDBACK NETWORK UNITS
 # One line per element, so that a unit count or a W/L changes here alone. Each half of Rf is
-# two standard units and an lvt unit in one diffusion, XGF is two halves in parallel and XGS
+# two standard units and an lvt unit in one diffusion, XGF is isolated units in one row and XGS
 # is one diffusion with a contact between units.
 set feedback_units {
     XRA  sky130_fd_pr__pfet_01v8     0.42 1    2
@@ -448,9 +448,11 @@ foreach name {XGS XSF2} {
 # is drawn wider and each contact leaves sideways first
 lassign $unit(XSC) device w l units
 make XSC $device w $w l $l nf $units m 1 set_x_to_guard 1.0
+# Every follower unit has its own drain and source (doverlap 0), so that gf carries the junction
+# of the replica's units on vgr and both halves of Rf run at one VSG when hot, where the drains'
+# junctions take a large share of the sink current
 lassign $unit(XGF) device w l units
-make XGF1 $device w $w l $l nf [expr {($units + 1) / 2}] m 1
-make XGF2 $device w $w l $l nf [expr {$units / 2}] m 1
+make XGF $device w $w l $l nf $units m 1 doverlap 0
 foreach {name side} $feedback_caps {
     set spot [expr {3000 + 40 * [array size cap]}]
     box ${spot}um 0um ${spot}um 0um
@@ -675,22 +677,14 @@ riser [expr {$rb_x + 0.645}] $rf_pad $y_gf gf right
 set spine_x(right) [expr {$x_nr + 0.42 + 1.5}]
 set f_x [expr {[trunk_x right sx] + 1.8}]
 
-# Follower, two cells in one row with their rings joined; fb_out contacts go to the ring
-set y_follow [expr {$y_gf + 0.8 + [g XGF1 hh]}]
-put XGF1 [expr {$f_x + [g XGF1 hw]}] $y_follow
-put XGF2 [expr {$f_x + [width_of XGF1] + 1.6 + [g XGF2 hw]}] $y_follow
-foreach inst {XGF1 XGF2} {
-    for {set k 0} {$k <= [g $inst nf]} {incr k} {
-        if {$k % 2} {
-            sd $inst [strip_x $inst $k] gf 0 right
-        } else {
-            tie $inst sd [strip_x $inst $k]
-        }
-    }
-    gate_wire $inst gf right
+# Follower, one row of units with sources on the left to the ring and drains on the right to gf
+put XGF [expr {$f_x + [g XGF hw]}] [expr {$y_gf + 0.8 + [g XGF hh]}]
+for {set j 0} {$j < [g XGF nf]} {incr j} {
+    tie XGF sd [stripe_x XGF $j left]
+    sd XGF [stripe_x XGF $j right] gf 0 right
 }
-ring_wire XGF1 fb_out right
-rect metal1 [ring_x XGF1 right] [expr {$y_follow - 0.15}] [ring_x XGF2 left] [expr {$y_follow + 0.15}]
+gate_wire XGF gf right
+ring_wire XGF fb_out right
 
 # Follower sink below the gf line, flipped
 put XGS [expr {$f_x + [g XGS hw]}] [expr {$y_gf - 0.8 - [g XGS hh]}] 1

@@ -31,6 +31,9 @@ XRBS mid gf rb2 fb_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.087 ad=0.17
 * A copy of the replica hung from the output: 28 units at 0.32 pA each hold
 * fb_out - gf at the replica's VSG, junction leakage included, so gf tracks the output
 * at DC. XCC carries the swing above a few kHz.
+* Every unit is drawn with its own drain and source, as the replica's are, so that gf carries
+* the replica's junction and both halves of Rf run at one VSG when hot, where the drains'
+* junctions take a large share of the sink current.
 XGF gf gf fb_out fb_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=28 mult=28 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XCC gf fb_out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
