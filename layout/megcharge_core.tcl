@@ -421,7 +421,7 @@ make XMPAIRA $lvt w 6 l 1.2 nf 10 m 1
 make XMCN1 $nlvt w 8 l 16 nf 12 m 1 doverlap 0
 make XMCN2 $nlvt w 8 l 16 nf 12 m 1 doverlap 0
 foreach row {1 2 3 4 5} {
-    make XMSINK$row $nlvt w 2 l 15 nf 10 m 1 doverlap 0
+    make XMSINK$row $nlvt w 8 l 15 nf 10 m 1 doverlap 0
 }
 make XDI $lvt w $injector_width l 0.35 nf 1 m 1 guard 0 viasrc 0
 

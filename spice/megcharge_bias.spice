@@ -12,15 +12,15 @@ XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58
 XMSN srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCPN vbn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCNN vbn vbnc casn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMDN casn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMDN casn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * VBNC
-* A standard-VT diode against the lvt cascodes puts the fold near 0.13 V at tt.
+* A standard-VT diode against the lvt cascodes puts the fold near 0.14 V at tt.
 * The offset is the VT difference of the two types, which tracks over corners. The
 * diode's width sets the fold level in units of the thermal voltage, as the output
 * cascode's saturation needs it at the trough.
 XMSNC vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMDNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=16 as=1.015 ad=1.015 ps=7.58 pd=7.58 ; l above 16 fails the ss model check
+XMDNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=3.25 l=16 as=0.9425 ad=0.9425 ps=7.08 pd=7.08 ; l above 16 fails the ss model check
 
 * VBPC
 * A copy of the OTA's top branch at one bias unit. XMDPC is a cascode unit, and the four

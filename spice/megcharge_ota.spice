@@ -9,12 +9,12 @@ XMINP fold_ref inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1.2 m=8 mult=8 as
 XMINN fold_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1.2 m=8 mult=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * FOLD SINKS
-* Long so their thermal and flicker noise stay near the pair's. The 4 um width keeps their
-* VDSAT near 80 mV at 85 C, so the fold can sit low enough that the output cascode stays
-* saturated at a 0.35 V trough at 1.62 V. With 2 um the fold sat 40 mV higher and the
-* cascode's drain conductance at the trough set THD of -47 dB at 5 kHz.
-XMSINKR fold_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=15 m=25 mult=25 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSINKO fold_out vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=15 m=25 mult=25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Long so their thermal and flicker noise stay near the pair's. The 8 um width keeps their
+* VDSAT near 65 mV at 85 C, so the fold can sit at 0.14 V and the output cascode stays
+* saturated at a 0.35 V trough at 1.62 V. At 2 um the fold sat 40 mV higher, and the
+* cascode near the edge of saturation at the trough set THD of -47 dB at 5 kHz.
+XMSINKR fold_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=15 m=25 mult=25 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMSINKO fold_out vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=15 m=25 mult=25 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * NMOS CASCODES
 * long for output resistance
