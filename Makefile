@@ -8,7 +8,7 @@ JOBS ?= 3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff gds layout pex crossings ctrl flow model-check sweeps bias-sweep plots datasheet clean
+.PHONY: sim test unit signoff gds layout pex crossings ctrl flow model-check sweeps bias-sweep plots datasheet check-datasheet clean
 
 comma := ,
 
@@ -53,6 +53,7 @@ ctrl:
 
 # OWN TESTS, THEN SIGN-OFF OF EVERY CONFIGURATION
 test: unit signoff
+	$(MAKE) check-datasheet
 
 unit:
 	tclsh tests/run.tcl
@@ -93,26 +94,49 @@ model-check: gds
 	signoff sim signoff/megcharge.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model-check
 
 # THD AGAINST AMPLITUDE AND LONG SPECTRA FROM THE MODEL
-# The tone bench runs at slow_cold at three amplitudes to check the fitted curvature. Its exit status
-# is ignored, because the thd row's limit belongs to 0.3 V and 0.45 V misses it; sweeps.tcl fails
-# unless every amplitude has its figures.
-sweeps: model-check
-	-signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --samples 0 -j $(JOBS) --out build/sweeps/transistors
-	tclsh tools/sweeps.tcl build/model-check/spec/model build/sweeps/transistors slow_cold build/sweeps doc/sweeps.md
+# The model's parameters are those that the channel sign-off fitted at each corner (make pex), so
+# the model bench does not run a second time. The tone bench runs at slow_cold at three amplitudes
+# to check the fitted curvature. tone_hz is given so that the rows at their own tone frequency
+# (thd_100hz) do not run the bench again at each amplitude. Its exit status is ignored, because the
+# thd row's limit belongs to 0.3 V and 0.45 V misses it; sweeps.tcl fails unless every amplitude has
+# its figures.
+MODEL_RUNS = build/signoff/megcharge/spec/model
+MODEL_RUNS_FOUND = @test -d $(MODEL_RUNS) || { echo "sweeps: no model runs in $(MODEL_RUNS) (make pex makes them)" >&2; exit 1; }
+TONE_SWEEP = signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --at tone_hz=1k --samples 0 -j $(JOBS) --out build/sweeps/transistors
+SWEEPS = tclsh tools/sweeps.tcl $(MODEL_RUNS) build/sweeps/transistors slow_cold build/sweeps
+
+sweeps: gds
+	$(MODEL_RUNS_FOUND)
+	-$(TONE_SWEEP)
+	$(SWEEPS) doc/sweeps.md
 
 # LOWER EDGE AGAINST THE BIAS CURRENT
 # The replica current is ibias over 11000, so the lower edge follows the bias input
+BIAS_SWEEP = signoff sim signoff/megcharge.toml ac --corner fast_hot --at temp=70 --at ibias=90n,100n,110n --samples 0 -j $(JOBS) --out build/bias-sweep
+
 bias-sweep: gds
-	signoff sim signoff/megcharge.toml ac --corner fast_hot --at temp=70 --at ibias=90n,100n,110n --samples 0 -j $(JOBS) --out build/bias-sweep
+	$(BIAS_SWEEP)
 
 # DATASHEET PLOTS
-# Gain and noise from the model bench's transistor runs in the channel sign-off, THD from the sweeps
-plots: pex sweeps
-	tclsh tools/plots.tcl build/signoff/megcharge/spec/model build/sweeps doc/plots
+# Gain and noise from the model bench's transistor runs in the channel sign-off, THD from the sweeps.
+# make datasheet draws them too.
+plots:
+	tclsh tools/plots.tcl $(MODEL_RUNS) build/sweeps doc/plots
 
 # DATASHEET FROM THE LAST RUNS
-datasheet: layout plots bias-sweep
-	tclsh tools/datasheet.tcl build/signoff/megcharge build/signoff/megcharge_core build/bias-sweep tools/datasheet_template.md doc/datasheet.md
+# Reads the two sign-off runs, the bias sweep and the sweeps as they are, and runs none of them
+datasheet:
+	tclsh tools/datasheet.tcl signoff build tools/datasheet_template.md doc/datasheet.md
+
+# DATASHEET FROM THIS TREE'S OWN RUNS
+# make test ends here, after the sign-off, so that a figure the template asks for and the runs do
+# not hold fails CI. Everything goes to build/, and doc/ is left alone.
+check-datasheet:
+	$(MODEL_RUNS_FOUND)
+	$(BIAS_SWEEP)
+	-$(TONE_SWEEP)
+	$(SWEEPS) build/sweeps.md
+	tclsh tools/datasheet.tcl signoff build tools/datasheet_template.md build/datasheet.md
 
 clean:
 	rm -rf build

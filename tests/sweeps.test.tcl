@@ -32,6 +32,14 @@ case sweeps_transistor_points_without_target_fails {
     fails {sweeps::transistor_points $folder} "*no target amplitude*"
 }
 
+# A row's own tone frequency runs the bench again at each amplitude
+case sweeps_transistor_points_twice_at_one_amplitude_fails {
+    set folder [new_folder]
+    tone_run $folder slow_cold_out_peak_0.3 0.3 "thd_db = -61.6\ndrift_mv = -1.0\n"
+    tone_run $folder slow_cold_out_peak_0.3_tone_hz_100 0.3 "thd_db = -59.8\ndrift_mv = -0.6\n"
+    fails {sweeps::transistor_points $folder} "*two tone runs*amplitude 0.3 V*"
+}
+
 case sweeps_transistor_points_none_fails {
     fails {sweeps::transistor_points [new_folder]} "*no tone runs*"
 }

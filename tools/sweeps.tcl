@@ -72,7 +72,11 @@ proc sweeps::transistor_points {folder} {
         if {![regexp -line {^target_peak_v = (\S+)} $text -> target]} {
             error "[file dirname $log] has no target amplitude"
         }
-        lappend points [list [measure::number $target target_peak_v] $figures]
+        set peak [measure::number $target target_peak_v]
+        if {[lsearch -real -index 0 $points $peak] >= 0} {
+            error "two tone runs under $folder have the amplitude $peak V"
+        }
+        lappend points [list $peak $figures]
     }
     if {[llength $points] == 0} {
         error "no tone runs under $folder"
@@ -87,7 +91,7 @@ proc sweeps::summary {corners results transistors transistor_corner} {
     set lines [list]
     lappend lines "# Sweeps of the model" ""
     lappend lines "Written by tools/sweeps.tcl from \`make sweeps\`. The model's parameters come from the\
-model bench of \`make model-check\` at each corner, fitted on the extracted core. Every figure\
+model bench of the channel sign-off (\`make pex\`) at each corner, fitted on the extracted core. Every figure\
 below is from the model in Icarus, except the transistor rows at $transistor_corner."
     lappend lines ""
     lappend lines "## THD against output amplitude" ""

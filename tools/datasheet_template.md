@@ -2,7 +2,7 @@
 
 This file is written by tools/datasheet.tcl from tools/datasheet_template.md (`make datasheet`). Edit those, not this file.
 
-megcharge is a microwatt read-out channel for a capacitive MEMS microphone, in SKY130 with 1.8 V devices. A single-stage charge amplifier with a pfet_01v8_lvt input pair and a folded cascode turns the sensor's charge into a voltage on a 100 fF MIM feedback capacitor. A gate-biased pfet_01v8 pseudo-resistor in parallel with it sets the DC level of the sensor node, so the channel needs no clock and no reset switch in normal operation. The output drives the 2 pF input of an ADC directly. A small control block holds the channel in settle mode for 2 ms after reset.
+megcharge is a microwatt read-out channel for a capacitive MEMS microphone, in SKY130 with 1.8 V devices. A single-stage charge amplifier with a pfet_01v8_lvt input pair and a folded cascode turns the sensor's charge into a voltage on a 100 fF MIM feedback capacitor. A gate-biased pseudo-resistor Rf in parallel with it sets the DC level of the sensor node, so the channel needs no clock and no reset switch in normal operation. The output drives the 2 pF input of an ADC directly. A small control block holds the channel in settle mode for 2 ms after reset.
 
 ## Runs
 
@@ -12,7 +12,7 @@ Every figure below names the run that made it.
 |---|---|---|---|
 | channel | `signoff run signoff/megcharge.toml` on commit {{commit}} | core (OTA and feedback network) extracted from its layout, capacitance only; bias and reference blocks as schematics with estimated wire loads; model rows from the real-number model in Icarus, fitted on those netlists at each corner; logic rows from Icarus and the OpenROAD flow | SIGNOFF {{verdict megcharge}} |
 | core | `signoff run signoff/megcharge_core.toml` on commit {{commit}} | core extracted, DRC and LVS | SIGNOFF {{verdict megcharge_core}} |
-| sweeps | `make sweeps` | model at each corner, and the tone bench on the extracted core at slow_cold | doc/sweeps.md |
+| sweeps | `make sweeps` | model at each corner with the parameters fitted in the channel run, and the tone bench on the extracted core at slow_cold | doc/sweeps.md |
 | bias sweep | `make bias-sweep` | ac bench on the extracted core at fast_hot and 70 C, ibias at 90, 100 and 110 nA | below |
 
 ## Ports
@@ -52,7 +52,7 @@ The control block (rtl/megcharge_ctrl.sv) drives settle_n.
 
 ## Results
 
-Channel run, every row of the specification and of the project. Limits are the specification's (project rows hold our own). "Other points" are runs at another temperature or the statistic of a mismatch run of 30 fixed-seed samples. A stretch row gates nothing.
+Channel run, every row of the specification and of the project. Limits are the specification's (project rows hold our own). "Other points" are runs at another temperature or tone frequency, or the statistic of a mismatch run of 30 fixed-seed samples. A stretch row gates nothing, and a row out of reach stands unmet with its three recorded attempts.
 
 {{results_table megcharge}}
 
@@ -62,54 +62,70 @@ Core run, on the extracted core alone:
 
 The core cell is {{reported megcharge_core megcharge_core.area_um2 %.0f}} um^2, DRC-clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (core run).
 
+## Distortion and drift under a tone
+
+Every THD row of the channel run, at 0.3 V peak output (1 kHz where no tone frequency is given):
+
+{{point_table megcharge [rows_on megcharge tone.thd_db]}}
+
+Under a sustained tone the saturated Rf rectifies, and the output's DC level walks with the large-signal time constant of the feedback network. The drift row judges the shift still to come at the end of the record, from the drift of the cycle means and that time constant (channel run):
+
+{{point_table megcharge tone_drift}}
+
 ## Plots
 
 Gain from the sensor plate to the output at each corner, from the model bench's .ac run on the extracted core (channel run):
 
-![Gain against frequency](plots/gain.png)
+![Gain against frequency]({{plot gain.png}})
 
 Output noise density from .noise at each corner (channel run):
 
-![Output noise density](plots/noise.png)
+![Output noise density]({{plot noise.png}})
 
 THD against output amplitude from the model, with the tone bench's points at slow_cold (sweeps run):
 
-![THD against amplitude](plots/thd.png)
+![THD against amplitude]({{plot thd.png}})
+
+The model's curvature is fitted at 0.3 V peak, and it does not follow the transistors at other amplitudes (sweeps run, slow_cold):
+
+{{sweep_table sweeps slow_cold}}
 
 The drawn core (layout/megcharge_core.tcl):
 
-![Core layout](megcharge_core.png)
+![Core layout]({{picture doc/megcharge_core.png}})
 
 ## Design choices that SKY130 forces
 
 ### Input headroom at 1.62 V, slow and cold
 
-The input pair sits at vcm, 0.4 VDD, which leaves 0.97 V above it at 1.62 V for the pair's source-gate voltage and the tail. At the slow corner and -40 C a pfet_01v8 needs 0.93 to 1.11 V of VSG at 1 uA, so its tail would have no headroom at all. The pair is therefore pfet_01v8_lvt, which needs about 0.62 V there, and no bias branch stacks two PMOS diodes. In the channel run the OTA's least VDS - VDSAT at slow_cold is {{ota_headroom megcharge slow_cold}} mV over both output extremes (vcm -0.3 V and +0.3 V), and the gain there is {{fig megcharge gain slow_cold %.2f}} dB with {{fig megcharge thd slow_cold %.1f}} dB of THD. The least headroom over the whole channel at slow_cold is {{fig megcharge headroom slow_cold %.1f}} mV, in the replica's gate sink of the bias block (project row, 50 mV). The headroom bench reads the devices of the hand-written netlists, whose names its table needs.
+The input pair sits at vcm, 0.4 VDD, which leaves 0.97 V above it at 1.62 V for the pair's source-gate voltage and the tail. At the slow corner and -40 C a pfet_01v8 needs 0.93 to 1.11 V of VSG at 1 uA, so its tail would have no headroom at all. The pair is therefore pfet_01v8_lvt, which needs about 0.62 V there, and no bias branch stacks two PMOS diodes. In the channel run the OTA's least VDS - VDSAT at slow_cold is {{ota_headroom megcharge slow_cold}} mV over both output extremes (vcm -0.3 V and +0.3 V), and the gain there is {{fig megcharge gain slow_cold %.2f}} dB with {{fig megcharge thd slow_cold %.1f}} dB of THD. The least headroom over the whole channel is {{fig megcharge headroom [lindex [worst megcharge headroom] 1] %.1f}} mV at {{lindex [worst megcharge headroom] 1}}, in {{lindex [least_headroom megcharge [lindex [worst megcharge headroom] 1]] 0}} (project row, at least 50 mV, {{status megcharge headroom}}). The replica's gate sink, five 0.42/3 um units in series, keeps it because its drain-end unit's source sits only kT/q ln 5 above vss. The headroom bench reads the devices of the hand-written netlists, whose names its table needs.
 
-### Pseudo-resistors when hot, and the DC shift from leakage
+### Pseudo-resistors when hot
 
-A pseudo-resistor's value falls by decades from -40 to 85 C when its gate is free, and junction leakage grows by decades over the same range. Rf is biased from a replica at a fixed current, so its channel current does not follow temperature. When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as the channel, and the replica's drains on vgr take a matching share of the fixed sink current from the replica's channel, so that Rf's saturated current stays near 0.16 to 0.25 pA over the whole range. The lower edge is {{fig megcharge lower_edge {slow_cold temp=-40} %.1f}} Hz at slow_cold and -40 C, {{fig megcharge lower_edge {fast_hot temp=70} %.1f}} Hz at fast_hot and 70 C (limit 20 Hz) and {{fig megcharge lower_edge_hot {fast_hot temp=85} %.1f}} Hz at fast_hot and 85 C (limit 40 Hz). Over 30 fixed-seed mismatch samples at fast_hot its mean plus three sigma is {{lindex [worst megcharge lower_edge_mismatch] 0}} Hz at 70 C and {{lindex [worst megcharge lower_edge_mismatch_hot] 0}} Hz at 85 C.
+A pseudo-resistor's value falls by decades from -40 to 85 C when its gate is free, and junction leakage grows by decades over the same range. Each half of Rf is two 0.42/1 um pfet_01v8 units followed at the midpoint by a 0.42/0.5 um pfet_01v8_lvt unit, and its gates come from a replica of 28 such standard units at a fixed 0.32 pA a unit, so a half saturates near 0.16 pA at 27 C. The lvt unit conducts far more than the standard units at the same gate voltage, so it adds no resistance, and its junction on the midpoint leaks a fifth of a standard one. The input half has its gates on vgr and its own well on inn. The output half has its gates on gf, which a copy of the replica holds one VSG below the output, and its well on the output, so the output swing appears across Rf as drain-source voltage only.
 
-The small saturated current keeps the distortion low at the bottom of the band, where Rf carries its largest share of the feedback current. A 100 Hz tone at 0.3 V peak gives {{fig megcharge thd_100hz {tt tone_hz=100} %.1f}} dB of THD at tt and {{fig megcharge thd_100hz {fast_hot_low_supply tone_hz=100} %.1f}} dB at fast_hot_low_supply, but {{fig megcharge thd_100hz {fast_hot tone_hz=100} %.1f}} dB at fast_hot, where the drawn junctions of Rf's midpoint-side nodes conduct about 200 fA at 85 C. That project row is open in signoff/pending.
+When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as its channel. The replica's drains on vgr leak in step with them and take a growing share of the fixed sink current from the replica's channel, so Rf's saturated current stays near 0.16 to 0.25 pA from -40 to 85 C. The lower edge is {{fig megcharge lower_edge {slow_cold temp=-40} %.1f}} Hz at slow_cold and -40 C, {{fig megcharge lower_edge {fast_hot temp=70} %.1f}} Hz at fast_hot and 70 C (limit 20 Hz) and {{fig megcharge lower_edge_hot {fast_hot temp=85} %.1f}} Hz at fast_hot and 85 C (limit 40 Hz). Over 30 fixed-seed mismatch samples at the fast corners its mean plus three sigma is {{lindex [worst megcharge lower_edge_mismatch] 0}} Hz at 70 C ({{worst_corner megcharge lower_edge_mismatch}}) and {{lindex [worst megcharge lower_edge_mismatch_hot] 0}} Hz at 85 C ({{worst_corner megcharge lower_edge_mismatch_hot}}).
 
-Leakage into the input node would be multiplied by Rf, about 4e11 Ohm at 85 C, so the input half of Rf sits in its own well on inn, and no junction of that stack conducts from inn to a fixed node. The well's own leakage to the substrate is returned by the reverse-biased junctions of a pfet_01v8_lvt in the input pair's well, whose drain and gate are on inn. The two leakages follow different temperature laws, so the match holds within a few mV over the hot end only: the output sits {{fig megcharge dc_out fast_hot %.1f}} mV from vcm at fast_hot and {{fig megcharge dc_out fast_hot_low_supply %.1f}} mV at fast_hot_low_supply (limit 20 mV, project row), against {{fig megcharge dc_out tt %.2f}} mV at tt. The match rests on the kit's junction models, which carry no process spread of leakage. The output offset over mismatch is {{fig megcharge offset_sigma {fast_hot, sigma of 30 samples} %.2f}} mV sigma at fast_hot (limit 5 mV).
+The small saturated current keeps the distortion low at the bottom of the band, where Rf carries its largest share of the feedback current. A 100 Hz tone at 0.3 V peak gives {{fig megcharge thd_100hz {tt tone_hz=100} %.1f}} dB of THD at tt and {{fig megcharge thd_100hz {fast_hot_low_supply tone_hz=100} %.1f}} dB at fast_hot_low_supply, and {{fig megcharge thd_100hz {fast_hot tone_hz=100} %.1f}} dB at fast_hot ({{status megcharge thd_100hz}}), where the drawn junctions of Rf's midpoint-side nodes conduct about 200 fA at 85 C. The LVTN spacing rule and the midpoint's contacts set those junctions in the drawing.
+
+The output half's gate line gf sits one replica VSG below the output, so under a full-scale tone it must follow the output's trough. At slow_cold that trough (0.35 V) lies below the replica's VSG (0.51 V), and no follower on one supply can hold gf above vss there. Its least level under the 1 kHz tone at 0.3 V peak is {{fig megcharge gf_trough slow_cold %.1f}} mV against vss at slow_cold and {{fig megcharge gf_trough tt %.1f}} mV at tt ({{status megcharge gf_trough}}).
 
 The replica's current is ibias over 11000, so the lower edge follows the bias input (bias sweep run, fast_hot at 70 C):
 
-| ibias (nA) | Lower edge (Hz) |
-|---|---|
-| 90 | {{fig bias_sweep lower_edge {fast_hot ibias=90n temp=70} %.2f}} |
-| 100 | {{fig bias_sweep lower_edge {fast_hot ibias=100n temp=70} %.2f}} |
-| 110 | {{fig bias_sweep lower_edge {fast_hot ibias=110n temp=70} %.2f}} |
+{{bias_table bias_sweep lower_edge {fast_hot temp=70} {90n 100n 110n}}}
+
+### DC shift from leakage
+
+Leakage into the input node would be multiplied by Rf, about 4e11 Ohm at 85 C. The input half of Rf therefore sits in its own well on inn, and no junction of that stack conducts from inn to a fixed node. The well's own leakage to the substrate is returned by the reverse-biased junctions of a pfet_01v8_lvt in the input pair's well, with drain and gate on inn and its source on a node of its own. The two leakages follow different temperature laws, so the match holds within a few mV over the hot end only: the output sits {{fig megcharge dc_out fast_hot %.1f}} mV from vcm at fast_hot and {{fig megcharge dc_out fast_hot_low_supply %.1f}} mV at fast_hot_low_supply (limit 20 mV, project row), against {{fig megcharge dc_out tt %.2f}} mV at tt. The match rests on the kit's junction models, which carry no process spread of leakage. The output offset over mismatch is {{fig megcharge offset_sigma {fast_hot, sigma of 30 samples} %.2f}} mV sigma at fast_hot (limit 5 mV).
 
 ### Gain set by the MIM capacitor's absolute value
 
-The gain is the sensor's capacitance over Cf. The sensor is off chip and does not track the MIM capacitor, whose area capacitance moves by about 11% either way over the corners, so the gain moves with Cf alone. Cf is a 6.75 um square, re-centred after extraction, because the drawn plates add about 5 fF. The ac bench reads the sensor's 1 pF over the mid-band gain as {{printed megcharge ac tt cf_ff %.1f}} fF at tt, {{printed megcharge ac slow_cold cf_ff %.1f}} fF at slow_cold and {{printed megcharge ac fast_hot cf_ff %.1f}} fF at fast_hot (loop-gain error of about 1% included), and the gain is {{fig megcharge gain fast_hot %.2f}} dB at the low-capacitance corner and {{fig megcharge gain slow_cold %.2f}} dB at the high one, inside the 18.5 to 21.5 dB window.
+The gain is the sensor's capacitance over Cf. The sensor is off chip and does not track the MIM capacitor, whose area capacitance moves by about 11% either way over the corners, so the gain moves with Cf alone. Cf is a 6.75 um square, sized with its drawn plates included. The ac bench reads the sensor's 1 pF over the mid-band gain as {{printed megcharge ac tt cf_ff %.1f}} fF at tt, {{printed megcharge ac slow_cold cf_ff %.1f}} fF at slow_cold and {{printed megcharge ac fast_hot cf_ff %.1f}} fF at fast_hot (loop-gain error of about 1% included), and the gain is {{fig megcharge gain fast_hot %.2f}} dB at the low-capacitance corner and {{fig megcharge gain slow_cold %.2f}} dB at the high one, inside the 18.5 to 21.5 dB window.
 
 ## Using settle_n
 
 At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the first extracted core, outside CI, before Rf was rebuilt for the hot end. Those runs were not repeated.
 
-Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core of that earlier design outside CI. Until then the channel sits away from its operating point.
+Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core of an earlier design outside CI, not repeated since. Until then the channel sits away from its operating point.
 
 settle_n is not needed after an overload. After the plate has been stepped by +0.1 V and then -0.1 V for 5 ms each, the output returns within 10 mV of its operating point in {{lindex [worst megcharge overload_recovery] 0}} ms at worst ({{lindex [worst megcharge overload_recovery] 1}}, channel run).
