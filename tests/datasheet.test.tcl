@@ -259,6 +259,31 @@ case datasheet_point_table_by_conditions {
     holds {[string match "*| lower_edge (Hz) | temp=70 | 5.436 | 4.552 | 6.511 | 4.87 |*" $text]} "70 C line"
 }
 
+case datasheet_point_table_groups_by_value {
+    load_channel "row,where,value,unit,netlist
+gain,tt temp=70,19.9,dB,schematic
+gain,slow_cold temp=70.0,18.8,dB,schematic
+gain,tt temp=85,19.8,dB,schematic
+gain,fast_hot,21.0,dB,schematic
+" $::report_text
+    set text [datasheet::point_table channel gain]
+    same [llength [split $text \n]] 5 "header, rule and three lines"
+    holds {[string match "*| gain (dB) | temp=70 | 19.9 | 18.8 |  |  |*" $text]} "70 and 70.0 on one line"
+    holds {[string match "*| gain (dB) | temp=85 | 19.8 |  |  |  |*" $text]} "85 C line"
+    holds {[string match "*| gain (dB) |  |  |  | 21 |  |*" $text]} "corner's own temperature"
+}
+
+case datasheet_tables_with_two_values_at_a_place_fail {
+    load_channel "row,where,value,unit,netlist
+gain,tt temp=70,19.9,dB,schematic
+gain,tt temp=70.0,19.7,dB,schematic
+gain,tt,19.8,dB,schematic
+gain,tt,19.6,dB,schematic
+" $::report_text
+    fails {datasheet::point_table channel gain} "row gain has 2 values at tt temp=70"
+    fails {datasheet::results_table channel} "row gain has 2 values at tt"
+}
+
 case datasheet_results_table_row_without_values {
     datasheet::collect [file join $::project signoff] [file join $::project runs]
     dict unset datasheet::runs megcharge rows thd
@@ -326,8 +351,10 @@ case datasheet_template_knows_its_commands {
 
 case datasheet_fills_the_template {
     set text [generate [project_copy]]
+    set commit [datasheet::commit]
+    holds {[string first "Verdicts OPEN and PASS, runs on commit $commit and on commit $commit." $text] >= 0} \
+        "verdicts and the commit of the runs"
     foreach expected {
-        "Verdicts OPEN and PASS."
         "| thd_100hz (dB) | tone_hz=100 | -54.91 | -59.83 | -48.12 | -50.07 | at most -50 | fail, out of reach |"
         "Lower edge 6.51 Hz at 70 C and 4.16 Hz at -40 C."
         "100 Hz THD -48.1 dB (fail, out of reach)"
@@ -342,6 +369,17 @@ case datasheet_fills_the_template {
         holds {[string first $expected $text] >= 0} "the datasheet holds '$expected'"
     }
     holds {![regexp {\{\{|\}\}} $text]} "no command is left"
+}
+
+case datasheet_runs_on_changed_sources {
+    set copy [project_copy]
+    set path [file join $copy signoff megcharge.limits.toml]
+    write $path "[slurp $path]\n"
+    set text [generate $copy]
+    holds {[string first "runs on sources that differ from commit [datasheet::commit] in 1 file (signoff/megcharge.limits.toml) and on commit" $text] >= 0} \
+        "changed limits file named"
+    file delete $path
+    fails {generate $copy} "*missing file *megcharge.limits.toml"
 }
 
 case datasheet_draws_the_plots_beside_it {

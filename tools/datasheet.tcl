@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require json
 package require csv
+package require sha256
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] plots.tcl]
@@ -21,6 +22,9 @@ namespace eval datasheet {
 
     # folder of the document being written, for the links to its pictures
     variable out_folder ""
+
+    # project whose configurations the runs were made from
+    variable project $root
 }
 
 # POINTS
@@ -160,7 +164,7 @@ proc datasheet::read_report {path} {
     }
     set figures [expr {[dict exists $report figures] ? [dict get $report figures] : {}}]
     return [dict create verdict [dict get $report verdict] items $items \
-        inputs [dict keys [dict get $report inputs]] figures $figures]
+        inputs [dict keys [dict get $report inputs]] digests [dict get $report inputs] figures $figures]
 }
 
 # [[spec]] rows of a configuration and of the file it includes, as name -> figure in file order.
@@ -211,13 +215,13 @@ proc datasheet::load {name folder configuration} {
 proc datasheet::load_sim {name folder} {
     variable runs
     dict set runs $name [dict create rows [read_values [file join $folder spec values.csv]] \
-        folder $folder items {} inputs {} figures {} verdict none rows_of_configuration {}]
+        folder $folder items {} inputs {} digests {} figures {} verdict none rows_of_configuration {}]
 }
 
 # The sweeps leave tables of their own, which the datasheet reads where it uses them
 proc datasheet::load_folder {name folder} {
     variable runs
-    dict set runs $name [dict create rows {} folder $folder items {} inputs {} figures {} \
+    dict set runs $name [dict create rows {} folder $folder items {} inputs {} digests {} figures {} \
         verdict none rows_of_configuration {}]
 }
 
@@ -383,6 +387,29 @@ proc datasheet::rows_on {run figure} {
     return $found
 }
 
+# A point with its corner left out, which compares as a point does
+proc datasheet::without_corner {point} {
+    lassign $point words settings
+    return [list [lrange $words 1 end] $settings]
+}
+
+# Value of the entries at a corner and under conditions (a point without its corner), formatted
+# for a table, or "" where the row has no value there
+proc datasheet::cell {row entries corner conditions} {
+    set found [list]
+    foreach entry $entries {
+        set point [lindex $entry 4]
+        if {[lindex $point 0 0] eq $corner && [same_point [without_corner $point] $conditions]} {
+            lappend found [format %.4g [lindex $entry 1]]
+        }
+    }
+    if {[llength $found] > 1} {
+        set place [string trim "$corner [conditions [list [list $corner {*}[lindex $conditions 0]] [lindex $conditions 1]]]"]
+        error "row $row has [llength $found] values at $place"
+    }
+    return [lindex $found 0]
+}
+
 # Every row of the configuration, with its values by corner and at its other points. A row of the
 # configuration that the run does not hold fails: the run is older than the configuration.
 proc datasheet::results_table {run} {
@@ -400,19 +427,11 @@ proc datasheet::results_table {run} {
             continue
         }
         set entries [dict get $runs $run rows $row]
-        set cells [list]
-        foreach corner $corners {
-            set cell ""
-            foreach entry $entries {
-                if {[same_point [lindex $entry 4] [point $corner]]} {
-                    set cell [format %.4g [lindex $entry 1]]
-                }
-            }
-            lappend cells $cell
-        }
+        set cells [lmap corner $corners {cell $row $entries $corner {{} {}}}]
         set others [list]
         foreach entry $entries {
-            if {[lindex $entry 0 0] ni $corners || [conditions [lindex $entry 4]] ne ""} {
+            set point [lindex $entry 4]
+            if {[lindex $point 0 0] ni $corners || ![same_point [without_corner $point] {{} {}}]} {
                 lappend others "[lindex $entry 0]: [format %.4g [lindex $entry 1]]"
             }
         }
@@ -438,23 +457,18 @@ proc datasheet::point_table {run rows} {
     lappend lines "| Row | Conditions | [join $corners { | }] | Limit | Status |"
     lappend lines "|[string repeat ---| [expr {[llength $corners] + 4}]]"
     foreach row $rows {
-        set unit [lindex [entries $run $row] 0 2]
-        set groups [dict create]
-        foreach entry [entries $run $row] {
-            dict lappend groups [conditions [lindex $entry 4]] $entry
+        set entries [entries $run $row]
+        set groups [list]
+        foreach entry $entries {
+            set conditions [without_corner [lindex $entry 4]]
+            if {[lsearch -exact [lmap group $groups {same_point $group $conditions}] 1] < 0} {
+                lappend groups $conditions
+            }
         }
-        dict for {conditions entries} $groups {
-            set cells [lmap corner $corners {
-                set cell ""
-                foreach entry $entries {
-                    if {[lindex $entry 4 0 0] eq $corner} {
-                        set cell [format %.4g [lindex $entry 1]]
-                    }
-                }
-                set cell
-            }]
-            lappend lines "| $row ($unit) | $conditions | [join $cells { | }] | [limit $run $row] |\
-[status $run $row] |"
+        foreach group $groups {
+            set cells [lmap corner $corners {cell $row $entries $corner $group}]
+            lappend lines "| $row ([lindex $entries 0 2]) | [conditions [list [list {} {*}[lindex $group 0]] [lindex $group 1]]] |\
+[join $cells { | }] | [limit $run $row] | [status $run $row] |"
         }
     }
     return [join $lines \n]
@@ -542,6 +556,29 @@ proc datasheet::commit {} {
     return [expr {$changes eq "" ? $hash : "$hash with local changes"}]
 }
 
+# The commit whose sources a sign-off run read. Files under build/ are left out, because Magic
+# writes the date into the GDS.
+proc datasheet::provenance {run} {
+    variable runs
+    variable project
+    set changed [list]
+    dict for {path digest} [dict get $runs $run digests] {
+        if {[string match build/* $path]} {
+            continue
+        }
+        set file [file join $project $path]
+        if {![file isfile $file] || [sha2::sha256 -hex -filename $file] ne $digest} {
+            lappend changed $path
+        }
+    }
+    if {[llength $changed] == 0} {
+        return "on commit [commit]"
+    }
+    set shown [join [lrange $changed 0 2] ", "][expr {[llength $changed] > 3 ? " and more" : ""}]
+    set files [expr {[llength $changed] == 1 ? "file" : "files"}]
+    return "on sources that differ from commit [commit] in [llength $changed] $files ($shown)"
+}
+
 proc datasheet::verdict {run} {
     variable runs
     return [dict get $runs $run verdict]
@@ -627,6 +664,8 @@ proc datasheet::main {arguments} {
 
 proc datasheet::write_document {configurations build template out} {
     variable out_folder
+    variable project
+    set project [file dirname [file normalize $configurations]]
     collect $configurations $build
     set out_folder [file dirname [file normalize $out]]
     draw_plots megcharge sweeps [file join $out_folder plots]

@@ -10,8 +10,8 @@ Every figure below names the run that made it.
 
 | Run | Command | Netlists | Verdict |
 |---|---|---|---|
-| channel | `signoff run signoff/megcharge.toml` on commit {{commit}} | core (OTA and feedback network) extracted from its layout, capacitance only; bias and reference blocks as schematics with estimated wire loads; model rows from the real-number model in Icarus, fitted on those netlists at each corner; logic rows from Icarus and the OpenROAD flow | SIGNOFF {{verdict megcharge}} |
-| core | `signoff run signoff/megcharge_core.toml` on commit {{commit}} | core extracted, DRC and LVS | SIGNOFF {{verdict megcharge_core}} |
+| channel | `signoff run signoff/megcharge.toml` {{provenance megcharge}} | core (OTA and feedback network) extracted from its layout, capacitance only; bias and reference blocks as schematics with estimated wire loads; model rows from the real-number model in Icarus, fitted on those netlists at each corner; logic rows from Icarus and the OpenROAD flow | SIGNOFF {{verdict megcharge}} |
+| core | `signoff run signoff/megcharge_core.toml` {{provenance megcharge_core}} | core extracted, DRC and LVS | SIGNOFF {{verdict megcharge_core}} |
 | sweeps | `make sweeps` | model at each corner with the parameters fitted in the channel run, and the tone bench on the extracted core at slow_cold | doc/sweeps.md |
 | bias sweep | `make bias-sweep` | ac bench on the extracted core at fast_hot and 70 C, ibias at 90, 100 and 110 nA | below |
 

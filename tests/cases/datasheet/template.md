@@ -1,6 +1,6 @@
 # Test datasheet
 
-Verdicts {{verdict megcharge}} and {{verdict megcharge_core}}.
+Verdicts {{verdict megcharge}} and {{verdict megcharge_core}}, runs {{provenance megcharge}} and {{provenance megcharge_core}}.
 
 {{results_table megcharge}}
 
