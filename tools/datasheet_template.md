@@ -60,7 +60,7 @@ Core run, on the extracted core alone:
 
 {{results_table megcharge_core}}
 
-The core cell is {{reported megcharge_core megcharge_core.area_um2 %.0f}} um^2, DRC-clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (core run).
+The core cell (OTA and feedback network) is {{reported megcharge_core megcharge_core.area_um2 %.0f}} um^2, DRC-clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (core run). A p-tap ring and an n-well ring at vdd enclose the input pair, the injector, both halves of Rf, the inner settle switch, Cf and the whole inn route, and every line that crosses them does so on metal2.
 
 ## Distortion and drift under a tone
 
@@ -68,7 +68,7 @@ Every THD row of the channel run, at 0.3 V peak output (1 kHz where no tone freq
 
 {{point_table megcharge [rows_on megcharge tone.thd_db]}}
 
-Under a sustained tone the saturated Rf rectifies, and the output's DC level walks with the large-signal time constant of the feedback network. The drift row judges the shift still to come at the end of the record, from the drift of the cycle means and that time constant (channel run):
+Under a sustained tone the saturated Rf rectifies, and the output's DC level walks with the large-signal time constant of the feedback network. The drift row judges the DC shift of the output still to come under a sustained 0.3 V tone (channel run):
 
 {{point_table megcharge tone_drift}}
 
@@ -98,7 +98,7 @@ The drawn core (layout/megcharge_core.tcl):
 
 ### Input headroom at 1.62 V, slow and cold
 
-The input pair sits at vcm, 0.4 VDD, which leaves 0.97 V above it at 1.62 V for the pair's source-gate voltage and the tail. At the slow corner and -40 C a pfet_01v8 needs 0.93 to 1.11 V of VSG at 1 uA, so its tail would have no headroom at all. The pair is therefore pfet_01v8_lvt, which needs about 0.62 V there, and no bias branch stacks two PMOS diodes. In the channel run the OTA's least VDS - VDSAT at slow_cold is {{ota_headroom megcharge slow_cold}} mV over both output extremes (vcm -0.3 V and +0.3 V), and the gain there is {{fig megcharge gain slow_cold %.2f}} dB with {{fig megcharge thd slow_cold %.1f}} dB of THD. The least headroom over the whole channel is {{fig megcharge headroom [lindex [worst megcharge headroom] 1] %.1f}} mV at {{lindex [worst megcharge headroom] 1}}, in {{lindex [least_headroom megcharge [lindex [worst megcharge headroom] 1]] 0}} (project row, at least 50 mV, {{status megcharge headroom}}). The replica's gate sink, five 0.42/3 um units in series, keeps it because its drain-end unit's source sits only kT/q ln 5 above vss. The headroom bench reads the devices of the hand-written netlists, whose names its table needs.
+The input pair sits at vcm, 0.4 VDD, which leaves 0.97 V above it at 1.62 V for the pair's source-gate voltage and the tail. At the slow corner and -40 C a pfet_01v8 needs 0.93 to 1.11 V of VSG at 1 uA, so its tail would have no headroom at all. The pair is therefore pfet_01v8_lvt, which needs about 0.62 V there, and no bias branch stacks two PMOS diodes. In the channel run the OTA's least VDS - VDSAT at slow_cold is {{ota_headroom megcharge slow_cold}} mV over both output extremes (vcm -0.3 V and +0.3 V), and the gain there is {{fig megcharge gain slow_cold %.2f}} dB with {{fig megcharge thd slow_cold %.1f}} dB of THD. The least headroom over the whole channel is {{fig megcharge headroom [lindex [worst megcharge headroom] 1] %.1f}} mV at {{lindex [worst megcharge headroom] 1}}, in {{lindex [least_headroom megcharge [lindex [worst megcharge headroom] 1]] 0}} (project row, at least 50 mV, {{status megcharge headroom}}). The replica's gate sink is five 0.42/3 um nfet_01v8 units in series, so that its drain-end unit's source sits only kT/q ln 5 above vss, because vgr is close to vss at slow_cold. The headroom bench reads the devices of the hand-written netlists, whose names its table needs.
 
 ### Pseudo-resistors when hot
 
