@@ -235,4 +235,54 @@ The headroom bench runs the hand-written netlists whether or not the core is ext
 - **Failure.** On the extracted core the 100 Hz tone gives -48.1 dB of THD at fast_hot, against -54.1 dB on the hand-written netlist with the first junction areas. The lower edge at 85 C is 8.4 Hz against 6.5 Hz.
 - **Cause.** The drawn diffusion between the second standard unit of each half and its lvt unit is 0.415 um long, the LVTN rule's least spacing from a standard gate, and the midpoint's contacted diffusion 0.174 um^2. Alone at ff and 85 C the element then saturates at 254 fA, against 201 fA with the diffusions of a standard stack. The junctions set a floor near 200 fA at 85 C whatever the channel carries (202 fA with a 1 pA sink).
 - **Tried.** A lower sink current (XMGD of 130 and 170 units) gave -48.6 and -49.3 dB at fast_hot, with the lower edge at tt down to 3.8 and 3.0 Hz. A larger share of the replica's current taken by extra drain on vgr gave 227 fA at 85 C with 8 um of drain (element alone).
-- **Outcome.** Not fixed. The row misses at fast_hot by 1.9 dB and is open in signoff/pending. It holds at the other corners (-50.1 dB at fast_hot_low_supply). Closing it needs smaller junctions on the midpoint-side nodes than the LVTN rules allow, or a feedback network that keeps the swing off Rf.
+- **Outcome.** Not fixed by these attempts, and the cause given above is not the one that acts. Halving the midpoint's junctions in a scratch run moved the THD by 0.3 dB. The next note gives the cause and the fix.
+
+## Follower drawn as the replica
+
+- **Failure.** The 100 Hz tone at 0.3 V peak gave -48.1 dB of THD at fast_hot on the extracted core, with the second harmonic leading at -50.4 dB.
+- **Cause.** The drawn follower was two cells of 14 fingers with shared diffusions, so the extraction put 1.71 um^2 and 8.1 um of junction edge (gate edge excluded) on gf, against 3.36 um^2 and 28 um on vgr from the replica's 28 isolated units. LVS does not compare junction areas. At 85 C the drains on vgr take a large share of the replica's sink current, and the follower's drains took far less of its own, so the output half of Rf ran at a higher VSG than the input half and saturated at about twice the current.
+- **Fix.** Each of the follower's 28 units is drawn with its own drain and source (the generator's doverlap 0), and every unit extracts at 0.1218 um^2 and 1.42 um a side, the replica's unit. gf carries 3.41 um^2 and 28.0 um, and fb_out the same. The capacitance between inn and fb_out did not move (4.70 fF), so Cf stays at 6.75 um. gf's capacitance to vss rose from 9.5 to 10.8 fF.
+- **Outcome.** The 100 Hz THD on the extracted core (`signoff sim` of the tone bench at tone_hz=100, one corner a run) is -54.8, -60.2, -52.0 and -54.5 dB at tt, slow_cold, fast_hot and fast_hot_low_supply. At fast_hot the second harmonic fell to -57.8 dB, and the third (-53.8 dB), from the symmetric saturation of Rf, now leads. The lower edge at 85 C fell from 8.3 to 7.2 Hz at fast_hot.
+
+## Output cascode at the trough at 1.62 V
+
+- **Failure.** A 5 kHz tone at 0.3 V peak gave -47.3 dB of THD at fast_hot_low_supply on the extracted core (second harmonic -49.8 dB, third -52.7 dB), where the 1 kHz tone gives -57 dB. The error of the output against a fitted sine was largest at the trough.
+- **Cause.** At 1.62 V the trough is 0.35 V, and the fold sat at 0.178 V, leaving the NMOS output cascode about 0.17 V of VDS. At 85 C that is under six thermal voltages, and the cascode is near the edge of saturation in weak inversion. At 5 kHz the loop gain is about 17, a fifth of its 1 kHz value, so the curvature at the trough shows. Scratch runs of the tone deck at fast_hot_low_supply with the core extracted and the plate fixed gave these THD figures:
+
+  | Change | THD at 5 kHz (dB) |
+  |---|---|
+  | none | -47.3 |
+  | vbnc 10, 20, 30 and 45 mV lower | -48.5, -49.5, -50.6, -51.9 |
+  | vbpc 30 mV higher (PMOS cascode) | -47.3 |
+  | supply at 1.70 V | -51.5 |
+  | 27 C | -50.4 |
+  | divider at 0.44 VDD | -52.2 |
+
+  The PMOS side plays no part, and each 10 mV given to the NMOS cascode gains about 1 dB.
+- **Fix.** The fold is lowered by about 40 mV, to 0.14 V, by widening the standard-VT diode XMDNC from 1.68 to 3.25 um. Because its shift follows the thermal voltage, it tracks the cascode's need over temperature. The fold sinks, and the bias unit XMDN that they mirror, are widened from 2 to 8 um at the same length, so that their VDSAT falls from 100 to 64 mV at 85 C and the headroom row still holds (76 mV at fast_hot_low_supply, 72.6 mV at worst in the gate sink at slow_cold, schematics).
+- **Smaller fault met on the way.** With 4 um sinks and a 3.5 um diode, the open-loop gain of the core fell to 68.7 dB at fast_hot_low_supply (limit 70), because the sinks nearer the edge of saturation have more drain conductance and the NMOS side sets the output resistance (1.5e8 against 7.3e8 Ohm for the PMOS side at fast_hot_low_supply). Wider sinks keep more VDS over VDSAT. On the extracted core, with `signoff run signoff/megcharge_core.toml` and the 5 kHz tone at fast_hot_low_supply and at tt, 1.62 V, 85 C:
+
+  | XMDNC, sink width (um) | Open-loop gain, worst (dB) | THD fhls (dB) | THD tt, 1.62 V, 85 C (dB) |
+  |---|---|---|---|
+  | 3.5, 4 | 68.7 | -52.7 | -51.8 |
+  | 3.5, 8 | 70.5 | -52.8 | -52.0 |
+  | 3.5, 12 | 70.5 | -52.8 | -52.0 |
+  | 3.25, 10 | 70.8 | -52.3 | -51.5 |
+  | 3.25, 8 | 70.7 | -52.3 | -51.5 |
+  | 3, 8 | 71.0 | -51.8 | -50.9 |
+  | 2.5, 8 at l = 20 | 71.4 | -50.5 | -49.6 |
+
+  3.25 and 8 um is kept. The output noise on the schematics at fast_hot moved from 512.6 to 509.1 uVrms with 4 um sinks.
+
+
+## Datasheet lookups by text
+
+- **Failure.** `make datasheet` in a clean clone stopped with "bias_sweep row lower_edge has no value at fast_hot ibias=90n temp=70".
+- **Cause.** signoff writes a setting given with `--at` as a parsed number (temp=70.0), and a row's own `at` as the configuration writes it (temp=70). The generator compared places as text.
+- **Fix.** Places are split into settings and compared as numbers, with SPICE suffixes, where both sides are numbers. A place with no value, or with two, stops the generator. CI builds the datasheet from its own runs into build/, so a lookup that breaks fails there.
+
+## Tone runs of the sweeps
+
+- **Failure.** `make sweeps` ran the tone bench six times at slow_cold instead of three.
+- **Cause.** `signoff sim` also runs each row's own `at`, and thd_100hz added a 100 Hz run at each amplitude. The sweeps took every run in the folder, so those runs would have entered the 1 kHz table.
+- **Fix.** The sweep passes `--at tone_hz=1k`, and tools/sweeps.tcl refuses two runs at one amplitude.
