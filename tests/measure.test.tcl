@@ -225,6 +225,114 @@ case drift_one_cycle_fails {
     fails {measure::drift {0.5e-3} {0.6} 0.5} "*two or more*"
 }
 
+# LEVEL UNDER A TONE
+
+# A 100 Hz tone at 0.3 V peak on a level that starts at 0.7 V and approaches 0.7 V + shift with
+# the time constant tau, 32 samples a cycle
+proc tone_on_level {shift tau {stop 0.6} {tone 100.0}} {
+    return [samples 0 $stop [expr {1.0 / (32.0 * $tone)}] \
+        "0.7 + $shift * (1.0 - exp(-\$t / $tau)) + 0.3 * cos(2 * \$pi * $tone * \$t)"]
+}
+
+case level_falling_to_known_shift {
+    lassign [tone_on_level -0.040 0.1] times values
+    set level [measure::settled_level $times $values 0.01]
+    near [dict get $level last] [expr {0.7 - 0.040 * (1.0 - exp(-5.95))}] 2e-6 last
+    near [dict get $level last] 0.660 2e-4 "last within 0.2 mV of the final level"
+    near [dict get $level final] 0.660 1e-6 final
+    near [dict get $level tau] 0.1 1e-4 tau
+    near [dict get $level record] 0.6 1e-9 record
+    same [dict get $level cycles] 60 cycles
+    # A cycle mean of exp(-t/tau) is its centre value times sinh(x)/x, x = T/(2 tau)
+    near [dict get $level amplitude] [expr {0.040 * sinh(0.05) / 0.05}] 1e-7 amplitude
+    same [dict get $level cycles] 60 cycles
+}
+
+case level_rising_to_known_shift {
+    lassign [tone_on_level 0.040 0.1] times values
+    set level [measure::settled_level $times $values 0.01]
+    near [dict get $level last] 0.740 2e-4 last
+    near [dict get $level tau] 0.1 1e-4 tau
+    near [dict get $level amplitude] [expr {-0.040 * sinh(0.05) / 0.05}] 1e-7 amplitude
+}
+
+case level_at_1_khz {
+    lassign [tone_on_level -0.020 0.04 0.3 1000.0] times values
+    set level [measure::settled_level $times $values 1e-3]
+    near [dict get $level last] [expr {0.68 + 0.02 * exp(-0.2995 / 0.04)}] 1e-7 last
+    near [dict get $level tau] 0.04 1e-4 tau
+    same [dict get $level cycles] 300 cycles
+}
+
+case level_record_of_four_tau_fails {
+    lassign [tone_on_level -0.040 0.15] times values
+    fails {measure::settled_level $times $values 0.01} "*holds 4.00 fitted time constants of 0.15 s, fewer than 5"
+}
+
+case level_record_just_over_five_tau {
+    lassign [tone_on_level -0.040 0.118] times values
+    near [dict get [measure::settled_level $times $values 0.01] tau] 0.118 1e-4 tau
+}
+
+# A level that hardly moves has no time constant to fit, and that is no failure
+case level_flat_has_no_time_constant {
+    lassign [tone_on_level 0.0 0.1] times values
+    set level [measure::settled_level $times $values 0.01]
+    near [dict get $level last] 0.7 1e-9 last
+    same [dict get $level tau] "" tau
+    lassign [tone_on_level 50e-6 2.0] times values
+    set level [measure::settled_level $times $values 0.01]
+    same [dict get $level tau] "" "tau of a 14 uV creep"
+    near [dict get $level last] [expr {0.7 + 50e-6 * (1.0 - exp(-0.2975))}] 1e-7 "last of a 14 uV creep"
+}
+
+case level_small_shift_still_fitted {
+    lassign [tone_on_level 0.5e-3 0.05] times values
+    set level [measure::settled_level $times $values 0.01]
+    near [dict get $level tau] 0.05 1e-4 tau
+    near [dict get $level last] 0.7005 1e-6 last
+}
+
+case level_ramp_fails {
+    lassign [samples 0 0.6 3.125e-4 {0.7 - 0.02 * $t + 0.3 * cos(2 * $pi * 100 * $t)}] times values
+    fails {measure::settled_level $times $values 0.01} "*still moves at the end of the record*"
+}
+
+case level_ringing_fails {
+    lassign [samples 0 0.6 3.125e-4 \
+        {0.7 + 0.005 * exp(-$t / 0.3) * sin(2 * $pi * 5 * $t) + 0.3 * cos(2 * $pi * 100 * $t)}] times values
+    fails {measure::settled_level $times $values 0.01} "*do not follow one exponential approach*"
+}
+
+case level_five_cycles_fail {
+    lassign [tone_on_level -0.040 0.01 0.05] times values
+    fails {measure::settled_level $times $values 0.01} "*5 whole cycles*fewer than 6"
+}
+
+case level_garbled_record_fails {
+    fails {measure::settled_level {0 0.01 0.005 0.02} {0.7 0.7 0.7 0.7} 0.01} "*does not increase*"
+    fails {measure::settled_level {0 0.01 0.02} {0.7 0.7} 0.01} "*each with a time*"
+}
+
+case fit_too_few_points_fails {
+    fails {measure::fit_approach {0.1 0.2 0.3} {1 2 3}} "*four or more*"
+    fails {measure::fit_approach {0 0.1 0.2 0.3} {1 2 3 4}} "*positive and increasing*"
+}
+
+case last_fundamental_of_the_last_cycle {
+    lassign [samples 0 0.05 3.125e-4 {0.7 + ($t < 0.04 ? 0.1 : 0.28) * sin(2 * $pi * 100 * $t + 0.3)}] times values
+    near [measure::last_fundamental $times $values 0.01] 0.28 1e-6 "last cycle"
+}
+
+# With a period off by a factor of 2 either way the tone reads far from its amplitude. The
+# cycle means of a cosine over half periods are right, so only this catches half the period.
+case last_fundamental_wrong_period {
+    lassign [tone_on_level 0.0 0.1 0.1] times values
+    near [measure::last_fundamental $times $values 0.01] 0.3 1e-6 "right period"
+    near [measure::last_fundamental $times $values 0.02] 0.0 1e-6 "twice the period"
+    holds {abs([measure::last_fundamental $times $values 0.005] - 0.3) > 0.03} "half the period reads 0.3 V"
+}
+
 # SETTLING
 
 case settle_rising_exponential {

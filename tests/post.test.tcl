@@ -530,6 +530,114 @@ case post_overload_missing_knock_fails {
     post_output [overload_folder 0.0 ""] overload 1
 }
 
+# DRIFT
+
+# A tone of the given peak switched on at 0.7 V, whose level approaches 0.7 V + shift with the
+# time constant tau, 32 samples a cycle. The output steps by one peak as the tone starts, as the
+# inverting channel's does. The log's tone may differ from the record's.
+proc drift_folder {shift tau {stop 0.6} {tone 100.0} {peak 0.3} {logged_tone ""} {operating 0.7}} {
+    if {$logged_tone eq ""} {
+        set logged_tone $tone
+    }
+    set folder [run_folder "op_out = $operating\ntarget_peak_v = 0.3\ntone_hz = $logged_tone\nplate_peak_v = 0.027"]
+    lassign [samples 0 $stop [expr {1.0 / (32.0 * $tone)}] \
+        "\$t == 0 ? 0.7 : 0.7 + $shift * (1.0 - exp(-\$t / $tau)) - $peak * cos(2 * \$pi * $tone * \$t)"] times out
+    write_table [file join $folder drift_wave.txt] {time out} [list $times $out]
+    return $folder
+}
+
+case post_drift_falling {
+    set output [post_output [drift_folder -0.040 0.1] drift 0]
+    near [figure_of $output shift_mv] -40.0 0.2 shift_mv
+    near [figure_of $output shift_mv] [expr {-40.0 * (1.0 - exp(-5.95))}] 1e-3 "shift_mv, exactly"
+    near [figure_of $output tau_ms] 100.0 0.1 tau_ms
+    near [figure_of $output record_s] 0.6 1e-6 record_s
+    near [figure_of $output out_peak_v] 0.3 1e-5 out_peak_v
+    near [figure_of $output trough_v] [expr {0.7 - 0.040 * (1.0 - exp(-6.0)) - 0.3}] 1e-5 trough_v
+}
+
+case post_drift_rising {
+    set output [post_output [drift_folder 0.040 0.1] drift 0]
+    near [figure_of $output shift_mv] 40.0 0.2 shift_mv
+    near [figure_of $output tau_ms] 100.0 0.1 tau_ms
+}
+
+# The shift counts from the operating point in the log, not from the record's level
+case post_drift_from_the_operating_point {
+    set folder [drift_folder -0.040 0.1]
+    write [file join $folder run.log] [string map {"op_out = 0.7" "op_out = 0.72"} [slurp [file join $folder run.log]]]
+    post_output $folder drift 1
+}
+
+case post_drift_at_1_khz {
+    set output [post_output [drift_folder -0.020 0.04 0.3 1000.0] drift 0]
+    near [figure_of $output shift_mv] -20.0 0.02 shift_mv
+    near [figure_of $output tau_ms] 40.0 0.05 tau_ms
+}
+
+case post_drift_short_record_fails {
+    lassign [run_post [drift_folder -0.040 0.15] drift] code output errors
+    same $code 1 "exit status"
+    holds {[string match "*fewer than 5*" $errors]} "message names the five time constants"
+    absent $output shift_mv
+}
+
+case post_drift_flat {
+    set output [post_output [drift_folder 0.0 0.1] drift 0]
+    near [figure_of $output shift_mv] 0.0 1e-6 shift_mv
+    absent $output tau_ms
+    holds {[string match "*no time constant: the cycle means span * mV*" $output]} "no-time-constant line"
+}
+
+case post_drift_amplitude_outside {
+    set output [post_output [drift_folder -0.040 0.1 0.6 100.0 0.296] drift 0]
+    near [figure_of $output out_peak_v] 0.296 1e-5 out_peak_v
+    holds {[string match "*no figures: the last cycle's fundamental 0.296 V is outside 1% of 0.300 V*" $output]} "no-figures line"
+    absent $output shift_mv
+}
+
+case post_drift_amplitude_inside {
+    set output [post_output [drift_folder -0.040 0.1 0.6 100.0 0.2975] drift 0]
+    near [figure_of $output shift_mv] -40.0 0.2 shift_mv
+}
+
+case post_drift_period_off_by_two {
+    set output [post_output [drift_folder -0.040 0.1 0.6 100.0 0.3 50.0] drift 0]
+    absent $output shift_mv
+    set output [post_output [drift_folder -0.040 0.1 0.6 100.0 0.3 200.0] drift 0]
+    absent $output shift_mv
+}
+
+case post_drift_missing_wave_fails {
+    set folder [drift_folder -0.040 0.1]
+    file delete [file join $folder drift_wave.txt]
+    post_output $folder drift 1
+}
+
+case post_drift_garbled_wave_fails {
+    set folder [drift_folder -0.040 0.1]
+    set path [file join $folder drift_wave.txt]
+    set lines [split [slurp $path] \n]
+    lset lines 500 " 1.5e-01  nan "
+    write $path [join $lines \n]
+    post_output $folder drift 1
+}
+
+case post_drift_missing_operating_point_fails {
+    set folder [drift_folder -0.040 0.1]
+    write [file join $folder run.log] [string map {"op_out = 0.7" ""} [slurp [file join $folder run.log]]]
+    post_output $folder drift 1
+}
+
+case post_drift_record_after_the_start_fails {
+    set folder [drift_folder -0.040 0.1]
+    set table [measure::read_table [file join $folder drift_wave.txt]]
+    set times [lrange [measure::column $table time] 10 end]
+    set out [lrange [measure::column $table out] 10 end]
+    write_table [file join $folder drift_wave.txt] {time out} [list $times $out]
+    post_output $folder drift 1
+}
+
 # ARGUMENTS
 
 case post_unknown_bench_fails {

@@ -231,6 +231,152 @@ proc measure::drift {times means tau} {
     return [dict create slope $slope shift [expr {$slope * $tau}]]
 }
 
+# EXPONENTIAL APPROACH
+
+# Least-squares fit of final + amplitude * exp(-t / tau) for a given tau:
+# {final amplitude sum_of_squares}
+proc measure::approach_at {times values tau} {
+    set n [llength $times]
+    set e_sum 0.0
+    set ee_sum 0.0
+    set y_sum 0.0
+    set ey_sum 0.0
+    foreach t $times y $values {
+        set e [expr {exp(-$t / $tau)}]
+        set e_sum [expr {$e_sum + $e}]
+        set ee_sum [expr {$ee_sum + $e * $e}]
+        set y_sum [expr {$y_sum + $y}]
+        set ey_sum [expr {$ey_sum + $e * $y}]
+    }
+    set determinant [expr {$n * $ee_sum - $e_sum * $e_sum}]
+    if {$determinant <= 1e-12 * $n * $ee_sum} {
+        set final [expr {$y_sum / $n}]
+        set amplitude 0.0
+    } else {
+        set amplitude [expr {($n * $ey_sum - $e_sum * $y_sum) / $determinant}]
+        set final [expr {($y_sum - $amplitude * $e_sum) / $n}]
+    }
+    set squares 0.0
+    foreach t $times y $values {
+        set squares [expr {$squares + ($y - $final - $amplitude * exp(-$t / $tau)) ** 2}]
+    }
+    return [list $final $amplitude $squares]
+}
+
+# Fits final + amplitude * exp(-t / tau) to the points, t counted from the start of the record.
+# Tau is searched from a hundredth of the first point's time to a hundred times the last's, on a
+# log grid and then by golden section around the best grid point. at_top marks a best tau at the
+# top of that range, a drift slower than the record can resolve.
+proc measure::fit_approach {times values} {
+    set n [llength $times]
+    if {$n != [llength $values] || $n < 4} {
+        error "an exponential fit needs four or more points, each with a time"
+    }
+    set previous 0.0
+    foreach t $times {
+        if {$t <= $previous} {
+            error "fit times must be positive and increasing, not $t after $previous"
+        }
+        set previous $t
+    }
+    set low [expr {log([lindex $times 0] / 100.0)}]
+    set high [expr {log([lindex $times end] * 100.0)}]
+    set count 400
+    set best_index 0
+    set best_squares Inf
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [expr {$low + ($high - $low) * $i / $count}]
+        set squares [lindex [approach_at $times $values [expr {exp($x)}]] 2]
+        if {$squares < $best_squares} {
+            set best_squares $squares
+            set best_index $i
+        }
+    }
+
+    # Golden section between the neighbours of the best grid point
+    set spacing [expr {($high - $low) / $count}]
+    set a [expr {$low + $spacing * max(0, $best_index - 1)}]
+    set b [expr {$low + $spacing * min($count, $best_index + 1)}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set i 0} {$i < 60} {incr i} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[lindex [approach_at $times $values [expr {exp($c)}]] 2] <
+                [lindex [approach_at $times $values [expr {exp($d)}]] 2]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set tau [expr {exp(($a + $b) / 2.0)}]
+    lassign [approach_at $times $values $tau] final amplitude squares
+    return [dict create final $final amplitude $amplitude tau $tau \
+        rms [expr {sqrt($squares / $n)}] at_top [expr {$best_index == $count}]]
+}
+
+# Amplitude of the tone in the last whole cycle of the record, from the cycle means of the
+# products with a cosine and a sine at the tone
+proc measure::last_fundamental {times values period} {
+    check_wave $times $values
+    set w [expr {2.0 * acos(-1.0) / $period}]
+    set t0 [lindex $times 0]
+    set in_phase [lmap t $times v $values { expr {$v * cos($w * ($t - $t0))} }]
+    set quadrature [lmap t $times v $values { expr {$v * sin($w * ($t - $t0))} }]
+    set a [lindex [dict get [cycle_means $times $in_phase $period $t0] means] end]
+    set b [lindex [dict get [cycle_means $times $quadrature $period $t0] means] end]
+    return [expr {2.0 * hypot($a, $b)}]
+}
+
+# Level that the output reaches under a tone switched on at the start of the record. The means
+# of the cycles after the first (which holds the switch-on) are fitted with one exponential
+# approach, and the record must hold five of its time constants. Means that span less than
+# flat have nothing to fit, and no time constant is given for them. The result holds the last
+# cycle mean (last), the record from the start to the end of the last whole cycle (record), the
+# span of the fitted means (span) and the fit (tau, final, amplitude, rms; tau is "" when flat).
+proc measure::settled_level {times values period {flat 1e-4}} {
+    set cycles [cycle_means $times $values $period [lindex $times 0]]
+    set centres [lmap t [dict get $cycles times] { expr {$t - [lindex $times 0]} }]
+    set means [dict get $cycles means]
+    set count [llength $means]
+    if {$count < 6} {
+        error "record holds $count whole cycles of $period s, fewer than 6"
+    }
+    set record [expr {[lindex $centres end] + $period / 2.0}]
+    set fitted_times [lrange $centres 1 end]
+    set fitted_means [lrange $means 1 end]
+    set span [expr {[tcl::mathfunc::max {*}$fitted_means] - [tcl::mathfunc::min {*}$fitted_means]}]
+    set result [dict create last [lindex $means end] record $record span $span cycles $count \
+        tau "" final "" amplitude "" rms ""]
+    if {$span < $flat} {
+        return $result
+    }
+
+    set fit [fit_approach $fitted_times $fitted_means]
+    dict for {name value} $fit {
+        if {$name ne "at_top"} {
+            dict set result $name $value
+        }
+    }
+    set tau [dict get $fit tau]
+    set amplitude [dict get $fit amplitude]
+    set moved [expr {abs($amplitude) * (exp(-[lindex $fitted_times 0] / $tau) -
+        exp(-[lindex $fitted_times end] / $tau))}]
+    if {[dict get $fit rms] > 0.05 * $moved} {
+        error "the cycle means do not follow one exponential approach: [format %.3g \
+            [expr {[dict get $fit rms] * 1e3}]] mV rms about a fit that moves [format %.3g \
+            [expr {$moved * 1e3}]] mV"
+    }
+    if {[dict get $fit at_top]} {
+        error "the level still moves at the end of the record ([format %.3g [expr {$span * 1e3}]]\
+            mV over [format %.3g $record] s) and no time constant within a hundred records fits it"
+    }
+    if {$record < 5.0 * $tau} {
+        error "the record of [format %.3g $record] s holds [format %.2f [expr {$record / $tau}]]\
+            fitted time constants of [format %.3g $tau] s, fewer than 5"
+    }
+    return $result
+}
+
 # Least-squares line through the points: {slope x_average y_average}
 proc measure::fit_line {xs ys} {
     set n [llength $xs]

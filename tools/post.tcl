@@ -9,7 +9,7 @@ namespace eval post {
         idle {{m_power_uw power_uw positive}}
         psrr {{m_rejection_db rejection_db any}}
     }
-    variable benches {ac noise tone offset idle psrr loop startup overload headroom}
+    variable benches {ac noise tone drift offset idle psrr loop startup overload headroom}
 
     variable run_folder
     variable log
@@ -101,6 +101,42 @@ proc post::bench_tone {} {
         [lindex $times 0]]
     set drift [measure::drift [dict get $cycles times] [dict get $cycles means] $tau]
     emit drift_mv [expr {[dict get $drift shift] * 1e3}]
+}
+
+# The record starts from the operating point with the tone switched on, so its first sample is
+# the operating point. The shift counts only at the target amplitude, read in the last cycle.
+proc post::bench_drift {} {
+    set tone [positive tone_hz [logged tone_hz]]
+    set target [positive target_peak_v [logged target_peak_v]]
+    set operating [logged op_out]
+    set wave [table drift_wave.txt]
+    set times [measure::column $wave time]
+    set out [measure::column $wave out]
+    set period [expr {1.0 / $tone}]
+    if {abs([lindex $times 0]) > 1e-6 * $period} {
+        error "the record starts at [lindex $times 0] s, not at 0"
+    }
+    if {abs([lindex $out 0] - $operating) > 1e-4} {
+        error "the record starts at [format %.6g [lindex $out 0]] V, not at the operating point\
+            [format %.6g $operating] V"
+    }
+
+    set level [measure::settled_level $times $out $period]
+    set peak [measure::last_fundamental $times $out $period]
+    emit record_s [dict get $level record]
+    emit out_peak_v $peak
+    emit trough_v [lindex [measure::lowest $times $out] 1]
+    if {[dict get $level tau] eq ""} {
+        puts "no time constant: the cycle means span [format %.3g [expr {[dict get $level span] * 1e3}]] mV"
+    } else {
+        emit tau_ms [expr {[dict get $level tau] * 1e3}]
+    }
+    if {abs($peak - $target) > 0.01 * $target} {
+        no_figures "the last cycle's fundamental [format %.4g $peak] V is outside 1% of\
+            [format %.3f $target] V"
+        return
+    }
+    emit shift_mv [expr {([dict get $level last] - $operating) * 1e3}]
 }
 
 proc post::bench_loop {} {
