@@ -14,12 +14,12 @@ Vstep plate tone_low pwl(0 0 1u 1m)
 Vtone tone_low 0 dc 0 ac 1 sin(-1m 1m {tone_hz} 0 0 90)
 
 * OUTPUT AMPLITUDE, TONE AND RECORD
-* The level settles with Rf's large-signal time constant, up to 0.41 s (slow_cold, 1 kHz), and
+* The level settles with Rf's large-signal time constant, up to 0.44 s (slow_cold, 1 kHz), and
 * the record must hold five of them. At reltol=1e-5, 32 points a cycle give the same last cycle
-* mean as 64 within 0.1 mV.
+* mean as 64 and 128 within 0.15 mV (fast_hot).
 .param out_peak = 0.3
 .param tone_hz = 1k
-.param record_s = 2.5
+.param record_s = 3
 .param cycle_points = 32
 Vtarget target 0 dc {out_peak}
 Vfrequency frequency 0 dc {tone_hz}
