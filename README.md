@@ -21,9 +21,11 @@ megcharge is a microwatt read-out channel for a capacitive MEMS microphone in SK
   settle_n low: lvt switches close inn-out and vdiv-vcm
 ```
 
-Mid-band gain is Cs/Cf, or 20 dB. Each half of Rf is two 0.42/1 um pfet_01v8 units, the unit of the replica, followed at the midpoint end by a 0.42/0.5 um pfet_01v8_lvt unit. The replica runs at 0.32 pA a unit, so a half saturates near 0.16 pA at 27 C. The lvt unit conducts far more than the standard units at the same gate voltage, so it adds no resistance, and its junction on the midpoint leaks a fifth of a standard one. The input half has static gates, because inn does not move, and its own well on inn, so no junction of the stack conducts from inn to a fixed node. The output half has its gates on gf, which a copy of the replica holds one VSG below the output, and its well on the output. The output swing therefore appears across Rf as drain-source voltage only, and the element conducts the same current in both directions. With static gates on the output half, the element conducts exponentially on the positive half-cycles, and the planted fault that does this (tests/faults) fails the THD row.
+Mid-band gain is Cs/Cf, or 20 dB. Each half of Rf is two 0.42/1 um pfet_01v8 units, the unit of the replica, followed at the midpoint end by a 0.42/0.5 um pfet_01v8_lvt unit. The replica runs at 0.32 pA a unit, so a half saturates near 0.16 pA at 27 C. The lvt unit conducts far more than the standard units at the same gate voltage, so it adds no resistance, and its junction on the midpoint leaks a fifth of a standard one. The input half has static gates, because inn does not move, and its own well on inn, so no junction of the stack conducts from inn to a fixed node. The output half has its gates on gf, which a copy of the replica (the follower) holds one VSG below the output, and its well on the output. The follower's 28 units are drawn with isolated drains of the replica unit's junction, because when hot the drains on gf and on vgr take a large share of their sinks' current, and both halves run at one VSG only if those junctions match. The output swing therefore appears across Rf as drain-source voltage only, and the element conducts the same current in both directions. With static gates on the output half, the element conducts exponentially on the positive half-cycles, and the planted fault that does this (tests/faults) fails the THD row.
 
 When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as its channel. The replica's drains on vgr leak in step with them and take a growing share of the fixed sink current from the replica's channel, so Rf's saturated current stays near 0.16 to 0.25 pA from -40 to 85 C and the lower edge between 4.1 and 8.4 Hz at every corner. A small saturated current keeps the distortion low at the bottom of the band, because Rf then carries a small share of the feedback current. The input half's well leaks to the substrate when hot, and Rf (about 4e11 Ohm at 85 C) would turn that into a DC shift of the output. A pfet_01v8_lvt in the input pair's well, with drain and gate on inn and its source on a node of its own, returns that current through its reverse-biased junctions, and the output sits within 3.7 mV of vcm at every corner from -40 to 85 C on the extracted core. The two leakages follow different temperature laws, and their match rests on the kit's junction models, which carry no process spread of leakage.
+
+The OTA's fold sits at 0.14 V, set by the standard-VT diode of vbnc, so that the NMOS output cascode stays saturated at the 0.35 V trough of a 0.3 V tone at 1.62 V and 85 C. The fold sinks are 8 um wide at 15 um length, which keeps their VDSAT near 65 mV at that fold and the open-loop gain above 70 dB.
 
 The OTA and the feedback network are drawn as one core cell (layout/megcharge_core.tcl, picture in doc/megcharge_core.png), with a p-tap ring and an n-well ring at vdd around the input band, Cf and the whole inn route. Cf is a 6.75 um MIM square, whose drawn plates bring the feedback capacitance that the ac bench reads at tt to 101.2 fF on the extracted core (the sensor's 1 pF over the mid-band gain, which includes a loop-gain error near 1%).
 
@@ -64,7 +66,7 @@ model/megcharge.sv is a real-number model of the channel for chip-level simulati
 | VCM | output level | operating point |
 | STEP, SEED, NOISE_ON | update interval, noise seed, noise switch | chosen by the user |
 
-The model bench (`tclsh tools/model.tcl`, bench model) runs benches/model_fit.sp on the same netlists as the channel's sign-off at the corner it is given, fits the parameters, runs the model in Icarus (benches/model_tb.sv) and prints gain_error_db against the transistors' tone at 0.3 V peak, and the model's own gain, edges, noise and THD, which project rows hold to the specification's limits. `make model-check` runs it at every corner, and `make sweeps` records THD against amplitude and long spectra from the model into doc/sweeps.md. The model's curvature is fitted at 0.3 V, and it does not follow the transistors at other amplitudes (doc/sweeps.md and the design notes).
+The model bench (`tclsh tools/model.tcl`, bench model) runs benches/model_fit.sp on the same netlists as the channel's sign-off at the corner it is given, fits the parameters, runs the model in Icarus (benches/model_tb.sv) and prints gain_error_db against the transistors' tone at 0.3 V peak, and the model's own gain, edges, noise and THD, which project rows hold to the specification's limits. `make model-check` runs it at every corner on its own, and `make sweeps` records THD against amplitude and long spectra from the model, with the parameters fitted in the channel sign-off, into doc/sweeps.md. The model's curvature is fitted at 0.3 V, and it does not follow the transistors at other amplitudes (doc/sweeps.md and the design notes).
 
 ## Control block
 
@@ -103,22 +105,24 @@ If settle_n is never asserted (tied to the supply), vcm reaches its level throug
 The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic and KLayout (for the core's DRC and LVS), Icarus Verilog 13 (the model and the control block's testbenches), Verilator and a C++ compiler (the control block in the startup bench), Yosys and OpenROAD with its flow scripts under `$FLOW_HOME` (the control block's flow), ImageMagick with the DejaVu fonts (the datasheet's plots), Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off tool of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 ```
-apt-get install tcl8.6 tcllib make patch
+apt-get install tcl8.6 tcllib make patch g++ imagemagick fonts-dejavu-core
 make test
 ```
 
 | Target | What it does |
 |---|---|
-| `make test` | our own tests (`tclsh tests/run.tcl`, whose last line is `N passed, N failed`), then the core's GDS and `signoff run` on every configuration in signoff/ |
+| `make test` | our own tests (`tclsh tests/run.tcl`, whose last line is `N passed, N failed`), then the core's GDS and `signoff run` on every configuration in signoff/, then `make check-datasheet` |
 | `make layout` | draws the core with Magic into build/layout/megcharge_core.gds, redraws doc/megcharge_core.png (needs KLayout's Python module in `$PYTHON_EXE`) and runs `signoff run signoff/megcharge_core.toml` (DRC, LVS, extraction and the open-loop gain row) |
 | `make pex` | the whole-channel sign-off with the extracted core |
 | `make sim` | every bench at one point through `signoff sim`, mismatch rows left out, results in build/sim/ |
-| `make crossings` | the shortest bench of each block at six crossings of the ranges (benches/crossings.toml), results in build/crossings/ |
-| `make model-check` | the model bench at every corner on the extracted core, results in build/model-check/ |
-| `make sweeps` | THD against amplitude and long spectra from the model at every corner, and the tone bench at slow_cold at 0.1, 0.3 and 0.45 V peak, into build/sweeps/ and doc/sweeps.md |
+| `make crossings` | the shortest bench of each block at seven crossings of the ranges (benches/crossings.toml), results in build/crossings/ |
+| `make model-check` | the model bench at every corner on the extracted core, results in build/model-check/ (the sweeps read the sign-off's model runs instead) |
+| `make sweeps` | THD against amplitude and long spectra from the model at every corner, with the parameters that the channel sign-off fitted (`make pex` or `make test` first), and the tone bench at slow_cold at 0.1, 0.3 and 0.45 V peak at 1 kHz, into build/sweeps/ and doc/sweeps.md |
 | `make flow` | the control block through the stock OpenROAD flow, results in build/flow/ |
 | `make bias-sweep` | the ac bench at fast_hot and 70 C with ibias at 90, 100 and 110 nA, into build/bias-sweep/ |
-| `make datasheet` | the two sign-off runs, the sweeps, the bias sweep and the plots, then doc/datasheet.md from their results |
+| `make plots` | redraws doc/plots/ from the channel sign-off's model runs and the sweeps, and runs nothing |
+| `make datasheet` | doc/datasheet.md and its plots from the last runs as they are: build/signoff/megcharge (`make pex` or `make test`), build/signoff/megcharge_core (`make layout` or `make test`), build/bias-sweep (`make bias-sweep`) and build/sweeps (`make sweeps`). It runs none of them and stops with one line naming a run that is missing |
+| `make check-datasheet` | after the sign-off runs, the bias sweep and the sweeps of this tree, then build/datasheet.md with its plots in build/plots/, leaving doc/ alone |
 
 `make sim` runs at typical (CORNER=tt VDD=1.8 TEMP=27) unless told otherwise, for example `make sim CORNER=ss VDD=1.62 TEMP=-40`, and `BENCH="ac noise"` picks benches. CORNER is the process (tt, ss or ff), and with RES and CAP it selects a corner of the configuration. RES and CAP default to the specification's corner of that process (ss high, ff low, tt nominal), so `CORNER=ff` runs fast_hot and `CORNER=ff RES=high CAP=high` runs fast_hot_low_supply. VDD and TEMP replace that corner's supply and temperature. A process or RES and CAP pair with no corner in the configuration, an unknown bench, a supply outside 1.62 to 1.98 V, a temperature outside -40 to 85 C and a value that is not a number are refused in one line before anything runs.
 

@@ -286,3 +286,15 @@ The headroom bench runs the hand-written netlists whether or not the core is ext
 - **Failure.** `make sweeps` ran the tone bench six times at slow_cold instead of three.
 - **Cause.** `signoff sim` also runs each row's own `at`, and thd_100hz added a 100 Hz run at each amplitude. The sweeps took every run in the folder, so those runs would have entered the 1 kHz table.
 - **Fix.** The sweep passes `--at tone_hz=1k`, and tools/sweeps.tcl refuses two runs at one amplitude.
+
+## Level under a tone
+
+- **Failure.** The drift row multiplied the slope of the cycle means by the small-signal time constant from .ac (19 ms at fast_hot) and ignored the shift reached before its record, while under a 0.3 V tone the saturated Rf settles with about 111 ms at fast_hot and 100 Hz. The row read -2.7 mV where the level settled 50.9 mV below the operating point (drift bench, before the follower was redrawn).
+- **Fix.** The drift bench switches a cosine at 0.3 V peak output on at the operating point and records 3 s at 32 points a cycle. The cycle means after the first are fitted with one exponential approach, and the run gives no figure unless the record holds five fitted time constants. The row is the last cycle mean less the operating point, at 100 Hz and 1 kHz. A 0.6 s record was too short outside fast_hot (2.2 time constants at slow_cold and 100 Hz, 1.5 at 1 kHz), and 0.44 s at slow_cold and 1 kHz is the longest time constant met, so the record is 3 s.
+- **Cause of the walk.** With the follower's shared diffusions the output half of Rf saturated at about twice the input half's current, and the tone rectified: -50.9 mV at fast_hot and -52.1 mV at fast_hot_low_supply at 100 Hz. With the follower drawn as the replica the same runs read -2.2 and -1.9 mV.
+
+## Solver tolerance of the drift bench
+
+- **Failure.** At fast_hot and 1 kHz the last cycle mean after 0.6 s read 769.7, 767.8, 768.8, 769.8 and 771.0 mV at 32, 64, 96, 128 and 256 points a cycle at ngspice's default reltol of 1e-3.
+- **Cause.** The level moves with a mean current of femtoamperes while Cf carries up to 190 nA of tone, so the residuals that the Newton iterations leave at 1e-3 add up. Tightening abstol and chgtol alone did not help, and 1e-4 was not enough.
+- **Fix.** The drift deck sets reltol to 1e-5, where 32 to 128 points a cycle agree within 0.02 mV (777.12 to 777.14 mV), and 1e-6 gives 777.15 mV. At 100 Hz, 32 points a cycle come within 0.14 mV of 64 and 0.10 mV of 128. The tone bench keeps the default, and its THD was not checked against this error.
