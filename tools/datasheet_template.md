@@ -64,11 +64,11 @@ The core cell (OTA and feedback network) is {{reported megcharge_core megcharge_
 
 ## Distortion and drift under a tone
 
-Every THD row of the channel run, at 0.3 V peak output (1 kHz where no tone frequency is given):
+Every THD row of the channel run, at 0.3 V peak output (1 kHz where no tone frequency is given). At 5 kHz the loop gain is about a fifth of its 1 kHz value, so the output stage's curvature at the 0.35 V trough at 1.62 V shows there. The fold sits at 0.14 V so that the NMOS output cascode stays saturated at that trough, and the fold sinks are wide enough to keep their own headroom and the open-loop gain.
 
 {{point_table megcharge [rows_on megcharge tone.thd_db]}}
 
-Under a sustained tone the saturated Rf rectifies, and the output's DC level walks with the large-signal time constant of the feedback network. The drift row judges the DC shift of the output still to come under a sustained 0.3 V tone (channel run):
+Under a sustained tone the saturated Rf rectifies, and the output's DC level walks with the large-signal time constant of the feedback network. The drift bench switches a tone at 0.3 V peak output on at the operating point and records 3 s, at least five of the time constants that it fits to the cycle means. The drift row judges the last cycle mean less the operating point at 100 Hz and 1 kHz (channel run):
 
 {{point_table megcharge tone_drift}}
 
@@ -102,11 +102,11 @@ The input pair sits at vcm, 0.4 VDD, which leaves 0.97 V above it at 1.62 V for 
 
 ### Pseudo-resistors when hot
 
-A pseudo-resistor's value falls by decades from -40 to 85 C when its gate is free, and junction leakage grows by decades over the same range. Each half of Rf is two 0.42/1 um pfet_01v8 units followed at the midpoint by a 0.42/0.5 um pfet_01v8_lvt unit, and its gates come from a replica of 28 such standard units at a fixed 0.32 pA a unit, so a half saturates near 0.16 pA at 27 C. The lvt unit conducts far more than the standard units at the same gate voltage, so it adds no resistance, and its junction on the midpoint leaks a fifth of a standard one. The input half has its gates on vgr and its own well on inn. The output half has its gates on gf, which a copy of the replica holds one VSG below the output, and its well on the output, so the output swing appears across Rf as drain-source voltage only.
+A pseudo-resistor's value falls by decades from -40 to 85 C when its gate is free, and junction leakage grows by decades over the same range. Each half of Rf is two 0.42/1 um pfet_01v8 units followed at the midpoint by a 0.42/0.5 um pfet_01v8_lvt unit, and its gates come from a replica of 28 such standard units at a fixed 0.32 pA a unit, so a half saturates near 0.16 pA at 27 C. The lvt unit conducts far more than the standard units at the same gate voltage, so it adds no resistance, and its junction on the midpoint leaks a fifth of a standard one. The input half has its gates on vgr and its own well on inn. The output half has its gates on gf, which a copy of the replica holds one VSG below the output, and its well on the output, so the output swing appears across Rf as drain-source voltage only. The copy's 28 units are drawn with isolated drains of the replica unit's junction, because when hot those drains take a large share of the sink current, and both halves run at one VSG only if the junctions match.
 
 When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as its channel. The replica's drains on vgr leak in step with them and take a growing share of the fixed sink current from the replica's channel, so Rf's saturated current stays near 0.16 to 0.25 pA from -40 to 85 C. The lower edge is {{fig megcharge lower_edge {slow_cold temp=-40} %.1f}} Hz at slow_cold and -40 C, {{fig megcharge lower_edge {fast_hot temp=70} %.1f}} Hz at fast_hot and 70 C (limit 20 Hz) and {{fig megcharge lower_edge_hot {fast_hot temp=85} %.1f}} Hz at fast_hot and 85 C (limit 40 Hz). Over 30 fixed-seed mismatch samples at the fast corners its mean plus three sigma is {{lindex [worst megcharge lower_edge_mismatch] 0}} Hz at 70 C ({{worst_corner megcharge lower_edge_mismatch}}) and {{lindex [worst megcharge lower_edge_mismatch_hot] 0}} Hz at 85 C ({{worst_corner megcharge lower_edge_mismatch_hot}}).
 
-The small saturated current keeps the distortion low at the bottom of the band, where Rf carries its largest share of the feedback current. A 100 Hz tone at 0.3 V peak gives {{fig megcharge thd_100hz {tt tone_hz=100} %.1f}} dB of THD at tt and {{fig megcharge thd_100hz {fast_hot_low_supply tone_hz=100} %.1f}} dB at fast_hot_low_supply, and {{fig megcharge thd_100hz {fast_hot tone_hz=100} %.1f}} dB at fast_hot ({{status megcharge thd_100hz}}), where the drawn junctions of Rf's midpoint-side nodes conduct about 200 fA at 85 C. The LVTN spacing rule and the midpoint's contacts set those junctions in the drawing.
+The small saturated current keeps the distortion low at the bottom of the band, where Rf carries its largest share of the feedback current. A 100 Hz tone at 0.3 V peak gives {{fig megcharge thd_100hz {tt tone_hz=100} %.1f}} dB of THD at tt and {{fig megcharge thd_100hz {fast_hot_low_supply tone_hz=100} %.1f}} dB at fast_hot_low_supply, and {{fig megcharge thd_100hz {fast_hot tone_hz=100} %.1f}} dB at fast_hot ({{status megcharge thd_100hz}}). Its third harmonic, from the symmetric saturation of Rf, leads at 85 C.
 
 The output half's gate line gf sits one replica VSG below the output, so under a full-scale tone it must follow the output's trough. At slow_cold that trough (0.35 V) lies below the replica's VSG (0.51 V), and no follower on one supply can hold gf above vss there. Its least level under the 1 kHz tone at 0.3 V peak is {{fig megcharge gf_trough slow_cold %.1f}} mV against vss at slow_cold and {{fig megcharge gf_trough tt %.1f}} mV at tt ({{status megcharge gf_trough}}).
 
