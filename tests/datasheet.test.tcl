@@ -442,3 +442,30 @@ case datasheet_missing_picture_fails {
     write $path [string map {doc/megcharge_core.png doc/absent.png} [slurp $path]]
     fails {generate $copy} "{{picture doc/absent.png}}: missing picture *doc/absent.png"
 }
+
+# COMMIT OF THE TREE
+
+case datasheet_commit_ignores_its_own_outputs {
+    set tree [new_folder]
+    file mkdir [file join $tree doc plots] [file join $tree tools]
+    write [file join $tree doc plots gain.png] "first"
+    write [file join $tree doc datasheet.md] "first"
+    write [file join $tree tools datasheet_template.md] "first"
+    exec git -C $tree init -q
+    exec git -C $tree -c user.name=test -c user.email=test@example.invalid add -A
+    exec git -C $tree -c user.name=test -c user.email=test@example.invalid commit -q -m first
+    set saved $datasheet::root
+    set datasheet::root $tree
+    try {
+        set hash [exec git -C $tree rev-parse --short=12 HEAD]
+        write [file join $tree doc plots gain.png] "second"
+        write [file join $tree doc datasheet.md] "second"
+        set outputs_only [datasheet::commit]
+        write [file join $tree tools datasheet_template.md] "second"
+        set source_changed [datasheet::commit]
+    } finally {
+        set datasheet::root $saved
+    }
+    same $outputs_only $hash "plots and text redrawn"
+    same $source_changed "$hash with local changes" "template changed"
+}

@@ -552,7 +552,9 @@ proc datasheet::commit {} {
     if {[catch {exec git -C $root rev-parse --short=12 HEAD} hash]} {
         error "the tree is not a git checkout: $hash"
     }
-    set changes [exec git -C $root status --porcelain --untracked-files=no]
+    # The datasheet's own outputs are left out, because the plots are drawn before the text
+    set changes [exec git -C $root status --porcelain --untracked-files=no -- . \
+        :!doc/datasheet.md :!doc/plots :!doc/sweeps.md]
     return [expr {$changes eq "" ? $hash : "$hash with local changes"}]
 }
 
