@@ -218,3 +218,43 @@ The landed channel was run again from a clean clone, and one reader took the net
      - Open. thd_100hz: -54.9, -59.8, -48.1 and -50.1 dB at tt, slow_cold, fast_hot and fast_hot_low_supply. At 85 C the drawn junctions of the midpoint-side nodes conduct about 200 fA, so fast_hot misses by 1.9 dB with three attempts recorded in signoff/pending. The 1 kHz row reads -57.0 dB at worst.
 
 The open items of the earlier reviews moved with this work: the replica's gate sink now has 72.6 mV at slow_cold (five long units and the lower replica current, headroom row met), and the OTA's top mirror keeps 81 mV at ss, 85 C since vbpc comes from a copy of the top branch (design notes).
+
+Review of the hot-end landing
+-----------------------------
+
+The landed redesign of Rf for the hot end was run again on the extracted core at the four sign-off corners and four crossings, and one reader broke the hot end with runs of the project's own decks. Figures in the last column are from the clean-clone CI run of commit 2eb46fe (``signoff run signoff/megcharge.toml``, core extracted, capacitance only, bias and reference as schematics), unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - H1
+     - The DC level at 85 C rests on two unlike leakages cancelling: the inn well's (0.150 pA at fast_hot) and the injector's (0.147 pA). With the well's leakage doubled, out - vcm was +33 to +35 mV at rest at four corners.
+     - serious
+     - Not fixed yet. The injector is still in the core. A slow servo of out - vcm is the planned fix, since a well driven from a buffer of inn fails the offset row.
+     - Open in signoff/pending (hot_dc_level). No row at half and twice each leakage exists yet.
+   * - H2
+     - The drawn follower shared diffusions, so gf carried 1.71 um^2 and 8.1 um of junction edge against 3.36 um^2 and 28 um on vgr, and at 85 C the output half of Rf saturated at about twice the input half's current. The 100 Hz THD read -48.1 dB at fast_hot.
+     - serious
+     - Every follower unit is drawn with its own drain and source, the replica's unit: the extraction gives 3.41 um^2 and 28.0 um on gf. The cause that the pending list gave before (the midpoint's junctions) is corrected in the design notes.
+     - thd_100hz: -54.8, -60.2, -52.1 and -54.5 dB at tt, slow_cold, fast_hot and fast_hot_low_supply. The crossings give -52.8 dB at worst (ss, 85 C, 1.98 V, low passives).
+   * - H3
+     - tone_drift multiplied the slope of the cycle means by the small-signal time constant and missed the shift reached before its record. At fast_hot and 100 Hz it read -2.7 mV while the level settled 49.6 mV below vcm.
+     - serious
+     - A drift bench switches the tone on at the operating point and records 3 s. The row is the last cycle mean less the operating point, and a run gives no figure unless its record holds five time constants of the exponential fitted to the cycle means. Before the follower was redrawn it read -50.9 mV at fast_hot and -52.1 mV at fast_hot_low_supply at 100 Hz.
+     - tone_drift at 100 Hz and 1 kHz: -16.7 and -20.1 mV at tt, +10.3 and -4.0 mV at slow_cold, -2.2 and -2.5 mV at fast_hot, -1.9 and -1.9 mV at fast_hot_low_supply. Tests of the measurement in tests/measure.test.tcl and tests/post.test.tcl.
+   * - H4
+     - THD at 5 kHz and 0.3 V peak was -46.1 dB at tt, 1.62 V, 85 C and -47.3 dB at fast_hot_low_supply, with the second harmonic leading.
+     - moderate
+     - The NMOS output cascode was near the edge of saturation at the 0.35 V trough, with the fold at 0.178 V (scratch runs in the design notes: lowering vbnc helped by about 1 dB each 10 mV, the PMOS side not at all). The fold now sits at 0.14 V from a wider vbnc diode, and the fold sinks are 8 um wide so that their headroom and the open-loop gain hold.
+     - thd_5khz (project row): -60.5, -57.3, -62.4 and -52.5 dB at tt, slow_cold, fast_hot and fast_hot_low_supply; -51.7 dB at the tt, 1.62 V, 85 C crossing. open_loop_gain of the core 70.7 dB at worst (slow_cold), headroom 72.6 mV.
+   * - H5
+     - A kit diode subcircuit whose anode sits on a high-impedance node resolves its current to about 1e-8 A.
+     - minor
+     - No kit diode device sits on inn, vcm, gf or the Rf midpoint. The benches' well diodes are the parasitic well model with its anode at ground.
+     - dc_out at every corner (1.3 mV at worst, fast_hot); design notes, "Kit diodes on a high-impedance node".

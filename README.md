@@ -31,27 +31,31 @@ The OTA and the feedback network are drawn as one core cell (layout/megcharge_co
 
 ## Results
 
-doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet`. The headline figures below come from `signoff run signoff/megcharge.toml` in a clean clone on 2026-12-23, with the core (OTA and feedback network) from its extracted layout, capacitance only, and the bias and reference blocks as schematics.
+doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet` from the last runs as they are. CI writes the same document from its own runs into build/datasheet.md, so a figure that the template names and the runs lack fails CI. The headline figures below come from `signoff run signoff/megcharge.toml` in the clean-clone CI run of commit 2eb46fe on 2026-12-23, with the core (OTA and feedback network) from its extracted layout, capacitance only, and the bias and reference blocks as schematics.
 
 | Figure | Limit | Worst | Corner |
 |---|---|---|---|
-| Gain at 1 kHz (dB) | 18.5 to 21.5 | 18.77 and 21.06 | fast_hot_low_supply, fast_hot |
-| Upper -3 dB edge (kHz) | 20 or more | 42.6 | fast_hot |
-| Lower -3 dB edge up to 70 C (Hz) | 20 or less | 6.5 | fast_hot at 70 C |
-| Lower -3 dB edge at 85 C (Hz) | 40 or less | 8.4 | fast_hot |
-| Lower edge over mismatch, mean plus 3 sigma, 70 C and 85 C (Hz) | 20 and 40 (project rows) | 8.5 and 10.1 | fast_hot |
-| Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 488 | fast_hot |
-| THD at 0.3 V peak out, 1 kHz (dB) | -50 or less | -57.0 | fast_hot_low_supply |
-| THD at 0.3 V peak out, 100 Hz (dB) | -50 or less (project row) | -48.1 (missed) | fast_hot |
-| Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.44 | fast_hot |
+| Gain at 1 kHz (dB) | 18.5 to 21.5 | 18.76 and 21.06 | fast_hot_low_supply, fast_hot |
+| Upper -3 dB edge (kHz) | 20 or more | 42.7 | fast_hot |
+| Lower -3 dB edge at -40, 27 and 70 C (Hz) | 20 or less | 6.3 | fast_hot at -40 C |
+| Lower -3 dB edge at 85 C (Hz) | 40 or less | 7.2 | fast_hot |
+| Lower edge over mismatch, mean plus 3 sigma, 70 C and 85 C (Hz) | 20 and 40 (project rows) | 8.0 and 8.4 | fast_hot |
+| Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 486 | fast_hot |
+| THD at 0.3 V peak out, 1 kHz (dB) | -50 or less | -62.3 | fast_hot_low_supply |
+| THD at 0.3 V peak out, 100 Hz (dB) | -50 or less (project row) | -52.1 | fast_hot |
+| THD at 0.3 V peak out, 5 kHz (dB) | -50 or less (project row) | -52.5 | fast_hot_low_supply |
+| Level under a 0.3 V tone less the operating point, 100 Hz and 1 kHz (mV) | within 30 (project row) | -20.1 | tt, 1 kHz |
+| Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.37 | fast_hot |
 | Quiescent power (uW) | 14 or less | 10.95 | tt |
-| Phase margin (deg) | 60 or more | 85.0 | fast_hot_low_supply |
-| Start-up from a 100 us ramp, control block in the loop (ms) | 100 or less | 0.59 | fast_hot_low_supply |
-| Model against transistors, 1 kHz gain (dB) | 0.3 or less | 0.011 | fast_hot_low_supply |
+| Phase margin (deg) | 60 or more | 84.3 | fast_hot_low_supply |
+| Start-up from a 100 us ramp, control block in the loop (ms) | 100 or less | 0.62 | fast_hot_low_supply |
+| Model against transistors, 1 kHz gain (dB) | 0.3 or less | 0.009 | fast_hot |
 | Headroom, hand-written netlists (mV) | 50 or more (project row) | 72.6 | slow_cold |
-| Supply rejection at 1 kHz (dB) | 40 (stretch) | 39.3 | fast_hot |
+| Supply rejection at 1 kHz (dB) | 40 (stretch) | 39.9 | fast_hot |
 
-The 100 Hz THD row misses at fast_hot, where the drawn junctions of Rf's midpoint-side nodes conduct about 200 fA at 85 C, and it holds at the other three corners (-50.1 dB at fast_hot_low_supply). The gf row misses at slow_cold (-49.5 mV against 0 on the extracted core), which is out of reach for this topology by analysis. Both are open in signoff/pending with their attempts. The core alone (`signoff run signoff/megcharge_core.toml`) is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS and has 71.4 dB of open-loop gain at worst.
+Every row is met except the gf row, which misses at slow_cold (-49.5 mV against 0 on the extracted core) and is out of reach for this topology by analysis, with its attempts in signoff/pending. The core alone (`signoff run signoff/megcharge_core.toml`) is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS and has 70.7 dB of open-loop gain at worst (slow_cold).
+
+The drift bench holds the output level under a sustained tone. From the operating point a cosine at 0.3 V peak output is switched on and run for 3 s at 32 points a cycle, with ngspice's reltol at 1e-5 because the level moves with a mean current of femtoamperes. The cycle means after the first are fitted with one exponential approach, and the run gives no figure unless the record holds five of its time constants (the slowest, 0.45 s at slow_cold and 1 kHz, fits 6.7 times). The row holds the last cycle mean less the operating point within 30 mV at 100 Hz and 1 kHz. At 85 C the level moves by about 2 mV. At 27 C and -40 C it moves more (-20.1 mV at tt and 1 kHz, +10.3 mV at slow_cold and 100 Hz). What sets the larger walk there was not investigated.
 
 ## Model
 
@@ -130,9 +134,11 @@ make test
 
 signoff/pending lists what is not met, and CI prints it. At present:
 
-- The 100 Hz THD row misses at fast_hot (-48.1 dB against -50), with three attempts recorded.
 - The gf row misses at slow_cold (-49.5 mV against 0) and is out of reach by analysis, with its three attempts in the row.
-- The supply rejection stretch row (40 dB) is missed at fast_hot (39.3 dB).
+- The supply rejection stretch row (40 dB) is missed at fast_hot (39.9 dB).
+- The DC level at 85 C still rests on the injector's leakage cancelling the inn well's, which the kit gives no common spread.
+- The bias block and the reference are schematics, and the second gain range and the two-sensor select are not built.
+- The tone bench still prints its older drift estimate (slope of the cycle means times the small-signal time constant), which doc/sweeps.md shows and no row reads.
 - The model's curvature is fitted at 0.3 V peak and does not follow the transistors at 0.1 and 0.45 V (doc/sweeps.md).
 
 ## Files
