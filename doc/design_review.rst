@@ -222,7 +222,7 @@ The open items of the earlier reviews moved with this work: the replica's gate s
 Review of the hot-end landing
 -----------------------------
 
-The landed redesign of Rf for the hot end was run again on the extracted core at the four sign-off corners and four crossings, and one reader broke the hot end with runs of the project's own decks. Figures in the last column are from the clean-clone CI run of commit 2eb46fe (``signoff run signoff/megcharge.toml``, core extracted, capacitance only, bias and reference as schematics), unless a bench is named.
+The landed redesign of Rf for the hot end was run again on the extracted core at the four sign-off corners and four crossings, and one reader broke the hot end with runs of the project's own decks. Figures in the last column are from the clean-clone CI run of commit ff8558d (``signoff run signoff/megcharge.toml``, core extracted, capacitance only, bias and reference as schematics), unless a bench is named.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ The OTA and the feedback network are drawn as one core cell (layout/megcharge_co
 
 ## Results
 
-doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet` from the last runs as they are. CI writes the same document from its own runs into build/datasheet.md, so a figure that the template names and the runs lack fails CI. The headline figures below come from `signoff run signoff/megcharge.toml` in the clean-clone CI run of commit 2eb46fe on 2026-12-23, with the core (OTA and feedback network) from its extracted layout, capacitance only, and the bias and reference blocks as schematics.
+doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet` from the last runs as they are. CI writes the same document from its own runs into build/datasheet.md, so a figure that the template names and the runs lack fails CI. The headline figures below come from `signoff run signoff/megcharge.toml` in the clean-clone CI run of commit ff8558d on 2026-12-23, with the core (OTA and feedback network) from its extracted layout, capacitance only, and the bias and reference blocks as schematics.
 
 | Figure | Limit | Worst | Corner |
 |---|---|---|---|

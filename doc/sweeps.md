@@ -1,6 +1,6 @@
 # Sweeps of the model
 
-Written by tools/sweeps.tcl from `make sweeps`. The model's parameters come from the model bench of `make model-check` at each corner, fitted on the extracted core. Every figure below is from the model in Icarus, except the transistor rows at slow_cold.
+Written by tools/sweeps.tcl from `make sweeps`. The model's parameters come from the model bench of the channel sign-off (`make pex`) at each corner, fitted on the extracted core. Every figure below is from the model in Icarus, except the transistor rows at slow_cold.
 
 ## THD against output amplitude
 
@@ -8,16 +8,16 @@ Written by tools/sweeps.tcl from `make sweeps`. The model's parameters come from
 
 | Peak (V) | tt | slow_cold | fast_hot | fast_hot_low_supply |
 |---|---|---|---|---|
-| 0.03 | -83.8 | -82.2 | -80.7 | -82.3 |
-| 0.05 | -79.4 | -77.8 | -76.1 | -77.7 |
-| 0.1 | -73.3 | -71.7 | -69.6 | -71.0 |
-| 0.15 | -69.6 | -68.1 | -65.4 | -66.5 |
-| 0.2 | -66.9 | -65.5 | -62.1 | -63.0 |
-| 0.3 | -62.9 | -61.8 | -56.9 | -57.4 |
-| 0.4 | -59.8 | -58.9 | -52.7 | -53.0 |
-| 0.45 | -58.5 | -57.7 | -50.9 | -51.1 |
-| 0.5 | -57.2 | -56.6 | -49.3 (miss) | -49.4 (miss) |
-| 0.6 | -54.9 | -54.6 | -46.4 (miss) | -46.4 (miss) |
+| 0.03 | -84.9 | -86.0 | -85.6 | -83.5 |
+| 0.05 | -80.5 | -81.6 | -81.2 | -79.1 |
+| 0.1 | -74.4 | -75.6 | -75.1 | -72.9 |
+| 0.15 | -70.9 | -72.0 | -71.4 | -69.3 |
+| 0.2 | -68.4 | -69.5 | -68.8 | -66.6 |
+| 0.3 | -64.8 | -65.9 | -64.8 | -62.6 |
+| 0.4 | -62.2 | -63.2 | -61.8 | -59.4 |
+| 0.45 | -61.1 | -62.1 | -60.5 | -58.1 |
+| 0.5 | -60.1 | -61.1 | -59.3 | -56.8 |
+| 0.6 | -58.3 | -59.3 | -57.1 | -54.5 |
 
 ## Model against transistors at slow_cold
 
@@ -25,9 +25,9 @@ The tone bench at slow_cold (core extracted) against the model at the same ampli
 
 | Peak (V) | THD transistors (dB) | THD model (dB) | Drift transistors (mV) | Drift model (mV) |
 |---|---|---|---|---|
-| 0.1 | -64.3 | -71.7 | -1.08 | -0.00 |
-| 0.3 | -61.6 | -61.8 | -1.04 | -0.00 |
-| 0.45 | -44.8 | -57.7 | 0.28 | -0.00 |
+| 0.1 | -68.6 | -75.6 | -1.71 | -0.00 |
+| 0.3 | -65.6 | -65.9 | -0.57 | -0.00 |
+| 0.45 | -50.0 | -62.1 | -0.40 | -0.00 |
 
 ## Long spectra
 
@@ -35,7 +35,7 @@ A 1 kHz tone at 0.3 V peak with the model's noise, 2^19 samples at 2 us after 0.
 
 | Corner | Noise density at 100 Hz (uV/rtHz) | at 10 kHz (uV/rtHz) |
 |---|---|---|
-| tt | 8.61 | 2.50 |
-| slow_cold | 7.34 | 1.90 |
-| fast_hot | 12.09 | 3.15 |
-| fast_hot_low_supply | 9.51 | 2.50 |
+| tt | 7.59 | 2.52 |
+| slow_cold | 6.52 | 1.90 |
+| fast_hot | 10.63 | 3.19 |
+| fast_hot_low_supply | 8.24 | 2.52 |
