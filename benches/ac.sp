@@ -8,6 +8,7 @@ megcharge ac response
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Rsettle vdd settle_n 1k
+Rfast servo_fast 0 1k
 Vplate plate 0 dc 0 ac 1
 
 .control

@@ -4,6 +4,7 @@ megcharge output level under a sustained tone
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
+Rfast servo_fast 0 1k
 
 * TONE
 * A cosine switched on at the start of the record. The sine source runs from -2 to 0 amplitudes

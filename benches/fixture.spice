@@ -1,5 +1,5 @@
 * CHANNEL
-Xdut vdd 0 ibias settle_n inn out megcharge
+Xdut vdd 0 ibias settle_n servo_fast inn out megcharge
 .include spice/megcharge.spice
 
 .include benches/surroundings.spice

@@ -4,6 +4,7 @@ megcharge quiescent power
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
+Rfast servo_fast 0 1k
 Vplate plate 0 0
 
 .control

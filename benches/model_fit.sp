@@ -4,6 +4,7 @@ megcharge model fit
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
+Rfast servo_fast 0 1k
 Vplate plate 0 dc 0 ac 1 sin(0 1m 1k)
 
 .control

@@ -7,6 +7,7 @@ megcharge recovery from an overload
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
+Rfast servo_fast 0 1k
 Vplate plate 0 pwl(0 0 1m 0 1.01m 0.1 6m 0.1 6.01m 0 31m 0 31.01m -0.1 36m -0.1 36.01m 0)
 
 .control

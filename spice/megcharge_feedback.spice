@@ -1,4 +1,4 @@
-.subckt megcharge_feedback fb_out inn vgr vdiv vsink settle_n vss gf
+.subckt megcharge_feedback fb_out inn vgr vdiv vsink settle_n vss gf vdd vsv
 
 * FEEDBACK CAPACITOR
 * 6.75 um square, re-centred on the extracted core, where the riser and the plates' edges add
@@ -10,7 +10,7 @@ XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 * The well is inn itself. Every junction of the stack then sits at the small VSD of
 * this half, and no conductance runs from inn to a fixed node, which at 85 C would
 * multiply the OTA's offset by about four. The well's own leakage to the substrate is
-* returned by the injector in the OTA's pair well.
+* returned by the servo.
 * The lvt unit at the midpoint end conducts far more than the two units before it, so it
 * adds no resistance, but its junction on the midpoint leaks a fifth of a standard one. When
 * hot, the junctions of the stack carry as much as the channel in the saturated direction.
@@ -57,4 +57,14 @@ XSF2 sx settle_n fb_out fb_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12
 * Holds sx at vdiv while the switches are open. Without it the output at a rail drags
 * sx along, and the inner switch then leaks about 3 pA into inn at 85 C.
 XSC sx settle_n vdiv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* SERVO OUTPUT
+* Two fingers on one drain, so the drain's sidewall on inn is 0.58 um. Standard VT, so the
+* device is off at VSG = 0 when hot.
+XSO1 inn vsv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 as=0.122 ad=0.061 ps=1.42 pd=0.71
+XSO2 inn vsv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 as=0.122 ad=0.061 ps=1.42 pd=0.71
+
+* SERVO SINK
+* A drain at vss in the inn well draws a leakage of the same junction model as the servo
+* output's drain, so the servo always has current to return.
+XSK vss inn inn inn sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends

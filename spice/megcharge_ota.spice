@@ -30,12 +30,4 @@ XMCPO ota_out vbpc top_out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 m=12 mult=1
 XMTOPR top_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=10 m=8 mult=8 as=0.319 ad=0.319 ps=2.78 pd=2.78
 XMTOPO top_out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=10 m=8 mult=8 as=0.319 ad=0.319 ps=2.78 pd=2.78
 
-* LEAKAGE INJECTOR
-* Drain and gate on inn in the pair's well, source left unconnected, so no channel current
-* flows and both junctions leak into inn, which returns the inn well's leakage to the
-* substrate that Rf would otherwise carry (42 mV at 85 C at fast_hot on the drawn well). The
-* source is a node of its own because the extraction gives a device with drain and source on
-* one node that node's whole p+ area.
-XDI inn inn injs tail sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.35 as=0.261 ad=0.261 ps=2.38 pd=2.38
-
 .ends megcharge_ota
