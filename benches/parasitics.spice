@@ -9,7 +9,7 @@
 .param leak_sink = 1
 Ecopy_servo copy_servo 0 inn 0 1
 Vcopy_servo copy_servo copy_servo_drain 0
-Xcopy_servo copy_servo_drain vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xcopy_servo copy_servo_drain vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 Fcopy_servo 0 inn Vcopy_servo {leak_servo - 1}
 Ecopy_sink copy_sink 0 inn 0 1
 Vcopy_sink copy_sink copy_sink_well 0

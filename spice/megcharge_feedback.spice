@@ -60,8 +60,8 @@ XSC sx settle_n vdiv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 p
 * SERVO OUTPUT
 * Two fingers on one drain, so the drain's sidewall on inn is 0.58 um. Standard VT, so the
 * device is off at VSG = 0 when hot.
-XSO1 inn vsv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 as=0.122 ad=0.061 ps=1.42 pd=0.71
-XSO2 inn vsv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 as=0.122 ad=0.061 ps=1.42 pd=0.71
+XSO1 inn vsv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.061 ps=1.42 pd=0.71
+XSO2 inn vsv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.061 ps=1.42 pd=0.71
 
 * SERVO SINK
 * A drain at vss in the inn well draws a leakage of the same junction model as the servo

@@ -1,10 +1,10 @@
-.subckt megcharge_servo vdd vss out vcm srv_i srv_g vsv vsink servo_fast
+.subckt megcharge_servo vdd vss out vdiv srv_i srv_g vsv vsink servo_fast
 
-* TAIL REFERENCE
+* TAIL
 * Three vsink units in series give the slow tail near 15 pA. servo_fast adds three single
 * units, so the tail and the integration rate rise about ten times for the acquisition
-* after settle. Standard VT, because an lvt mirror at 85 C still conducts far more than
-* that at VSG = 0.
+* after settle. Standard VT for the mirror, because an lvt mirror at 85 C still conducts far
+* more than that at VSG = 0.
 XMR1 tref vsink tr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR2 tr1 vsink tr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR3 tr2 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -14,19 +14,21 @@ XMTD tref tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 p
 XMTS stail tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * SENSE PAIR
-* lvt PMOS in their own well on the tail, large for matching, because the pair's offset
-* is the channel's DC offset
+* lvt PMOS in their own well on the tail. The reference is the divider tap, which vcm
+* equals at DC: a gate on vcm would tie the filter node to the tail, which follows out,
+* and vcm reaches out 31 times. The tap's 1.1 MOhm shunts that coupling at audio.
+* Large for matching, because the pair's offset is the channel's DC offset.
 XMSA sd out stail stail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSB srv_i vcm stail stail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSB srv_i vdiv stail stail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMLA sd sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMLB srv_i sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * INTEGRATOR
-* The small capacitor to vdd lifts srv_i by about 5% of the supply as the supply ramps, so
+* The small capacitor to vdd lifts srv_i by about 11% of the supply as the supply ramps, so
 * the servo starts near what it returns at the fast corner rather than from its floor.
 XCI1 srv_i vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCI2 srv_i vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCU srv_i vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCU srv_i vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * CONVERTER
 * Four diodes under the input device spread a decade of current over five times the
@@ -42,5 +44,5 @@ XMD4 cs4 cs4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.122 ad=0.122 ps
 * CURRENT DIVIDER
 * Twenty units of the output device's finger, pairs on one drain, against its two, so width
 * and length effects cancel in weak inversion
-XMP3 vsv vsv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 m=20 mult=20 as=0.122 ad=0.061 ps=1.42 pd=0.71
+XMP3 vsv vsv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=20 mult=20 as=0.122 ad=0.061 ps=1.42 pd=0.71
 .ends megcharge_servo
