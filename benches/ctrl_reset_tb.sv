@@ -10,20 +10,23 @@ module ctrl_reset_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic settle_n;
+  logic servo_fast;
 
-  megcharge_ctrl control (.clk, .rst_n, .settle_n);
+  megcharge_ctrl control (.clk, .rst_n, .settle_n, .servo_fast);
 
   int  unknown = 0;
   int  samples = 0;
   bit  sampling = 1'b0;
   int  hold_edges;
+  int  fast_edges;
 
   // SAMPLES
   function automatic void sample();
     samples++;
-    if ($isunknown(settle_n)) begin
+    if ($isunknown(settle_n) || $isunknown(servo_fast)) begin
       unknown++;
-      if (unknown <= REPORTED) $display("UNKNOWN at %0.3f us: settle_n is %b", $realtime / 1.0e3, settle_n);
+      if (unknown <= REPORTED)
+        $display("UNKNOWN at %0.3f us: settle_n is %b, servo_fast is %b", $realtime / 1.0e3, settle_n, servo_fast);
     end
   endfunction
 
@@ -41,6 +44,7 @@ module ctrl_reset_tb;
 
   initial begin
     hold_edges = control.HOLD_CYCLES + 2;
+    fast_edges = control.FAST_CYCLES;
 
     // reset at power-up, before the first clock edge and with the clock stopped
     #10 sampling = 1'b1;
@@ -71,6 +75,12 @@ module ctrl_reset_tb;
     #(CLOCK_PERIOD / 16.0) rst_n = 1'b1;
     #(2.0 * CLOCK_PERIOD);
     cycles(2 * hold_edges);
+
+    // reset inside the fast window, then the whole window and beyond
+    #(CLOCK_PERIOD / 4.0) rst_n = 1'b0;
+    cycles(2);
+    #(CLOCK_PERIOD / 4.0) rst_n = 1'b1;
+    cycles(hold_edges + fast_edges + hold_edges);
 
     sampling = 1'b0;
     $display("ctrl_reset unknown = %0d samples = %0d", unknown, samples);

@@ -19,16 +19,20 @@ module ctrl_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic settle_n;
+  logic servo_fast;
   real  plate = 0.0;
   real  out;
 
-  megcharge_ctrl control (.clk, .rst_n, .settle_n);
+  megcharge_ctrl control (.clk, .rst_n, .settle_n, .servo_fast);
   megcharge channel (.plate, .settle_n, .out);
 
   int expected_edges;
   int failures = 0;
   int checks = 0;
   bit watch_release = 1'b0;
+  int fast_rises = 0;
+  int fast_falls = 0;
+  realtime settle_rise_time, fast_rise_time;
 
   // TONE ON THE PLATE
   // The tone runs from the start, so the checks at vcm see a moving plate.
@@ -45,6 +49,8 @@ module ctrl_tb;
 
   function automatic void check_held();
     check(settle_n === 1'b0, $sformatf("settle_n is %b during the hold", settle_n));
+    check(servo_fast === 1'b0 && fast_rises == 0,
+          $sformatf("servo_fast is %b during the hold after %0d rises", servo_fast, fast_rises));
     check(out > channel.VCM - 1.0e-6 && out < channel.VCM + 1.0e-6,
           $sformatf("out is %0.6f V during the hold, not vcm", out));
   endfunction
@@ -53,6 +59,30 @@ module ctrl_tb;
   always @(settle_n)
     if (watch_release) check(settle_n === 1'b1, $sformatf("settle_n went to %b after release", settle_n));
 
+  // Every move of servo_fast is counted, however short, so a glitch shows as a second rise or fall.
+  always @(servo_fast)
+    case (servo_fast)
+      1'b1:    fast_rises++;
+      1'b0:    fast_falls++;
+      default: check(1'b0, $sformatf("servo_fast went to %b", servo_fast));
+    endcase
+
+  always @(posedge settle_n) settle_rise_time = $realtime;
+  always @(posedge servo_fast) fast_rise_time = $realtime;
+
+  function automatic void check_fast_rise();
+    check(servo_fast === 1'b1 && fast_rises == 1 && fast_falls == 0,
+          $sformatf("servo_fast is %b after %0d rises and %0d falls at release", servo_fast, fast_rises, fast_falls));
+    check(fast_rise_time == settle_rise_time,
+          $sformatf("servo_fast rose at %0.3f us and settle_n at %0.3f us", fast_rise_time / 1.0e3,
+                    settle_rise_time / 1.0e3));
+  endfunction
+
+  function automatic void check_fast_over();
+    check(servo_fast === 1'b0 && fast_rises == 1 && fast_falls == 1,
+          $sformatf("servo_fast is %b after %0d rises and %0d falls since reset", servo_fast, fast_rises, fast_falls));
+  endfunction
+
   // CLOCK
   // One cycle from a low clock, checked at each half.
   task automatic cycle();
@@ -60,6 +90,15 @@ module ctrl_tb;
     #(CLOCK_PERIOD / 4.0);
     if (settle_n !== 1'b1) check_held();
     #(CLOCK_PERIOD / 4.0) clk = 1'b0;
+  endtask
+
+  // Counts rising edges until servo_fast is low, up to a limit, and returns the count.
+  task automatic count_fast_window(input int limit, output int edges);
+    edges = 0;
+    while (servo_fast === 1'b1 && edges < limit) begin
+      cycle();
+      edges++;
+    end
   endtask
 
   // Counts rising edges until settle_n is high, up to a limit, and returns the count.
@@ -76,6 +115,9 @@ module ctrl_tb;
     watch_release = 1'b0;
     rst_n = 1'b0;
     #0.001 check(settle_n === 1'b0, $sformatf("settle_n is %b as reset is asserted", settle_n));
+    check(servo_fast === 1'b0, $sformatf("servo_fast is %b as reset is asserted", servo_fast));
+    fast_rises = 0;
+    fast_falls = 0;
 
     // The model takes up settle_n at its next update.
     #(channel.STEP * 1.0e9) check_held();
@@ -102,7 +144,7 @@ module ctrl_tb;
 
   // SEQUENCE
   initial begin
-    int  edges, rest;
+    int  edges, rest, fast;
     real gain, low, high;
 
     expected_edges = control.HOLD_CYCLES + 2;
@@ -114,11 +156,17 @@ module ctrl_tb;
     reset_pulse(8);
     count_to_release(4 * expected_edges, edges);
     check(edges == expected_edges, $sformatf("release after %0d edges, expected %0d", edges, expected_edges));
+    check_fast_rise();
 
-    // long stretch after release, tone read after the high-pass has settled
+    // long stretch after release through the fast window, tone read after the high-pass has settled
     watch_release = 1'b1;
     fork
-      repeat (WATCHED) cycle();
+      begin
+        count_fast_window(WATCHED, fast);
+        check(fast == control.FAST_CYCLES,
+              $sformatf("servo_fast high for %0d edges, expected %0d", fast, control.FAST_CYCLES));
+        repeat (WATCHED - fast) cycle();
+      end
       begin
         #(SETTLE_TIME);
         tone_gain(gain);
@@ -126,6 +174,7 @@ module ctrl_tb;
       end
     join
     check(settle_n === 1'b1, "settle_n is not high at the end of the stretch");
+    check_fast_over();
 
     // second reset after release repeats the hold
     #(CLOCK_PERIOD / 4.0);
@@ -133,8 +182,9 @@ module ctrl_tb;
     count_to_release(4 * expected_edges, edges);
     check(edges == expected_edges,
           $sformatf("second release after %0d edges, expected %0d", edges, expected_edges));
+    check_fast_rise();
 
-    // clock stopped mid-count, then the rest of the count
+    // reset inside the fast window, clock stopped mid-count, then the rest of the count
     #(CLOCK_PERIOD / 4.0);
     reset_pulse(4);
     count_to_release(STOP_AFTER, edges);
@@ -146,8 +196,13 @@ module ctrl_tb;
     count_to_release(4 * expected_edges, rest);
     check(rest == expected_edges - STOP_AFTER, $sformatf("release %0d edges after the clock restarted, expected %0d",
                                                        rest, expected_edges - STOP_AFTER));
+    check_fast_rise();
     watch_release = 1'b1;
+    count_fast_window(4 * control.FAST_CYCLES, fast);
+    check(fast == control.FAST_CYCLES,
+          $sformatf("servo_fast high for %0d edges after the third release, expected %0d", fast, control.FAST_CYCLES));
     repeat (100) cycle();
+    check_fast_over();
 
     $display("ctrl_tb failures = %0d checks = %0d", failures, checks);
     $finish;

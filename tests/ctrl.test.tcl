@@ -94,12 +94,48 @@ case ctrl_command_without_folder_fails {
     same $output "" output
 }
 
-# A settle_n reset only on a clock edge is unknown for the 4.5 stopped and running periods before the
+# Outputs reset only on a clock edge are unknown for the 4.5 stopped and running periods before the
 # first rising edge: one sample as reset is asserted and 36 on the grid of eight a period.
 case ctrl_command_sync_reset_unknown {
     lassign [run_ctrl [list [new_folder] [file join $::cases ctrl_sync_reset.sv]]] code output errors
     same $code 0 "exit status ($errors)"
     same [figure_of $output unknown_outputs] 37 unknown_outputs
+    holds {[figure_of $output failures] > 0} "failures above zero"
+}
+
+# SERVO_FAST IN THE BENCH
+# The window is watched after the first and the third release, so a short window fails twice, and so
+# does a 2 ns dip that no sample sees.
+
+proc run_ctrl_edited {edits} {
+    return [run_ctrl [list [new_folder] [edited_rtl $edits]]]
+}
+
+case ctrl_command_fast_window_short {
+    lassign [run_ctrl_edited {"FAST_WIDTH'(FAST_CYCLES - 1)" "FAST_WIDTH'(FAST_CYCLES - 2)"}] code output errors
+    same $code 0 "exit status ($errors)"
+    same $output "failures = 2\nunknown_outputs = 0" output
+}
+
+case ctrl_command_fast_dip {
+    set dip "  always @(posedge clk) if (servo_fast && fast_count == 100) begin\n"
+    append dip "    #5 force servo_fast = 1'b0;\n    #2 force servo_fast = 1'b1;\n    release servo_fast;\n  end\n"
+    lassign [run_ctrl_edited [list "endmodule" "${dip}endmodule"]] code output errors
+    same $code 0 "exit status ($errors)"
+    same $output "failures = 2\nunknown_outputs = 0" output
+}
+
+case ctrl_command_fast_rise_early {
+    lassign [run_ctrl_edited {"count == WIDTH'(HOLD_CYCLES - 1)) begin" "count == WIDTH'(HOLD_CYCLES - 2)) begin"}] \
+        code output errors
+    same $code 0 "exit status ($errors)"
+    holds {[figure_of $output failures] > 0} "failures above zero"
+}
+
+case ctrl_command_fast_rise_late {
+    lassign [run_ctrl_edited {"else if (release_sync[1] && !settle_n && count == WIDTH'(HOLD_CYCLES - 1)) begin"
+        "else if (settle_n && fast_count == '0) begin"}] code output errors
+    same $code 0 "exit status ($errors)"
     holds {[figure_of $output failures] > 0} "failures above zero"
 }
 

@@ -12,7 +12,7 @@ export SDC_FILE      = $(CTRL_FLOW_DIR)constraint.sdc
 export CTRL_SDC_FILE = $(SDC_FILE)
 
 # FLOORPLAN
-# A 50 um square holds the block's few dozen cells near 20% utilisation and two straps of each upper grid layer.
+# A 50 um square holds the block's five dozen cells near 70% utilisation and two straps of each upper grid layer.
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5.06 5.44 44.62 43.52
 

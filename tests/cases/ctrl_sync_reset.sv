@@ -1,13 +1,16 @@
-// Control block whose hold count and settle_n are reset only on a clock edge.
+// Control block whose counts, settle_n and servo_fast are reset only on a clock edge.
 module megcharge_ctrl #(
-  parameter int HOLD_CYCLES = 64
+  parameter int HOLD_CYCLES = 64,
+  parameter int FAST_CYCLES = 2048
 ) (
   input  logic clk,
   input  logic rst_n,
-  output logic settle_n
+  output logic settle_n,
+  output logic servo_fast
 );
 
-  localparam int WIDTH = $clog2(HOLD_CYCLES);
+  localparam int WIDTH      = $clog2(HOLD_CYCLES);
+  localparam int FAST_WIDTH = $clog2(FAST_CYCLES);
 
   logic [1:0] release_sync;
 
@@ -25,6 +28,19 @@ module megcharge_ctrl #(
     end else if (release_sync[1] && !settle_n) begin
       count <= count + 1'b1;
       if (count == WIDTH'(HOLD_CYCLES - 1)) settle_n <= 1'b1;
+    end
+
+  logic [FAST_WIDTH-1:0] fast_count;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      fast_count <= '0;
+      servo_fast <= 1'b0;
+    end else if (servo_fast) begin
+      fast_count <= fast_count + 1'b1;
+      if (fast_count == FAST_WIDTH'(FAST_CYCLES - 1)) servo_fast <= 1'b0;
+    end else if (release_sync[1] && !settle_n && count == WIDTH'(HOLD_CYCLES - 1)) begin
+      servo_fast <= 1'b1;
     end
 
 endmodule

@@ -24,14 +24,16 @@ Every figure below names the run that made it.
 | inn | analog | sensor node, a virtual ground at 0.4 VDD |
 | out | analog | output, 0.4 VDD at rest, 0.3 V peak full scale, 2 pF load |
 | settle_n | input | active low; low from power-up for 0.16 ms or more, then at VDD |
+| servo_fast | input | high runs the DC servo's integrator about ten times faster, for its acquisition after settle_n rises; low otherwise |
 
-The control block (rtl/megcharge_ctrl.sv) drives settle_n.
+The control block (rtl/megcharge_ctrl.sv) drives settle_n and servo_fast.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | always-on 32.768 kHz clock |
 | rst_n | input | asynchronous reset, active low |
 | settle_n | output | low from reset until 66 rising clock edges after rst_n rises (2.01 ms), then high until the next reset |
+| servo_fast | output | low from reset, rises on the edge on which settle_n rises and falls 2048 rising edges later (62.5 ms), then low until the next reset |
 
 ## Operating conditions
 
