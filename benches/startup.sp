@@ -11,24 +11,27 @@ Ibias vdd ibias dc 100n pwl(0 0 {ramp} 100n)
 Vpor rst_n 0 dc {vdd} pwl(0 0 {por} 0 {por + 1u} {vdd})
 
 * 32.768 KHZ CLOCK
-* 50 ns edges, as from a clock buffer. It runs for the first 10 ms, well past the block's
-* release near 2.1 ms, and then stops, because each edge costs the transient about 17
-* points. The block's own testbench holds settle_n high after the release.
+* 50 ns edges, as from a clock buffer. It runs for the first 67 ms, past the block's release
+* near 2.1 ms and the end of the servo's fast window 62.5 ms later (2118 edges), so that the
+* block itself drops servo_fast. It then stops, because each edge costs the transient about
+* 17 points. The block's own testbench checks that settle_n stays high and servo_fast low
+* after that.
 .param period = {1/32768}
 .param edge = 50n
-.param cycles = 328
+.param cycles = 2200
 Vclk clk 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period} {cycles})
 
 * CONTROL BLOCK
 * The block runs in Verilator. Icarus's engine runs once in a process, and ngspice starts
 * every code model afresh for each analysis, so op would leave none for the transient.
 * The input bridge has one threshold at half the supply, so that each edge is taken once.
+* servo_fast comes from the output bridge alone, so it is low at the operating point.
 .model logic_in adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
 Alogic_in [clk rst_n] [clk_d rst_n_d] logic_in
 .model ctrl d_cosim simulation = "$ROOT/build/ctrl/megcharge_ctrl_cosim.so"
-Actrl [clk_d rst_n_d] [settle_n_d] null ctrl
+Actrl [clk_d rst_n_d] [settle_n_d servo_fast_d] null ctrl
 .model logic_out dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1u t_fall = 1u)
-Alogic_out [settle_n_d] [settle_logic] logic_out
+Alogic_out [settle_n_d servo_fast_d] [settle_logic servo_fast] logic_out
 
 * SETTLE_N
 * Vsettle adds vdd at the operating point only, where the bridge sits low, so that op
