@@ -1,15 +1,15 @@
 .subckt megcharge_servo vdd vss out vdiv srv_i srv_g vsv vsink servo_fast
 
 * TAIL
-* Three vsink units in series give the slow tail near 15 pA. servo_fast adds three single
-* units, so the tail and the integration rate rise about ten times for the acquisition
+* Three vsink units in series give the slow tail near 15 pA. servo_fast adds eight single
+* units, so the tail and the integration rate rise about 25 times for the acquisition
 * after settle. Standard VT for the mirror, because an lvt mirror at 85 C still conducts far
 * more than that at VSG = 0.
 XMR1 tref vsink tr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR2 tr1 vsink tr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR3 tr2 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMFS tref servo_fast tf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMF tf vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 m=3 mult=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMF tf vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 m=8 mult=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMTD tref tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMTS stail tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -24,11 +24,11 @@ XMLA sd sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.
 XMLB srv_i sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * INTEGRATOR
-* The small capacitor to vdd lifts srv_i by about 11% of the supply as the supply ramps, so
+* The small capacitor to vdd lifts srv_i by about 9% of the supply as the supply ramps, so
 * the servo starts near what it returns at the fast corner rather than from its floor.
 XCI1 srv_i vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCI2 srv_i vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCU srv_i vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCU srv_i vdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 
 * CONVERTER
 * Four diodes under the input device spread a decade of current over five times the

@@ -668,3 +668,67 @@ case line_at_sparse_window_fails {
     lassign [samples 0 10e-3 1e-3 {$t}] times values
     fails {measure::line_at $times $values 2.1e-3 2.9e-3 2e-3} "*fewer than two samples*"
 }
+
+# SERVO LOOP UNDER A TONE
+
+# Samples of a sum of sines at the injected frequencies, with a drifting level and a tone
+proc servo_record {amplitudes phases {drift 0.0} {tone 0.0} {stop 14.0} {step 0.002}} {
+    set times [list]
+    set values [list]
+    for {set t 0.0} {$t <= $stop + 1e-9} {set t [expr {$t + $step}]} {
+        set v [expr {0.3 + $drift * (1.0 - exp(-$t / 5.0)) + $tone * sin(2 * $::pi * 100.0 * $t)}]
+        foreach f {0.1 0.2 0.4 0.8 1.6} a $amplitudes p $phases {
+            set v [expr {$v + $a * sin(2 * $::pi * $f * $t + $p)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+case sine_fit_known_phasors {
+    set amplitudes {2e-3 1e-3 3e-3 0.5e-3 4e-3}
+    set phases {0.0 1.0 -2.0 0.5 3.0}
+    lassign [servo_record $amplitudes $phases] times values
+    set phasors [measure::sine_fit $times $values {0.1 0.2 0.4 0.8 1.6} 4.0 14.0]
+    foreach phasor $phasors a $amplitudes p $phases f {0.1 0.2 0.4 0.8 1.6} {
+        near [measure::cabs $phasor] $a [expr {1e-3 * $a}] "amplitude at $f Hz"
+        lassign $phasor re im
+        set angle [expr {atan2($im, $re)}]
+        set expected [expr {$p - $::pi / 2.0}]
+        set error [expr {$angle - $expected - 2 * $::pi * round(($angle - $expected) / (2 * $::pi))}]
+        near $error 0.0 1e-3 "phase at $f Hz"
+    }
+}
+
+case sine_fit_ignores_drift_and_tone {
+    lassign [servo_record {2e-3 2e-3 2e-3 2e-3 2e-3} {0 0 0 0 0} 0.09 0.3] times values
+    set phasors [measure::sine_fit $times $values {0.1 0.2 0.4 0.8 1.6} 4.0 14.0]
+    # The exponential drift moves 35 mV within the window, and the quadratic leaves about 4% of
+    # it at the injected frequencies
+    near [measure::cabs [lindex $phasors 0]] 2e-3 1e-4 "0.1 Hz amplitude under a drift of 90 mV"
+    near [measure::cabs [lindex $phasors 4]] 2e-3 1e-4 "1.6 Hz amplitude under a drift of 90 mV"
+}
+
+case sine_fit_window_outside_fails {
+    lassign [servo_record {1e-3 1e-3 1e-3 1e-3 1e-3} {0 0 0 0 0}] times values
+    fails {measure::sine_fit $times $values {0.1 0.2} 4.0 15.0} "*outside the record*"
+    fails {measure::sine_fit $times $values {0.1 -0.2} 4.0 14.0} "*must be positive*"
+    fails {measure::sine_fit $times $values {0.1 0.2} 5.0 5.01} "*too few*"
+}
+
+case margin_or_below_without_crossing {
+    set freqs [log_sweep 1.0 6 100]
+    set gains [lmap f $freqs { measure::cmul {0.0001 0.0} [two_pole_gain $f] }]
+    set result [measure::margin_or_below $freqs $gains]
+    near [dict get $result margin] 180.0 1e-9 "margin of a loop below 0 dB"
+    same [dict get $result frequency] "" "unity frequency"
+    near [dict get $result peak_db] [expr {20 * log10([measure::cabs [lindex $gains 0]])}] 1e-9 "peak"
+}
+
+case margin_or_below_with_crossing {
+    set freqs [log_sweep 1.0 6 100]
+    set gains [lmap f $freqs { two_pole_gain $f }]
+    near [dict get [measure::margin_or_below $freqs $gains] margin] \
+        [dict get [measure::phase_margin $freqs $gains] margin] 1e-9 "margin"
+}

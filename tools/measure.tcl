@@ -478,6 +478,106 @@ proc measure::cabs {a} {
     return [expr {hypot($re, $im)}]
 }
 
+# Phasors of several frequencies over a window, fitted jointly by least squares with a
+# quadratic, so that a level still drifting over the window neither leaks into the lowest
+# frequency nor takes part of it. A sin(w t + p) gives A at the angle p - 90 deg.
+proc measure::sine_fit {times values freqs t0 t1} {
+    variable pi
+    check_wave $times $values
+    if {[llength $freqs] == 0} {
+        error "sine fit needs one or more frequencies"
+    }
+    foreach f $freqs {
+        if {![is_number $f] || $f <= 0} {
+            error "frequency must be positive, not $f"
+        }
+    }
+    if {$t1 <= $t0} {
+        error "window from $t0 s to $t1 s is empty"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "window from $t0 s to $t1 s lies outside the record"
+    }
+    set centre [expr {($t0 + $t1) / 2.0}]
+    set half [expr {($t1 - $t0) / 2.0}]
+    set count [expr {3 + 2 * [llength $freqs]}]
+
+    # Normal equations of the basis 1, x, x^2, then cos and sin of each frequency. A cubic
+    # would take part of the lowest frequency's single cycle.
+    for {set r 0} {$r < $count} {incr r} {
+        for {set c 0} {$c <= $count} {incr c} {
+            set m($r,$c) 0.0
+        }
+    }
+    set used 0
+    foreach t $times v $values {
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        incr used
+        set x [expr {($t - $centre) / $half}]
+        set basis [list 1.0 $x [expr {$x * $x}]]
+        foreach f $freqs {
+            set phase [expr {2.0 * $pi * $f * $t}]
+            lappend basis [expr {cos($phase)}] [expr {sin($phase)}]
+        }
+        for {set r 0} {$r < $count} {incr r} {
+            set br [lindex $basis $r]
+            for {set c $r} {$c < $count} {incr c} {
+                set m($r,$c) [expr {$m($r,$c) + $br * [lindex $basis $c]}]
+            }
+            set m($r,$count) [expr {$m($r,$count) + $br * $v}]
+        }
+    }
+    if {$used < 4 * $count} {
+        error "$used samples in the window are too few for $count fitted terms"
+    }
+    for {set r 0} {$r < $count} {incr r} {
+        for {set c 0} {$c < $r} {incr c} {
+            set m($r,$c) $m($c,$r)
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set k 0} {$k < $count} {incr k} {
+        set pivot $k
+        for {set r [expr {$k + 1}]} {$r < $count} {incr r} {
+            if {abs($m($r,$k)) > abs($m($pivot,$k))} {
+                set pivot $r
+            }
+        }
+        if {abs($m($pivot,$k)) < 1e-12 * $used} {
+            error "sine fit is singular: the window cannot tell the frequencies apart"
+        }
+        if {$pivot != $k} {
+            for {set c 0} {$c <= $count} {incr c} {
+                set swap $m($k,$c)
+                set m($k,$c) $m($pivot,$c)
+                set m($pivot,$c) $swap
+            }
+        }
+        for {set r [expr {$k + 1}]} {$r < $count} {incr r} {
+            set factor [expr {$m($r,$k) / $m($k,$k)}]
+            for {set c $k} {$c <= $count} {incr c} {
+                set m($r,$c) [expr {$m($r,$c) - $factor * $m($k,$c)}]
+            }
+        }
+    }
+    for {set r [expr {$count - 1}]} {$r >= 0} {incr r -1} {
+        set sum $m($r,$count)
+        for {set c [expr {$r + 1}]} {$c < $count} {incr c} {
+            set sum [expr {$sum - $m($r,$c) * $coefficient($c)}]
+        }
+        set coefficient($r) [expr {$sum / $m($r,$r)}]
+    }
+    set phasors [list]
+    for {set k 0} {$k < [llength $freqs]} {incr k} {
+        lappend phasors [list $coefficient([expr {3 + 2 * $k}]) \
+            [expr {-$coefficient([expr {4 + 2 * $k}])}]]
+    }
+    return $phasors
+}
+
 # LOOP GAIN
 
 proc measure::tian {freqs v1 i1 v2 i2} {
@@ -549,6 +649,17 @@ proc measure::phase_margin {freqs gains} {
         }
     }
     error "loop gain never falls through 0 dB"
+}
+
+# As phase_margin, but a loop whose gain stays below 0 dB over the sweep has no crossing to
+# lose its margin at: margin 180, frequency "" and the peak gain in dB
+proc measure::margin_or_below {freqs gains} {
+    check_sweep $freqs $gains
+    set peak [tcl::mathfunc::max {*}[lmap gain $gains { cabs $gain }]]
+    if {$peak < 1.0} {
+        return [dict create margin 180.0 frequency "" peak_db [expr {20.0 * log10($peak)}]]
+    }
+    return [dict merge [phase_margin $freqs $gains] [dict create peak_db [expr {20.0 * log10($peak)}]]]
 }
 
 proc measure::db_at {freqs gains f} {

@@ -9,10 +9,13 @@ namespace eval post {
         idle {{m_power_uw power_uw positive}}
         psrr {{m_rejection_db rejection_db any}}
     }
-    variable benches {ac noise tone drift offset idle psrr loop startup overload headroom}
+    variable benches {ac noise tone drift offset idle psrr loop servo startup overload headroom}
 
     variable run_folder
     variable log
+
+    # the servo bench's injected sines, as in its deck
+    variable inject_hz {0.1 0.2 0.4 0.8 1.6}
 }
 
 # OUTPUT
@@ -154,6 +157,52 @@ proc post::bench_loop {} {
     emit loop_gain_db [measure::db_at $freqs $gains 1000.0]
     emit loop_gain_10hz_db [measure::db_at $freqs $gains 10.0]
     emit closed_loop_error_db [measure::db_at $freqs $errors 1000.0]
+}
+
+# The servo's loop at rest from the .ac run, and under the tone from the injected sines, read
+# over the window of whole cycles after the lead. Where the servo returns almost nothing (cold),
+# its loop gain stays below 0 dB and the margin is given as 180.
+proc post::bench_servo {} {
+    variable inject_hz
+    set table [table servo_rest.txt]
+    set gains [lmap re [measure::column $table rest_re] im [measure::column $table rest_im] {
+        list $re $im
+    }]
+    set margin [measure::margin_or_below [measure::column $table frequency] $gains]
+    emit rest_margin_deg [dict get $margin margin]
+    emit rest_peak_db [dict get $margin peak_db]
+    if {[dict get $margin frequency] ne ""} {
+        emit rest_unity_hz [dict get $margin frequency]
+    }
+    if {[logged fast_mode] != 0} {
+        puts "fast mode: the record under the tone is not read"
+        return
+    }
+
+    set tone [positive tone_hz [logged tone_hz]]
+    set target [positive target_peak_v [logged target_peak_v]]
+    set lead [positive lead_s [logged lead_s]]
+    set window [positive window_s [logged window_s]]
+    set wave [table servo_wave.txt]
+    set times [measure::column $wave time]
+    set peak [measure::last_fundamental $times [measure::column $wave out] [expr {1.0 / $tone}]]
+    if {abs($peak - $target) > 0.01 * $target} {
+        no_figures "the last cycle's fundamental [format %.4g $peak] V is outside 1% of\
+            [format %.3f $target] V"
+        return
+    }
+    set end [expr {$lead + $window}]
+    set driving [measure::sine_fit $times [measure::column $wave srv_i] $inject_hz $lead $end]
+    set driven [measure::sine_fit $times [measure::column $wave srv_g] $inject_hz $lead $end]
+    set gains [lmap a $driving b $driven {
+        measure::cdiv [measure::cmul {-1.0 0.0} $a] $b
+    }]
+    set margin [measure::margin_or_below $inject_hz $gains]
+    emit phase_margin_deg [dict get $margin margin]
+    emit peak_db [dict get $margin peak_db]
+    if {[dict get $margin frequency] ne ""} {
+        emit unity_hz [dict get $margin frequency]
+    }
 }
 
 proc post::bench_startup {} {
