@@ -14,14 +14,17 @@ XMTD tref tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 p
 XMTS stail tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * SENSE PAIR
-* lvt PMOS in their own well on the tail. The reference is the divider tap, which vcm
-* equals at DC: a gate on vcm would tie the filter node to the tail, which follows out,
-* and vcm reaches out 31 times. The tap's 1.1 MOhm shunts that coupling at audio.
+* lvt PMOS with the well on vdd, so that the gates' capacitance to the body leaves the tail
+* node. With the well on the tail, the 15 pA tail could not lift the node back after each
+* trough of a tone, and the pair's lag moved the level by 22 mV under 100 Hz at fast_hot.
+* The reference is the divider tap, which vcm equals at DC: a gate on vcm would tie the
+* filter node to the tail, which follows out, and vcm reaches out 31 times. The tap's
+* 1.1 MOhm shunts that coupling at audio.
 * Large for matching, because the pair's offset is the channel's DC offset.
-XMSA sd out stail stail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSB srv_i vdiv stail stail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMLA sd sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMLB srv_i sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSA sd out stail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSB srv_i vdiv stail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMLA sd sd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMLB srv_i sd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * INTEGRATOR
 * The small capacitor to vdd lifts srv_i by about 9% of the supply as the supply ramps, so
