@@ -1,7 +1,7 @@
 # FEEDBACK NETWORK UNITS
 # One line per element, so that a unit count or a W/L changes here alone. Each half of Rf is
 # two standard units and an lvt unit in one diffusion, XGF is isolated units in one row and XGS
-# is one diffusion with a contact between units.
+# is one diffusion with a contact between units. The servo output's two fingers share their drain.
 set feedback_units {
     XRA  sky130_fd_pr__pfet_01v8     0.42 1    2
     XRAS sky130_fd_pr__pfet_01v8_lvt 0.42 0.5  1
@@ -9,6 +9,8 @@ set feedback_units {
     XRBS sky130_fd_pr__pfet_01v8_lvt 0.42 0.5  1
     XGF  sky130_fd_pr__pfet_01v8     0.42 1    28
     XGS  sky130_fd_pr__nfet_01v8     0.42 3    5
+    XSO  sky130_fd_pr__pfet_01v8     0.42 4    2
+    XSK  sky130_fd_pr__pfet_01v8     0.42 4    1
     XSF1 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1
     XSF2 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1
     XSC  sky130_fd_pr__nfet_01v8     0.42 0.15 1
@@ -19,8 +21,6 @@ set feedback_caps {
 }
 
 # OTA UNITS
-# The injector's width is set so that its leakage into inn matches the drawn inn well's
-set injector_width 0.9
 set top_mirror_width 1.1 ;# unit width of XMTOPR and XMTOPO
 
 # SPINES
@@ -28,9 +28,9 @@ set top_mirror_width 1.1 ;# unit width of XMTOPR and XMTOPO
 # The right spine stands between Cf and the follower, with gf and fb_out nearest the band, so
 # that the switch lines below never pass under gf's trunk.
 set spine(left) {vdd vss tail fold_ref fold_out mirror ota_out top_ref top_out vbp vbpc vbn vbnc inp vgr}
-set spine(right) {fb_out gf vss vsink vdiv settle_n sx}
+set spine(right) {fb_out gf vss vsink vdiv settle_n sx vsv}
 set ports(left) {vdd vss inp ota_out vbp vbpc vbn vbnc vgr}
-set ports(right) {fb_out vdiv vsink settle_n gf}
+set ports(right) {fb_out vdiv vsink settle_n gf vsv}
 
 set bus_pitch 0.8
 set trunk_pitch 1.3
@@ -423,7 +423,6 @@ make XMCN2 $nlvt w 8 l 16 nf 12 m 1 doverlap 0
 foreach row {1 2 3 4 5} {
     make XMSINK$row $nlvt w 8 l 15 nf 10 m 1 doverlap 0
 }
-make XDI $lvt w $injector_width l 0.35 nf 1 m 1 guard 0 viasrc 0
 
 # FEEDBACK
 # The lvt unit of each half of Rf moves its contacts out (gate_to_diffcont), so that its
@@ -440,6 +439,12 @@ foreach name {XRA XRB} {
 }
 lassign $unit(XSF1) device w l units
 make XSF1 $device w $w l $l nf $units m 1 guard 0
+lassign $unit(XSO) device w l units
+make XSO $device w $w l $l nf $units m 1 guard 0
+# The servo sink's well is drawn here as well, as low as the rules allow, to keep the inn well
+# small
+lassign $unit(XSK) device w l units
+make XSK $device w $w l $l nf $units m 1 guard 0 dev_sub_type ""
 foreach name {XGS XSF2} {
     lassign $unit($name) device w l units
     make $name $device w $w l $l nf $units m 1
@@ -518,9 +523,9 @@ set y_vgr [expr {$y_ptop - 0.9}]
 # The pair is common-centroid, so that linear gradients of VT and oxide across it cancel in the
 # offset: two rows of D A A B B B B A A D and D B B A A A A B B D, sharing their sources on tail.
 # The rows face one gate channel, the upper row flipped. Its inn line runs on to the input half
-# of Rf, the injector, the inner settle switch and Cf's riser, between two vss lines. The
-# dummies keep the outer fingers' surroundings like the inner ones'; gate, source and drain are
-# on tail, so they are off.
+# of Rf, the inner settle switch, the servo's sink and output and Cf's riser, between two vss
+# lines. The dummies keep the outer fingers' surroundings like the inner ones'; gate, source and
+# drain are on tail, so they are off.
 set pair_w [width_of XMPAIRA]
 put XMPAIRB [g XMPAIRB hw] [expr {$y_vgr - 2 * $bus_pitch - 0.8 - [g XMPAIRB hh]}] 1
 set y_inn [expr {[g XMPAIRB cy] - [g XMPAIRB hh] - 1.6}]
@@ -551,18 +556,9 @@ foreach inst {XMPAIRA XMPAIRB} shift {-0.3 0.3} {
     ring_wire $inst tail left
 }
 
-# Leakage injector in the pair's well: its own well touches the lower row's, so that both are
-# one well on tail, and its gate faces the inn line
-set di_x [expr {$pair_w + 0.15 + 0.29 + 0.175}]
-set di_y [expr {$y_lower_top - $injector_width / 2.0 - 0.32}]
-put_origin XDI $di_x $di_y
-set di_pad [expr {$di_y + $injector_width / 2.0 + 0.14}]
-rect metal1 [expr {$di_x - 0.435}] [expr {$di_pad - 0.6}] [expr {$di_x + 0.435}] [expr {$di_pad + 0.115}]
-stub $di_x $di_pad $y_inn inn none
-
 # Inner settle switch below the inn line, flipped, with its gate and both switch lines facing
 # away from inn. Its vdiv well is tapped on the far side from the inn contact.
-set sf_x [expr {$di_x + 0.645 + 1.27 + 0.645}]
+set sf_x [expr {$pair_w + 3.175}]
 set sf_y [expr {$y_inn - 2.19}]
 put_origin XSF1 $sf_x $sf_y 1
 set y_settle [expr {$y_inn - 5 * $bus_pitch}]
@@ -647,9 +643,54 @@ via2 $riser_x $y_inn
 via3 $riser_x $y_inn
 rect metal4 [expr {$riser_x - 0.3}] [expr {$y_inn - 0.3}] [expr {$riser_x + 0.3}] [expr {$y_inn + 2.6}]
 
+# SERVO SINK AND OUTPUT
+# One row right of the inner switch, just below the lower vss line. Both are flipped, so that
+# their drains face inn and their gates face away from it. The sink sits in an inn well of its
+# own, which is too wide to join the input half's between the pair's and the output half's
+# wells. Its gate, source and well tap meet at its source end, and its drain takes the vss line
+# above. The output's well on vdd is tapped at its far end, and its sources join under the
+# gates and reach the n-well ring.
+set servo_y [expr {$y_inn - 1.75}]
+set sink_half [expr {[g XSK nf] / 2.0 * [pitch XSK] + 0.145}]
+set sink_x [expr {$sf_x + 1.155 + 1.27 + 0.69 + $sink_half}]
+put_origin XSK $sink_x $servo_y 1
+set sink_source [strip_x XSK 0]
+set sink_drain [strip_x XSK 1]
+set sink_tap [expr {$sink_source - 0.57}]
+well_tap $sink_tap [expr {$servo_y - 0.03}] [expr {$servo_y + 0.39}]
+rect nwell [expr {$sink_tap - 0.265}] [expr {$servo_y - 0.24}] [expr {$sink_drain + 0.325}] [expr {$servo_y + 0.6}]
+rect metal1 [expr {$sink_tap - 0.115}] [expr {$servo_y - 0.03}] $sink_source [expr {$servo_y + 0.39}]
+rect metal1 [expr {$sink_source - 0.115}] [expr {$servo_y - 0.465}] \
+    [expr {[finger_x XSK 0] - [g XSK l] / 2.0 + 0.1}] $servo_y
+stub $sink_source [expr {$servo_y + 0.29}] $y_inn inn none 0.23
+rect metal1 [expr {$sink_drain - 0.115}] [expr {$servo_y + 0.29}] \
+    [expr {$sink_drain + 0.115}] [expr {$y_inn - $bus_pitch}]
+via1 $sink_drain [expr {$y_inn - $bus_pitch}]
+
+set output_half [expr {[g XSO nf] / 2.0 * [pitch XSO] + 0.145}]
+set output_x [expr {$sink_drain + 0.145 + 0.18 + 1.27 + 0.18 + $output_half}]
+put_origin XSO $output_x $servo_y 1
+set output_drain [strip_x XSO 1]
+set first [strip_x XSO 0]
+set last [strip_x XSO 2]
+set output_tap [expr {$last + 0.57}]
+well_tap $output_tap [expr {$servo_y - 0.03}] [expr {$servo_y + 0.39}]
+rect nwell [expr {$last + 0.145}] [expr {$servo_y - 0.53}] [expr {$output_tap + 0.265}] [expr {$servo_y + 0.7}]
+set rail [expr {$servo_y - 1.1}]
+rect metal1 [expr {$first - 0.36}] [expr {$rail - 0.15}] [expr {$first - 0.06}] [expr {$servo_y + 0.39}]
+rect metal1 [expr {$last + 0.06}] [expr {$rail - 0.15}] [expr {$output_tap + 0.115}] [expr {$servo_y + 0.39}]
+rect metal1 [expr {$first - 0.36}] [expr {$rail - 0.15}] [expr {$output_tap + 0.115}] [expr {$rail + 0.15}]
+stub $output_drain [expr {$servo_y + 0.29}] $y_inn inn none 0.23
+set pad_half [expr {[g XSO l] / 2.0 - 0.02}]
+rect metal1 [expr {[finger_x XSO 0] - $pad_half}] [expr {$servo_y - 0.465}] \
+    [expr {[finger_x XSO 1] + $pad_half}] [expr {$servo_y - 0.235}]
+via1 [finger_x XSO 1] [expr {$servo_y - 0.35}]
+line vsv [expr {$servo_y - 0.35}] right [finger_x XSO 1]
+
 # Guard rings
+# The p-tap ring's right side runs 1 um right of Cf and 0.87 um right of the servo output's well
 set x_pl -1.0
-set x_pr [expr {$cf_x + 2 * [dict get $cap(XCF) hw] + 1.0}]
+set x_pr [expr {max($cf_x + 2 * [dict get $cap(XCF) hw] + 1.0, $output_tap + 0.265 + 0.87)}]
 set y_pbot [expr {[channel_y XMPAIRA sd 1] - 1.0}]
 tap_ring p $x_pl $y_pbot $x_pr $y_ptop
 set x_nl [expr {$x_pl - 1.1}]
@@ -661,10 +702,14 @@ line vss [expr {$y_pbot + 0.45}] left $x_pl
 via1 $x_nl [expr {$y_nbot + 0.45}]
 line vdd [expr {$y_nbot + 0.45}] left $x_nl
 
+# The servo output's sources reach the n-well ring over the p-tap ring
+hop $output_tap $rail $x_nr $rail
+
 # vss lines on both sides of inn, tied to the p-tap ring
+set inn_end [expr {max($riser_x, $output_drain)}]
 foreach y [list [expr {$y_inn + $bus_pitch}] [expr {$y_inn - $bus_pitch}]] {
     via1 $x_pl $y
-    rect metal2 [expr {$x_pl - 0.2}] [expr {$y - 0.2}] [expr {$riser_x + 0.8}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x_pl - 0.2}] [expr {$y - 0.2}] [expr {$inn_end + 0.8}] [expr {$y + 0.2}]
 }
 
 # gf leaves the output half's gates over Cf to the follower
@@ -675,7 +720,7 @@ riser [expr {$rb_x + 0.645}] $rf_pad $y_gf gf right
 # Right of the guard and of the right spine: above the inn line the follower, its sink and Cc,
 # all on gf; below it the outer switch and the clamp, on settle_n, sx and vdiv.
 set spine_x(right) [expr {$x_nr + 0.42 + 1.5}]
-set f_x [expr {[trunk_x right sx] + 1.8}]
+set f_x [expr {[trunk_x right [lindex $spine(right) end]] + 1.8}]
 
 # Follower, one row of units with sources on the left to the ring and drains on the right to gf
 put XGF [expr {$f_x + [g XGF hw]}] [expr {$y_gf + 0.8 + [g XGF hh]}]

@@ -2,7 +2,7 @@
 
 * FEEDBACK CAPACITOR
 * 6.75 um square, re-centred on the extracted core, where the riser and the plates' edges add
-* 4.7 fF between inn and fb_out
+* 4.8 fF between inn and fb_out
 XCF inn fb_out sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 
 * PSEUDO-RESISTOR, INPUT HALF

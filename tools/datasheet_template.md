@@ -60,7 +60,7 @@ Core run, on the extracted core alone:
 
 {{results_table megcharge_core}}
 
-The core cell (OTA and feedback network) is {{reported megcharge_core megcharge_core.area_um2 %.0f}} um^2, DRC-clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (core run). A p-tap ring and an n-well ring at vdd enclose the input pair, the injector, both halves of Rf, the inner settle switch, Cf and the whole inn route, and every line that crosses them does so on metal2.
+The core cell (OTA and feedback network) is {{reported megcharge_core megcharge_core.area_um2 %.0f}} um^2, DRC-clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (core run). A p-tap ring and an n-well ring at vdd enclose the input pair, both halves of Rf, the inner settle switch, the servo's output and sink, Cf and the whole inn route, and every line that crosses them does so on metal2.
 
 ## Distortion and drift under a tone
 
