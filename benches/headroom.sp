@@ -6,19 +6,21 @@ megcharge headroom at the output extremes
 * pair's well diode of the surroundings finds no tail node here.
 .include spice/megcharge_ota.spice
 .include spice/megcharge_feedback.spice
-.subckt megcharge_swing vdd vss ibias settle_n inn ota_out fb_out
+.subckt megcharge_swing vdd vss ibias settle_n servo_fast inn ota_out fb_out
 XBIAS vdd vss ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
 XCMREF vdd vss vgr settle_n vcm vdiv megcharge_cmref
+XSERVO vdd vss fb_out vdiv srv srv vsv vsink servo_fast megcharge_servo
 XOTA vdd vss vcm inn ota_out vbp vbpc vbn vbnc megcharge_ota
-XFB fb_out inn vgr vdiv vsink settle_n vss gf megcharge_feedback
+XFB fb_out inn vgr vdiv vsink settle_n vss gf vdd vsv megcharge_feedback
 .ends
 
-Xdut vdd 0 ibias settle_n inn out fb_out megcharge_swing
+Xdut vdd 0 ibias settle_n servo_fast inn out fb_out megcharge_swing
 .include benches/surroundings.spice
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
+Rfast servo_fast 0 1k
 Vplate plate 0 0
 Vswing out fb_out dc 0 pwl(0 0 1m 0)
 

@@ -1,18 +1,20 @@
 megcharge loop gain
 * The top cell is copied here with the core's ota_out and fb_out apart, so that a
 * Tian probe can sit between ota_out (the + side, driving) and fb_out.
-.subckt megcharge_open vdd vss ibias settle_n inn ota_out fb_out
+.subckt megcharge_open vdd vss ibias settle_n servo_fast inn ota_out fb_out
 XBIAS vdd vss ibias vbp vbpc vbn vbnc vgr vdiv vsink megcharge_bias
 XCMREF vdd vss vgr settle_n vcm vdiv megcharge_cmref
-XCORE vdd vss vcm inn ota_out fb_out vbp vbpc vbn vbnc vgr vdiv vsink settle_n gf megcharge_core
+XSERVO vdd vss fb_out vdiv srv srv vsv vsink servo_fast megcharge_servo
+XCORE vdd vss vcm inn ota_out fb_out vbp vbpc vbn vbnc vgr vdiv vsink settle_n gf vsv megcharge_core
 .ends
 
-Xdut vdd 0 ibias settle_n inn out fb_out megcharge_open
+Xdut vdd 0 ibias settle_n servo_fast inn out fb_out megcharge_open
 .include benches/surroundings.spice
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100n
 Rsettle vdd settle_n 1k
+Rfast servo_fast 0 1k
 Vplate plate 0 0
 
 * PROBE

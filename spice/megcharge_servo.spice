@@ -1,15 +1,15 @@
 .subckt megcharge_servo vdd vss out vdiv srv_i srv_g vsv vsink servo_fast
 
 * TAIL
-* Three vsink units in series give the slow tail near 15 pA. servo_fast adds eight single
-* units, so the tail and the integration rate rise about 25 times for the acquisition
+* Three vsink units in series give the slow tail near 15 pA. servo_fast adds five single
+* units, so the tail and the integration rate rise about 16 times for the acquisition
 * after settle. Standard VT for the mirror, because an lvt mirror at 85 C still conducts far
 * more than that at VSG = 0.
 XMR1 tref vsink tr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR2 tr1 vsink tr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMR3 tr2 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMFS tref servo_fast tf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMF tf vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 m=8 mult=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMF tf vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 m=5 mult=5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMTD tref tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMTS stail tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

@@ -298,3 +298,69 @@ The headroom bench runs the hand-written netlists whether or not the core is ext
 - **Failure.** At fast_hot and 1 kHz the last cycle mean after 0.6 s read 769.7, 767.8, 768.8, 769.8 and 771.0 mV at 32, 64, 96, 128 and 256 points a cycle at ngspice's default reltol of 1e-3.
 - **Cause.** The level moves with a mean current of femtoamperes while Cf carries up to 190 nA of tone, so the residuals that the Newton iterations leave at 1e-3 add up. Tightening abstol and chgtol alone did not help, and 1e-4 was not enough.
 - **Fix.** The drift deck sets reltol to 1e-5, where 32 to 128 points a cycle agree within 0.02 mV (777.12 to 777.14 mV), and 1e-6 gives 777.15 mV. At 100 Hz, 32 points a cycle come within 0.14 mV of 64 and 0.10 mV of 128. The tone bench keeps the default, and its THD was not checked against this error.
+
+## DC level held by a servo
+
+The injector is gone. A slow servo of out - vdiv (which vcm equals at DC) returns inn's current through a standard-VT PMOS whose drain is on inn, so no DC level rests on two unlike leakages cancelling. The reasons behind each part:
+
+- **Output device.** A device with a conductance on inn far below Rf's must show inn a saturated drain or a reverse-biased junction, so its diffusion sits in a well above inn or in the substrate, and it leaks when hot. At ff and 85 C (one op run of lone devices) a standard pfet_01v8 drain leaks 0.19 pA an um of sidewall, an lvt one 0.034 pA an um, and an nfet_01v8 0.42/4 at VGS = 0 conducts 1.2 pA. A PMOS can feed inn only through its drain, and no NMOS junction may sit on inn. An lvt output cannot be turned off (217 pA at VSG = 0 for 0.42/4 at ff, 85 C), so XSO is a standard pfet_01v8 of two 0.42/4 fingers on one drain, 0.58 um of sidewall, 0.158 pA at fast_hot. Its conductance on inn is its output conductance in saturation.
+- **Sink.** XSO can only add current, and with its drain doubled it adds more than half the inn well leaks. XSK, a pfet_01v8 in the inn well with its drain at vss, draws 0.27 pA at fast_hot from the same junction model as XSO's drain, so the current that the servo must return stays positive with each leakage at half and twice: 0.43 pA nominal at fast_hot with the drawn inn well (0.319 pA), from about 0.27 pA (XSO's drain doubled) to 0.75 pA (the well doubled).
+- **Converter.** The integrator node srv drives an lvt NMOS with four lvt diodes under it, whose current a divider of equal units (20 against XSO's 2, 0.42/4 each) brings down to XSO. The stack spreads a decade of current over about five times the voltage of one device, so the loop gain, which follows the servo's current, varies less, and the integrator can run at five times the transconductance for one loop gain.
+- **Integrator.** An lvt PMOS pair, well on vdd, with a 15 pA tail from vsink units and 40 pF of MIM on srv, crosses 0 dB near 0.5 Hz at rest when hot. servo_fast adds five units to the tail (16 times the rate) for 2048 clock cycles after settle_n rises, so the level that the release leaves is returned within the start-up row. At rest the fast loop keeps 48 deg (fast_hot, servo bench, extracted core). Under a 0.3 V tone Rf's large-signal conductance falls, but the saturated pair's gain falls about as much, and the margin under a 100 Hz tone is 64 deg at fast_hot.
+- **Start level.** A 4 pF MIM from srv to vdd lifts srv to about 9% of the supply as it ramps, near what the servo returns when hot at the fast corner, and the converter's off current at that level falls with temperature much as the leakage does.
+- **Reference.** The pair compares out with the divider tap rather than with vcm, because a gate on vcm ties the 10 pF filter node to the pair's tail and body, and vcm reaches out with a gain of 31. The tap's 1.1 MOhm shunts that coupling at audio.
+
+## Divider ratio in weak inversion
+
+- **Failure.** The first divider, units of 4.2/1 against an output of 0.42/16, gave the output 12 to 33 times more current than the ratio of widths said, and the servo's floor sat above what inn needed.
+- **Cause.** Narrow-width and length effects in weak inversion, where 0.1 V of threshold is a factor of 10 in current.
+- **Fix.** The divider is made of the output's own finger (0.42/4), 20 against 2, and the ratio held within a few percent at fast_hot.
+
+## A latched operating point
+
+- **Failure.** With the servo's floor above the need, the operating point at fast_hot put out at the low rail, the servo at its floor, and vdiv and vcm 117 to 131 mV low.
+- **Cause.** With out near 0.05 V the outer settle switch's junction on sx, in the fb_out well, is forward biased. The clamp ties sx to vdiv, so about 100 nA leaves the divider, vcm follows it down below inn, and the OTA holds out at the rail. The state is self-consistent.
+- **Fix.** The servo's floor is below the least current that inn needs, so the state has no servo current to hold it, and no operating point since has landed there. The offset and leakage rows check every sample's level.
+
+## Servo's reference and the pair's tail
+
+- **Failure.** With the pair's gate on vcm and its well on the tail, vcm rose 0.3 mV in the first 0.3 ms after the release at tt, and out ramped at 30 V/s.
+- **Cause.** The 15 pA tail charged the pair's tail node for milliseconds after power-up, and the gate's capacitance to the tail and well dragged vcm with it.
+- **Fix.** The reference is the divider tap, and the pair's well is on vdd.
+
+## Start-up of the servo
+
+- **Failure.** Started from srv = 0, the servo let the walk after the release saturate Rf, and the loop, a double integrator while Rf is saturated, rang between +175 and -158 mV at fast_hot.
+- **Cause.** With an exponential converter the servo covers a decade of current at the rate that the Rf-Cf pole allows, about 30 ms a decade at 45 deg.
+- **Fix.** The start level from the supply ramp, the fast rate for a fixed count, and a converter softened by the stack. The start-up row reads 30.5 ms at fast_hot on the extracted core with eight fast units, and 42.7 ms at fast_hot and 73.5 ms at fast_hot_low_supply with the five that the fast margin allows (startup bench, one corner a run). At tt and slow_cold, where the servo returns almost nothing, it reads 0.3 ms.
+
+## Time step of the start-up record
+
+- **Failure.** Scratch start-up runs with servo_fast from a PWL source and a 100 or 20 us largest step showed kicks of -60 to +136 mV at the release, which 1 to 5 us steps did not show (-3.4 mV at tt).
+- **Cause.** The step control, with the servo's pA currents on 40 pF, lets large errors pass at the release edge.
+- **Fix.** None needed in the start-up bench, whose clock runs through the fast window and keeps the steps near 15 us; its figures agree with the fine-step scratch runs within a few mV.
+
+## Level under a tone with the servo
+
+- **Failure.** With the servo, the level under a 0.3 V tone at 100 Hz settles 21.3 mV above the operating point at fast_hot (schematic), against -2.2 mV with the injector.
+- **Cause.** The slow pair and its mirror cannot follow the tone's troughs at 15 pA, so the pair's mean current is zero with out's mean above the tap. With servo_fast held high the same run moved less than 2 mV.
+- **Tried.** The pair's well moved from the tail to vdd (21.3 mV), then the mirror shrunk from 2/8 to 1/4 (15.7 mV, offset sigma 3.6 mV over 10 samples at fast_hot).
+- **Outcome.** Within the 30 mV row. On the extracted core tone_drift at 100 Hz reads 19.1 mV at fast_hot and 22.8 mV at worst with a leakage doubled.
+
+## Fast margin of the servo
+
+- **Failure.** With the drawn inn well (0.319 pA at fast_hot, twice the old) and eight fast units, the servo's margin at rest with servo_fast high was 40.0 deg at fast_hot.
+- **Fix.** Five fast units: 48.2 deg at fast_hot and 49.1 deg at fast_hot_low_supply (servo bench with fast = 1, extracted core).
+
+## Servo output and sink drawn on inn
+
+- **Placement.** The servo output and sink sit in one row just below the inn line, inside the guard and right of the inner switch. The sink needs an inn well of its own, because the input half's well is 4.78 um wide between the pair's well and the output half's well and the sink's needs 4.94 um.
+- **Cost.** The drawn inn well is now 8.59 um^2 with 23.8 um of edge, against 4.0 um^2 and 11.2 um before, and leaks 0.319 pA at fast_hot, which the servo returns.
+- **Coupling.** Onto inn the extracted core has 0.17 fF from vsv, 0.13 fF from vdd, 0.07 fF from settle_n and 0.05 fF from vdiv. inn to fb_out is 4.8 fF, and the tt gain on the extracted core is 19.88 dB, so Cf stays at 6.75 um.
+- **Failures met.** The output's well tap brought a 0.53 by 0.78 um well past the generator's (nwell.1), so the tap's well is drawn to the device well's full height. The p-tap ring's right side followed Cf alone and, with the planted small Cf, moved onto the output's well tap, so the ring sits at the larger of 1 um past Cf and 0.87 um past the output's well.
+
+## Unknown outputs in Icarus
+
+- **Failure.** The reset test counted every sample unknown once servo_fast joined the outputs.
+- **Cause.** In Icarus 13.0 `$isunknown` of a concatenation is always 1.
+- **Fix.** One `$isunknown` an output.
