@@ -10,6 +10,16 @@ Vplate plate 0 0
 .control
 set num_threads=1
 op
+* FALSE OPERATING POINT
+* Under mismatch gmin stepping can land on a point with the divider tap above the supply
+* (res_xhigh_po). Source stepping alone then finds the true point; a level that is still
+* off fails the DC window in the post.
+let tap_error = abs(v(xdut.vdiv) - 0.4*v(vdd))
+if tap_error > 0.1
+  echo "note: gmin stepping put vdiv $&tap_error V off the tap, solved again by source stepping"
+  optran 1 0 1 0 0 0
+  op
+end
 let out_vcm = (v(out) - v(xdut.vcm))*1000
 let vcm_div = (v(xdut.vcm) - 0.4*v(vdd))*1000
 echo "out_vcm_mv = $&out_vcm"

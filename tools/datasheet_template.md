@@ -118,7 +118,7 @@ The replica's current is ibias over 11000, so the lower edge follows the bias in
 
 ### DC shift from leakage
 
-Leakage into the input node would be multiplied by Rf, about 4e11 Ohm at 85 C. The input half of Rf therefore sits in its own well on inn, and no junction of that stack conducts from inn to a fixed node. The well's own leakage to the substrate is returned by the reverse-biased junctions of a pfet_01v8_lvt in the input pair's well, with drain and gate on inn and its source on a node of its own. The two leakages follow different temperature laws, so the match holds within a few mV over the hot end only: the output sits {{fig megcharge dc_out fast_hot %.1f}} mV from vcm at fast_hot and {{fig megcharge dc_out fast_hot_low_supply %.1f}} mV at fast_hot_low_supply (limit 20 mV, project row), against {{fig megcharge dc_out tt %.2f}} mV at tt. The match rests on the kit's junction models, which carry no process spread of leakage. The output offset over mismatch is {{fig megcharge offset_sigma {fast_hot, sigma of 30 samples} %.2f}} mV sigma at fast_hot (limit 5 mV).
+Leakage into the input node would be multiplied by Rf, about 4e11 Ohm at 85 C. The input half of Rf therefore sits in its own well on inn, and no junction of that stack conducts from inn to a fixed node. The well's own leakage to the substrate, and that of the two drains that the servo puts on inn, are returned by a slow servo of the output's DC level. An lvt pair compares out with the divider tap, which vcm equals at DC, and integrates on 40 pF. Its integrator sets the current of a pfet_01v8 of two fingers on one drain on inn, and a drain at vss in the inn well, of that junction's own model, gives the servo current to return in every case. Nothing rests on two leakages cancelling: the output sits {{fig megcharge dc_out fast_hot %.1f}} mV from vcm at fast_hot and {{fig megcharge dc_out fast_hot_low_supply %.1f}} mV at fast_hot_low_supply (limit 20 mV, project row), against {{fig megcharge dc_out tt %.2f}} mV at tt. With each leakage on inn at half and twice its value at 85 C, out - vcm reads {{lindex [worst megcharge dc_out_leak_well] 0}} mV at worst for the inn well ({{worst_corner megcharge dc_out_leak_well}}), {{lindex [worst megcharge dc_out_leak_servo] 0}} mV for the servo output's drain and {{lindex [worst megcharge dc_out_leak_sink] 0}} mV for the sink's drain, and the level under a 100 Hz tone at 0.3 V peak {{lindex [worst megcharge tone_drift_leak_well] 0}}, {{lindex [worst megcharge tone_drift_leak_servo] 0}} and {{lindex [worst megcharge tone_drift_leak_sink] 0}} mV (limit 30 mV). The servo's loop keeps {{lindex [worst megcharge servo_margin] 0}} deg of phase margin under that tone ({{worst_corner megcharge servo_margin}}), {{lindex [worst megcharge servo_margin_rest] 0}} deg at rest and {{lindex [worst megcharge servo_margin_fast] 0}} deg at rest with servo_fast high. The output offset over mismatch is {{fig megcharge offset_sigma {fast_hot, sigma of 30 samples} %.2f}} mV sigma at fast_hot, and {{lindex [worst megcharge offset_sigma_leak] 0}} mV with every leakage on inn doubled (limit 5 mV).
 
 ### Gain set by the MIM capacitor's absolute value
 
@@ -126,7 +126,7 @@ The gain is the sensor's capacitance over Cf. The sensor is off chip and does no
 
 ## Using settle_n
 
-At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the first extracted core, outside CI, before Rf was rebuilt for the hot end. Those runs were not repeated.
+At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises, and then holds servo_fast high for 2048 edges, while the servo runs 16 times faster to return the leakage that the release leaves on inn. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the first extracted core, outside CI, before Rf was rebuilt for the hot end. Those runs were not repeated.
 
 Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core of an earlier design outside CI, not repeated since. Until then the channel sits away from its operating point.
 
