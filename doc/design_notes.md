@@ -364,3 +364,9 @@ The injector is gone. A slow servo of out - vdiv (which vcm equals at DC) return
 - **Failure.** The reset test counted every sample unknown once servo_fast joined the outputs.
 - **Cause.** In Icarus 13.0 `$isunknown` of a concatenation is always 1.
 - **Fix.** One `$isunknown` an output.
+
+## False operating points under mismatch
+
+- **Failure.** With every leakage on inn doubled, one of 30 mismatch samples at fast_hot (a different one after each change of the servo) gave out - vcm near 80 mV with vdiv, vcm, inn and out all above the supply (vdiv 2.17 V), and the row had no figure.
+- **Cause.** Under the sign-off's HSPICE compatibility mode the first Newton iteration fails from the nodesets, and dynamic gmin stepping ends on a point where the res_xhigh_po divider sits above the supply. The same deck run without that mode found the true point. Tighter abstol alone (1e-14 to 1e-16) did not help. Source stepping alone finds the true point there, but fails the operating point at slow_cold.
+- **Fix.** Operating points run at abstol 1e-15 and vntol 1e-9, because the servo's DC loop sets out from pA currents and the default tolerances left its level a few mV from the tight solution (4.4 against 7.3 mV for one sample). The ac and offset decks check the divider tap after the operating point and, if it is more than 0.1 V off, solve again with source stepping alone. The DC window in the post still fails a level that stays off. In the offset run at fast_hot with every leakage doubled one sample of 30 took the second solve, and all 30 gave a level (3.75 mV sigma). The tone runs at tt took 134 s against 122 s at the default tolerances, with the same THD.
