@@ -8,7 +8,7 @@ JOBS ?= 3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff gds layout pex crossings ctrl flow model-check sweeps bias-sweep plots datasheet check-datasheet clean
+.PHONY: sim test unit signoff gds layout pex crossings ctrl flow model-check sweeps bias-sweep drift-record plots datasheet check-datasheet clean
 
 comma := ,
 
@@ -81,7 +81,7 @@ pex: gds ctrl
 CROSSINGS = $(shell awk '$$1 == "name" && $$3 !~ /crossings/ { gsub(/"/, "", $$3); print $$3 }' benches/crossings.toml)
 
 crossings: gds ctrl
-	signoff sim benches/crossings.toml ac loop tone startup headroom --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml ac loop servo tone startup headroom --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
 
 # CONTROL BLOCK THROUGH THE STOCK FLOW
 flow:
@@ -116,6 +116,15 @@ BIAS_SWEEP = signoff sim signoff/megcharge.toml ac --corner fast_hot --at temp=7
 
 bias-sweep: gds
 	$(BIAS_SWEEP)
+
+# LEVEL UNDER A TONE TO THE END OF ITS MOVE
+# At 1 kHz and the hot corners the servo's slow return leaves the level still moving at the end of
+# the drift bench's 3 s record, where the row counts the farther of the last cycle mean and the
+# level fitted to the record's last third. This runs the drift bench there with a 10 s record.
+DRIFT_RECORD = signoff sim signoff/megcharge.toml drift --corner fast_hot,fast_hot_low_supply --at record_s=10 --samples 0 -j $(JOBS) --out build/drift-record
+
+drift-record: gds
+	$(DRIFT_RECORD)
 
 # DATASHEET PLOTS
 # Gain and noise from the model bench's transistor runs in the channel sign-off, THD from the sweeps.

@@ -10,7 +10,7 @@
 Ecopy_servo copy_servo 0 inn 0 1
 Vcopy_servo copy_servo copy_servo_drain 0
 Xcopy_servo copy_servo_drain vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-Fcopy_servo 0 inn Vcopy_servo {leak_servo - 1}
+Fcopy_servo inn 0 Vcopy_servo {leak_servo - 1}
 Ecopy_sink copy_sink 0 inn 0 1
 Vcopy_sink copy_sink copy_sink_well 0
 Xcopy_sink 0 copy_sink_well copy_sink_well copy_sink_well sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42

@@ -264,9 +264,44 @@ case level_at_1_khz {
     same [dict get $level cycles] 300 cycles
 }
 
-case level_record_of_four_tau_fails {
+# Four time constants in the record: the level still moves, and the fit to the last third
+# gives the final level
+case level_record_of_four_tau_still_moving {
     lassign [tone_on_level -0.040 0.15] times values
-    fails {measure::settled_level $times $values 0.01} "*holds 4.00 fitted time constants of 0.15 s, fewer than 5"
+    set level [measure::settled_level $times $values 0.01]
+    same [dict get $level moving] 1 moving
+    same [dict get $level fitted] tail fitted
+    near [dict get $level tau] 0.15 1e-4 tau
+    near [dict get $level final] 0.660 1e-6 final
+    near [dict get $level last] [expr {0.66 + 0.04 * exp(-0.595 / 0.15) * sinh(1.0 / 30.0) * 30.0}] 1e-6 last
+}
+
+case level_record_of_one_and_a_half_tau_fails {
+    lassign [tone_on_level -0.040 0.4] times values
+    fails {measure::settled_level $times $values 0.01} "*holds 1.50 time constants of 0.4 s fitted to its last third, fewer than 2"
+}
+
+# A fast approach of +30 mV (20 ms) and a slow return of -10 mV (60 ms), as the Rf-Cf pole and a
+# servo give: no one exponential follows the record, and the last third is flat
+case level_two_modes_settled {
+    lassign [samples 0 0.6 3.125e-4 {0.7 + 0.03 * (1.0 - exp(-$t / 0.02)) - 0.01 * (1.0 - exp(-$t / 0.06)) + 0.3 * cos(2 * $pi * 100 * $t)}] times values
+    set level [measure::settled_level $times $values 0.01]
+    same [dict get $level fitted] tail fitted
+    same [dict get $level moving] 0 moving
+    same [dict get $level tau] "" tau
+    near [dict get $level last] 0.72 2e-5 last
+}
+
+# The same with a slow return of 250 ms, still moving after 0.6 s: the final level comes from
+# the last third
+case level_two_modes_still_moving {
+    lassign [samples 0 0.6 3.125e-4 {0.7 + 0.03 * (1.0 - exp(-$t / 0.02)) - 0.01 * (1.0 - exp(-$t / 0.25)) + 0.3 * cos(2 * $pi * 100 * $t)}] times values
+    set level [measure::settled_level $times $values 0.01]
+    same [dict get $level fitted] tail fitted
+    same [dict get $level moving] 1 moving
+    near [dict get $level tau] 0.25 1e-3 tau
+    near [dict get $level final] 0.72 1e-5 final
+    near [dict get $level last] [expr {0.72 + 0.01 * exp(-0.595 / 0.25)}] 2e-5 last
 }
 
 case level_record_just_over_five_tau {
@@ -431,6 +466,25 @@ case phase_margin_unwraps_past_180 {
     set margin [expr {180.0 - 3.0 * atan($unity / 100.0) * 180.0 / $::pi}]
     holds {$margin < -60} "unstable loop"
     near [dict get [measure::phase_margin $freqs $gains] margin] $margin 0.5 "phase margin"
+}
+
+# Two inverted all-pass sections with their corner at 1 Hz leave the gain unchanged and add
+# 4 atan(f / 1 Hz) of phase, which the unwrapped phase carries to nearly a whole turn by the
+# crossing. The margin is then the two poles' one less the lead still missing from 360 deg.
+case phase_margin_wraps_whole_turns {
+    set freqs [log_sweep 1.0 6 100]
+    set plain [lmap f $freqs { two_pole_gain $f }]
+    set turned [lmap f $freqs gain $plain {
+        set lead [measure::cdiv [list 1.0 $f] [list 1.0 [expr {-$f}]]]
+        measure::cmul [measure::cmul $gain $lead] $lead
+    }]
+    set result [measure::phase_margin $freqs $plain]
+    set margin [dict get $result margin]
+    set unity [dict get $result frequency]
+    set missing [expr {360.0 - 4.0 * atan($unity) * 180.0 / $::pi}]
+    holds {$margin > 0 && $margin < 180} "two poles' margin in range"
+    near [dict get [measure::phase_margin $freqs $turned] margin] [expr {$margin - $missing}] 0.05 \
+        "margin after a whole turn"
 }
 
 case phase_margin_sign_of_gain {

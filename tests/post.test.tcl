@@ -575,10 +575,31 @@ case post_drift_at_1_khz {
     near [figure_of $output tau_ms] 40.0 0.05 tau_ms
 }
 
-case post_drift_short_record_fails {
-    lassign [run_post [drift_folder -0.040 0.15] drift] code output errors
+# Four time constants in the record: the final level lies farther from the operating point
+# than the last cycle mean, and counts
+case post_drift_short_record_counts_the_final_level {
+    set output [post_output [drift_folder -0.040 0.15] drift 0]
+    near [figure_of $output shift_mv] -40.0 1e-3 shift_mv
+    near [figure_of $output left_mv] [expr {-40.0 * exp(-0.595 / 0.15) * sinh(1.0 / 30.0) * 30.0}] 1e-3 left_mv
+    holds {[string match "*the level still moves: -0.758 mV left after the record*" $output]} "still-moving line"
+}
+
+# A level that overshoots and returns slowly: the last cycle mean lies farther from the
+# operating point than the final level, and counts
+case post_drift_short_record_counts_the_last_mean {
+    set folder [drift_folder 0.0 0.1]
+    lassign [samples 0 0.6 3.125e-4 \
+        {$t == 0 ? 0.7 : 0.7 + 0.03 * (1.0 - exp(-$t / 0.02)) - 0.01 * (1.0 - exp(-$t / 0.25)) - 0.3 * cos(2 * $pi * 100 * $t)}] times out
+    write_table [file join $folder drift_wave.txt] {time out} [list $times $out]
+    set output [post_output $folder drift 0]
+    near [figure_of $output shift_mv] [expr {20.0 + 10.0 * exp(-0.595 / 0.25)}] 0.02 shift_mv
+    near [figure_of $output left_mv] [expr {-10.0 * exp(-0.595 / 0.25)}] 0.02 left_mv
+}
+
+case post_drift_record_too_short_fails {
+    lassign [run_post [drift_folder -0.040 0.4] drift] code output errors
     same $code 1 "exit status"
-    holds {[string match "*fewer than 5*" $errors]} "message names the five time constants"
+    holds {[string match "*fewer than 2*" $errors]} "message names the two time constants"
     absent $output shift_mv
 }
 

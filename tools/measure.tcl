@@ -329,10 +329,16 @@ proc measure::last_fundamental {times values period} {
 
 # Level that the output reaches under a tone switched on at the start of the record. The means
 # of the cycles after the first (which holds the switch-on) are fitted with one exponential
-# approach, and the record must hold five of its time constants. Means that span less than
-# flat have nothing to fit, and no time constant is given for them. The result holds the last
-# cycle mean (last), the record from the start to the end of the last whole cycle (record), the
-# span of the fitted means (span) and the fit (tau, final, amplitude, rms; tau is "" when flat).
+# approach, and the level is settled when the record holds five of its time constants. Means
+# that span less than flat have nothing to fit. A level with two modes (the Rf-Cf pole's fast
+# approach and a slow servo's return, which may overshoot) follows no one exponential over the
+# whole record. Its slow mode is then read from the last third of the record: settled there
+# if those means span less than flat or hold five time constants of a fit to them, and still
+# moving if the record holds from two to five of them, in which case the fit's final level is
+# given as well. The result holds the last cycle mean (last), the record from the start to the
+# end of the last whole cycle (record), the span of the fitted means (span), the fit (tau, final,
+# amplitude, rms; tau is "" when flat), the part of the record fitted (fitted: whole, tail or
+# none) and moving, 1 when the level still moves at the end of the record.
 proc measure::settled_level {times values period {flat 1e-4}} {
     set cycles [cycle_means $times $values $period [lindex $times 0]]
     set centres [lmap t [dict get $cycles times] { expr {$t - [lindex $times 0]} }]
@@ -346,35 +352,84 @@ proc measure::settled_level {times values period {flat 1e-4}} {
     set fitted_means [lrange $means 1 end]
     set span [expr {[tcl::mathfunc::max {*}$fitted_means] - [tcl::mathfunc::min {*}$fitted_means]}]
     set result [dict create last [lindex $means end] record $record span $span cycles $count \
-        tau "" final "" amplitude "" rms ""]
+        tau "" final "" amplitude "" rms "" fitted none moving 0]
     if {$span < $flat} {
         return $result
     }
 
-    set fit [fit_approach $fitted_times $fitted_means]
-    dict for {name value} $fit {
-        if {$name ne "at_top"} {
-            dict set result $name $value
+    set fit [approach_checked $fitted_times $fitted_means]
+    if {[dict get $fit follows] && ![dict get $fit at_top] && $record >= 5.0 * [dict get $fit tau]} {
+        return [dict merge $result [fit_fields $fit] [dict create fitted whole]]
+    }
+
+    # The last third of the record
+    set tail_times [list]
+    set tail_means [list]
+    foreach t $fitted_times mean $fitted_means {
+        if {$t >= 2.0 * $record / 3.0} {
+            lappend tail_times $t
+            lappend tail_means $mean
         }
     }
-    set tau [dict get $fit tau]
-    set amplitude [dict get $fit amplitude]
-    set moved [expr {abs($amplitude) * (exp(-[lindex $fitted_times 0] / $tau) -
-        exp(-[lindex $fitted_times end] / $tau))}]
-    if {[dict get $fit rms] > 0.05 * $moved} {
+    if {[llength $tail_times] < 4} {
+        whole_fit_error $fit $record $span
+    }
+    set tail_span [expr {[tcl::mathfunc::max {*}$tail_means] - [tcl::mathfunc::min {*}$tail_means]}]
+    if {$tail_span < $flat} {
+        return [dict merge $result [dict create fitted tail]]
+    }
+    set tail [approach_checked $tail_times $tail_means]
+    if {![dict get $tail follows]} {
         error "the cycle means do not follow one exponential approach: [format %.3g \
             [expr {[dict get $fit rms] * 1e3}]] mV rms about a fit that moves [format %.3g \
-            [expr {$moved * 1e3}]] mV"
+            [expr {[dict get $fit moved] * 1e3}]] mV over the record, and [format %.3g \
+            [expr {[dict get $tail rms] * 1e3}]] mV rms about one that moves [format %.3g \
+            [expr {[dict get $tail moved] * 1e3}]] mV over its last third"
+    }
+    if {[dict get $tail at_top]} {
+        error "the level still moves at the end of the record ([format %.3g [expr {$tail_span * 1e3}]]\
+            mV over its last third) and no time constant within a hundred records fits it"
+    }
+    set tau [dict get $tail tau]
+    if {$record < 2.0 * $tau} {
+        error "the record of [format %.3g $record] s holds [format %.2f [expr {$record / $tau}]]\
+            time constants of [format %.3g $tau] s fitted to its last third, fewer than 2"
+    }
+    return [dict merge $result [fit_fields $tail] \
+        [dict create fitted tail moving [expr {$record < 5.0 * $tau}]]]
+}
+
+# One exponential approach fitted to cycle means, with the level it moves over their times and
+# whether it follows them (rms within 5% of that move)
+proc measure::approach_checked {times means} {
+    set fit [fit_approach $times $means]
+    set tau [dict get $fit tau]
+    set moved [expr {abs([dict get $fit amplitude]) * (exp(-[lindex $times 0] / $tau) -
+        exp(-[lindex $times end] / $tau))}]
+    dict set fit moved $moved
+    dict set fit follows [expr {[dict get $fit rms] <= 0.05 * $moved}]
+    return $fit
+}
+
+proc measure::fit_fields {fit} {
+    return [dict create tau [dict get $fit tau] final [dict get $fit final] \
+        amplitude [dict get $fit amplitude] rms [dict get $fit rms]]
+}
+
+# The reason that a fit over the whole record fails, for a record too short to read a tail from
+proc measure::whole_fit_error {fit record span} {
+    if {![dict get $fit follows]} {
+        error "the cycle means do not follow one exponential approach: [format %.3g \
+            [expr {[dict get $fit rms] * 1e3}]] mV rms about a fit that moves [format %.3g \
+            [expr {[dict get $fit moved] * 1e3}]] mV"
     }
     if {[dict get $fit at_top]} {
         error "the level still moves at the end of the record ([format %.3g [expr {$span * 1e3}]]\
             mV over [format %.3g $record] s) and no time constant within a hundred records fits it"
     }
-    if {$record < 5.0 * $tau} {
-        error "the record of [format %.3g $record] s holds [format %.2f [expr {$record / $tau}]]\
-            fitted time constants of [format %.3g $tau] s, fewer than 5"
-    }
-    return $result
+    set tau [dict get $fit tau]
+    error "the record of [format %.3g $record] s holds [format %.2f [expr {$record / $tau}]]\
+        fitted time constants of [format %.3g $tau] s, fewer than 5"
 }
 
 # Least-squares line through the points: {slope x_average y_average}
@@ -643,8 +698,12 @@ proc measure::phase_margin {freqs gains} {
             set f1 [expr {log10([lindex $freqs $i])}]
             set p0 [lindex $phases $i-1]
             set p1 [lindex $phases $i]
+            # The unwrapped phase may have gained whole turns before the crossing; the margin
+            # is given in (-180, 180].
+            set margin [expr {180.0 + $p0 + $share * ($p1 - $p0)}]
+            set margin [expr {$margin - 360.0 * ceil(($margin - 180.0) / 360.0)}]
             return [dict create \
-                margin [expr {180.0 + $p0 + $share * ($p1 - $p0)}] \
+                margin $margin \
                 frequency [expr {10 ** ($f0 + $share * ($f1 - $f0))}]]
         }
     }

@@ -129,8 +129,11 @@ proc post::bench_drift {} {
     emit record_s [dict get $level record]
     emit out_peak_v $peak
     emit trough_v [lindex [measure::lowest $times $out] 1]
-    if {[dict get $level tau] eq ""} {
+    if {[dict get $level tau] eq "" && [dict get $level fitted] eq "none"} {
         puts "no time constant: the cycle means span [format %.3g [expr {[dict get $level span] * 1e3}]] mV"
+    } elseif {[dict get $level tau] eq ""} {
+        puts "no time constant: the cycle means span [format %.3g [expr {[dict get $level span] * 1e3}]]\
+            mV in no one exponential approach, and less than 0.1 mV over the record's last third"
     } else {
         emit tau_ms [expr {[dict get $level tau] * 1e3}]
     }
@@ -139,7 +142,20 @@ proc post::bench_drift {} {
             [format %.3f $target] V"
         return
     }
-    emit shift_mv [expr {([dict get $level last] - $operating) * 1e3}]
+    # A level still moving at the end of the record counts at the farther from the operating
+    # point of its last cycle mean and the final level fitted to the record's last third.
+    set shift [expr {[dict get $level last] - $operating}]
+    if {[dict get $level moving]} {
+        set left [expr {[dict get $level final] - [dict get $level last]}]
+        puts "the level still moves: [format %.3g [expr {$left * 1e3}]] mV left after the record,\
+            from a time constant of [format %.3g [dict get $level tau]] s fitted to its last third"
+        emit left_mv [expr {$left * 1e3}]
+        set final_shift [expr {[dict get $level final] - $operating}]
+        if {abs($final_shift) > abs($shift)} {
+            set shift $final_shift
+        }
+    }
+    emit shift_mv [expr {$shift * 1e3}]
 }
 
 proc post::bench_loop {} {
