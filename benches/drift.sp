@@ -27,6 +27,10 @@ Vfrequency frequency 0 dc {tone_hz}
 Vrecord record 0 dc {record_s}
 Vpoints points 0 dc {cycle_points}
 
+* TEMPERATURE, for the solver tolerance of the record
+Btemp temp_probe 0 V=temper
+Rtemp temp_probe 0 1k
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,6 +44,8 @@ echo "out_vcm_mv = $&out_vcm"
 echo "vcm_div_mv = $&vcm_div"
 let op_out = v(out)
 echo "op_out = $&op_out"
+let temp_c = v(temp_probe)
+set temp_c = $&temp_c
 let target = v(target)
 let tone = v(frequency)
 let record = v(record)
@@ -72,7 +78,17 @@ alter @Vstep[pwl] = [ 0 0 1u $plate_peak ]
 * The level moves with the mean of a current of femtoamperes while Cf carries up to 190 nA of
 * tone. At the default reltol of 1e-3 the Newton iterations stop with errors that move the level
 * reached at 1 kHz by 2 to 4 mV, differently at each step size, so the tolerance is tightened.
-option reltol=1e-5
+* At -40 C (slow_cold) the transient's own operating point fails at 1e-5 and at 3e-5 (gmin and
+* source stepping both give up), though the op above, at the default, converges. Below 0 C the
+* record runs at 1e-4, where it converges, and the post prints the tolerance that it used.
+if $temp_c < 0
+  option reltol=1e-4
+  set tran_reltol = 1e-4
+else
+  option reltol=1e-5
+  set tran_reltol = 1e-5
+end
+echo "tran_reltol = $tran_reltol"
 save out
 tran $step $stop 0 $step
 let out = v(out)

@@ -10,6 +10,12 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Ibias vdd ibias dc 100n pwl(0 0 {ramp} 100n)
 Vpor rst_n 0 dc {vdd} pwl(0 0 {por} 0 {por + 1u} {vdd})
 
+* START FROM 0 V
+* With uic, ngspice starts a node that has a .nodeset at that value, so the fixture's starting
+* points would put inn, out, vcm and vdiv at 0.4 VDD and the servo's srv and vsv near their
+* hot levels before the supply ramps. Every such node starts at 0 V, as on a real power-up.
+.ic v(inn)=0 v(out)=0 v(xdut.vcm)=0 v(xdut.vdiv)=0 v(xdut.srv)=0 v(xdut.vsv)=0
+
 * 32.768 KHZ CLOCK
 * 50 ns edges, as from a clock buffer. It runs for the first 67 ms, past the block's release
 * near 2.1 ms and the end of the servo's fast window 62.5 ms later (2118 edges), so that the

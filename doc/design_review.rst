@@ -236,8 +236,8 @@ The landed redesign of Rf for the hot end was run again on the extracted core at
    * - H1
      - The DC level at 85 C rests on two unlike leakages cancelling: the inn well's (0.150 pA at fast_hot) and the injector's (0.147 pA). With the well's leakage doubled, out - vcm was +33 to +35 mV at rest at four corners.
      - serious
-     - Not fixed yet. The injector is still in the core. A slow servo of out - vcm is the planned fix, since a well driven from a buffer of inn fails the offset row.
-     - Open in signoff/pending (hot_dc_level). No row at half and twice each leakage exists yet.
+     - The injector is gone. A slow servo of out - vdiv returns inn's current through the drain of a standard-VT PMOS on inn, and a sink in the inn well keeps the current that it must return positive with each leakage at half and twice (design notes, "DC level held by a servo"). The bench-side well diodes take their area from a parameter, and the servo's output and sink each have a bench-side copy of their drawn drain.
+     - dc_out_leak_well, dc_out_leak_servo and dc_out_leak_sink at fast_hot and fast_hot_low_supply with each leakage at half and twice: {H1_DC}. tone_drift_leak_* at 100 Hz: {H1_DRIFT}. thd_leak_* at 100 Hz and 1 kHz: {H1_THD}.
    * - H2
      - The drawn follower shared diffusions, so gf carried 1.71 um^2 and 8.1 um of junction edge against 3.36 um^2 and 28 um on vgr, and at 85 C the output half of Rf saturated at about twice the input half's current. The 100 Hz THD read -48.1 dB at fast_hot.
      - serious
@@ -258,3 +258,92 @@ The landed redesign of Rf for the hot end was run again on the extracted core at
      - minor
      - No kit diode device sits on inn, vcm, gf or the Rf midpoint. The benches' well diodes are the parasitic well model with its anode at ground.
      - dc_out at every corner (1.3 mV at worst, fast_hot); design notes, "Kit diodes on a high-impedance node".
+   * - S1
+     - With the input half's well driven from a unity buffer of inn, the buffer's offset reaches the output about 8.4 times, and a buffer matched as the OTA adds about 20 mV of output sigma.
+     - serious
+     - No buffered well: the input half's well stays on inn.
+     - offset_sigma at every corner: {S_OFFSET}.
+   * - S2
+     - A buffered well turns the junctions of the input half's stack into sources in the chain: the DC transresistance rises about four times and the offset multiplier from 1.29 to 2.11, even with an ideal buffer.
+     - serious
+     - As S1.
+     - offset_sigma as S1; offset_sigma_leak at fast_hot with every leakage on inn doubled: {S_OFFSET_LEAK}. The rows at half and twice each leakage as H1.
+   * - S3
+     - A servo of out - vcm closes its loop around the Rf-Cf pole, which falls to about 1.4 Hz under a 0.3 V tone at fast_hot. One speed fast enough to return the walk after the release leaves 14 deg of margin under the tone.
+     - serious
+     - Two speeds: servo_fast from the control block raises the servo's tail 16 times for 2048 clock cycles (62.5 ms) after settle_n rises, and the slow servo crosses 0 dB near 0.5 Hz at rest when hot. The output device's conductance on inn is its output conductance in saturation, far below Rf's.
+     - servo_margin under a sustained 100 Hz tone at 0.3 V peak, every corner: {S3_TONE}. servo_margin_rest: {S3_REST}. servo_margin_fast (at rest, servo_fast high): {S3_FAST}. startup: {S3_STARTUP}. overload_recovery: {S3_OVERLOAD}. The low gain range is not built, so its margin was not run.
+   * - S4
+     - A range change steps the output by a multiple of the offset between out and fx's hold level.
+     - serious
+     - Not built: the low gain range is not built yet.
+     - None yet (gain_range in signoff/pending).
+   * - S5
+     - No row combined mismatch with doubled junction leakage, and no row saw a servo's loop or ringing.
+     - serious
+     - The offset row at fast_hot with every leakage on inn doubled, the servo's loop gain under the tone, and a drift bench that reads a level with two modes (the Rf-Cf pole's approach and the servo's return) from the last third of its record. The range-change step is not built.
+     - offset_sigma_leak and servo_margin as above. tone_drift at 100 Hz and 1 kHz, every corner: {S5_DRIFT}.
+
+Review of the servo before it was drawn
+---------------------------------------
+
+One reader who had no part in the servo took commit 103841f (the reworked servo on the hand-written netlists) and tried to break it with runs of the project's decks at the sign-off corners and at crossings of the ranges. Its figures below are from those runs on that commit, with the servo and core as hand-written netlists. The status column names the runs made since on the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 52
+
+   * - Case
+     - Failing case
+     - Severity
+     - Status
+   * - B1
+     - The bench-side copy of the servo output's drain had its current source reversed, so twice its leakage took current from inn instead of adding it, and the rows at twice that leakage tested the wrong direction.
+     - serious
+     - Fixed in the parasitics file. With the copy's sign corrected, out - vcm at fast_hot and fast_hot_low_supply reads -1.74 to +2.90 mV with the servo's leakage at half and twice, and the 100 Hz THD -51.9 dB at worst (ac and tone benches, one run each, extracted core).
+   * - B2
+     - At ss, 1.62 V, 85 C (a crossing, not a sign-off corner) the servo's output is held below the pair's tail: out - vcm +33 mV with the sink's leakage doubled, the level under a tone +33 mV and an overload recovery of 355 ms.
+     - serious
+     - {B2}
+   * - B3
+     - The pair's mirror is not saturated in the tone's troughs, so the slow servo's mean moves and the level under a 100 Hz tone sits about +22 mV off the operating point. Two stacked long mirror units gave +1.8 and +2.1 mV with an offset sigma of 4.0 mV.
+     - moderate
+     - Open. The mirror was shrunk to 1/4, and the level under a 100 Hz tone reads up to {B3} with a leakage at half or twice, within the 30 mV row. The stacked mirror was not tried on the present design.
+   * - B4
+     - Start-up at 85 C at tt and ss took 0.3 to 1.9 s.
+     - serious
+     - {B4}
+   * - B5
+     - With servo_fast high the margin under a 100 Hz tone is about 30 deg.
+     - moderate
+     - {B5}
+   * - B6
+     - The loop, headroom and start-up benches did not run with the servo at that commit, and the phase margin was not brought within one turn (the loop read 445.9 deg).
+     - serious
+     - The benches carry the servo (loop phase margin {B6} at worst). The margin is now given in (-180, 180], with a test of a loop that gains a whole turn before its crossing.
+   * - B7
+     - With the low-side leakages combined (servo output at twice, sink and inn well at half) out - vcm read -35 mV.
+     - moderate
+     - No row combines them. With B1 fixed the same combination reads -17.3 mV at fast_hot and -16.9 mV at fast_hot_low_supply (ac bench, one run each, extracted core).
+   * - B8
+     - The servo pair's offset adds to the channel's: about 4 mV of output sigma.
+     - moderate
+     - The pair is 8/4 lvt: offset_sigma {S_OFFSET_WORST} at worst, {S_OFFSET_LEAK} with every leakage doubled.
+   * - B9
+     - The servo's output and gate line bring supply ripple onto inn.
+     - moderate
+     - Open: supply_rejection_stretch in signoff/pending. The filtered supply and the drawn bias and reference come next.
+   * - B10
+     - The drift bench's post rejected the servo's two-mode return, so a level that settled gave no figure.
+     - serious
+     - Fixed: a level that no one exponential follows is read from the record's last third, and one still moving counts at the farther of its last cycle mean and its fitted final level (tests of both).
+   * - B11
+     - A reset without a power cycle holds settle_n low while the servo keeps integrating the offset between out and the tap, so the release starts from a servo level off its operating point.
+     - moderate
+     - Open, not fixed: the servo's tail is not switched off during settle, and no bench runs a reset without a power cycle.
+   * - B12
+     - At the low rail the outer settle switch's junction in the fb_out well is forward biased and pulls vdiv down.
+     - moderate
+     - The state that it allows is the latched operating point of the design notes. The servo's floor sits below the least current that inn needs, so the state has no servo current to hold it, and every operating point of the offset and leakage rows is checked for its level.
+
+The reader also found sound: no second DC state of the servo loop at the corners it ran, a conductance on inn of 0.14% of Rf's, the output noise unchanged, and the main loop's margin unchanged.

@@ -539,7 +539,7 @@ proc drift_folder {shift tau {stop 0.6} {tone 100.0} {peak 0.3} {logged_tone ""}
     if {$logged_tone eq ""} {
         set logged_tone $tone
     }
-    set folder [run_folder "op_out = $operating\ntarget_peak_v = 0.3\ntone_hz = $logged_tone\nplate_peak_v = 0.027"]
+    set folder [run_folder "op_out = $operating\ntarget_peak_v = 0.3\ntone_hz = $logged_tone\nplate_peak_v = 0.027\ntran_reltol = 1e-05"]
     lassign [samples 0 $stop [expr {1.0 / (32.0 * $tone)}] \
         "\$t == 0 ? 0.7 : 0.7 + $shift * (1.0 - exp(-\$t / $tau)) - $peak * cos(2 * \$pi * $tone * \$t)"] times out
     write_table [file join $folder drift_wave.txt] {time out} [list $times $out]
@@ -594,6 +594,17 @@ case post_drift_short_record_counts_the_last_mean {
     set output [post_output $folder drift 0]
     near [figure_of $output shift_mv] [expr {20.0 + 10.0 * exp(-0.595 / 0.25)}] 0.02 shift_mv
     near [figure_of $output left_mv] [expr {-10.0 * exp(-0.595 / 0.25)}] 0.02 left_mv
+}
+
+case post_drift_reltol_printed {
+    set output [post_output [drift_folder -0.040 0.1] drift 0]
+    near [figure_of $output tran_reltol] 1e-5 1e-12 tran_reltol
+}
+
+case post_drift_without_reltol_fails {
+    set folder [drift_folder -0.040 0.1]
+    write [file join $folder run.log] [string map {"tran_reltol = 1e-05" ""} [slurp [file join $folder run.log]]]
+    post_output $folder drift 1
 }
 
 case post_drift_record_too_short_fails {

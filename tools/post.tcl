@@ -112,6 +112,7 @@ proc post::bench_drift {} {
     set tone [positive tone_hz [logged tone_hz]]
     set target [positive target_peak_v [logged target_peak_v]]
     set operating [logged op_out]
+    set reltol [positive tran_reltol [logged tran_reltol]]
     set wave [table drift_wave.txt]
     set times [measure::column $wave time]
     set out [measure::column $wave out]
@@ -126,6 +127,7 @@ proc post::bench_drift {} {
 
     set level [measure::settled_level $times $out $period]
     set peak [measure::last_fundamental $times $out $period]
+    emit tran_reltol $reltol
     emit record_s [dict get $level record]
     emit out_peak_v $peak
     emit trough_v [lindex [measure::lowest $times $out] 1]

@@ -16,14 +16,18 @@ megcharge is a microwatt read-out channel for a capacitive MEMS microphone in SK
   cmref:  res_xhigh_po divider -- vdiv (0.4 VDD) -- Rref (2 units) -- vcm -- 10 pF
   bias:   ibias 100 nA -- cascoded mirrors -- vbp vbpc vbn vbnc
           replica: 28 units from vdiv to vgr at 0.32 pA each -- vgr, vsink
+  servo:  pair (out against vdiv, 15 pA tail, x16 while servo_fast) -- 40 pF -- srv
+          -- lvt converter and current divider -- vsv
   core:   OTA and feedback network, drawn and extracted (ota_out and fb_out apart),
-          leakage injector on inn in the pair's well, gf brought out for the benches
+          servo output (vsv) and sink on inn, gf brought out for the benches
   settle_n low: lvt switches close inn-out and vdiv-vcm
 ```
 
 Mid-band gain is Cs/Cf, or 20 dB. Each half of Rf is two 0.42/1 um pfet_01v8 units, the unit of the replica, followed at the midpoint end by a 0.42/0.5 um pfet_01v8_lvt unit. The replica runs at 0.32 pA a unit, so a half saturates near 0.16 pA at 27 C. The lvt unit conducts far more than the standard units at the same gate voltage, so it adds no resistance, and its junction on the midpoint leaks a fifth of a standard one. The input half has static gates, because inn does not move, and its own well on inn, so no junction of the stack conducts from inn to a fixed node. The output half has its gates on gf, which a copy of the replica (the follower) holds one VSG below the output, and its well on the output. The follower's 28 units are drawn with isolated drains of the replica unit's junction, because when hot the drains on gf and on vgr take a large share of their sinks' current, and both halves run at one VSG only if those junctions match. The output swing therefore appears across Rf as drain-source voltage only, and the element conducts the same current in both directions. With static gates on the output half, the element conducts exponentially on the positive half-cycles, and the planted fault that does this (tests/faults) fails the THD row.
 
-When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as its channel. The replica's drains on vgr leak in step with them and take a growing share of the fixed sink current from the replica's channel, so Rf's saturated current stays near 0.16 to 0.25 pA from -40 to 85 C and the lower edge between 4.1 and 8.4 Hz at every corner. A small saturated current keeps the distortion low at the bottom of the band, because Rf then carries a small share of the feedback current. The input half's well leaks to the substrate when hot, and Rf (about 4e11 Ohm at 85 C) would turn that into a DC shift of the output. A pfet_01v8_lvt in the input pair's well, with drain and gate on inn and its source on a node of its own, returns that current through its reverse-biased junctions, and the output sits within 3.7 mV of vcm at every corner from -40 to 85 C on the extracted core. The two leakages follow different temperature laws, and their match rests on the kit's junction models, which carry no process spread of leakage.
+When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as its channel. The replica's drains on vgr leak in step with them and take a growing share of the fixed sink current from the replica's channel, so Rf's saturated current stays near 0.16 to 0.25 pA from -40 to 85 C and the lower edge between {EDGE_RANGE} Hz at every corner. A small saturated current keeps the distortion low at the bottom of the band, because Rf then carries a small share of the feedback current.
+
+At 85 C Rf is about 3e11 Ohm, so every tenth of a pA on inn is worth about 30 mV at the output, and the inn well leaks 0.32 pA at fast_hot. No DC level rests on two leakages cancelling: a slow servo of out - vdiv (which vcm equals at DC) returns inn's current. An lvt PMOS pair with a 15 pA tail integrates the difference on 40 pF, an lvt converter and a 20:2 current divider turn that level into a gate voltage vsv, and two 0.42/4 um standard-VT PMOS fingers with their drain on inn return the current. A PMOS in the inn well with its drain at vss sinks a current of the same junction model, so that the current the servo returns stays positive with each leakage at half and at twice its value. The servo's output conductance on inn is far below Rf's. It runs at 16 times its rate while servo_fast is high, for 62.5 ms after settle_n rises, and its margin then is {FAST_MARGIN} deg at worst. After that its loop crosses 0 dB near 0.5 Hz when hot, with {REST_MARGIN} deg of margin at rest and {TONE_MARGIN} deg under a sustained 0.3 V tone at 100 Hz, at worst over the corners. The design notes give the reasons for each part. With each leakage on inn (the well, the servo's output drain, the sink's drain) at half and at twice its value, out - vcm stays within {LEAK_DC} mV at fast_hot and fast_hot_low_supply on the extracted core.
 
 The OTA's fold sits at 0.14 V, set by the standard-VT diode of vbnc, so that the NMOS output cascode stays saturated at the 0.35 V trough of a 0.3 V tone at 1.62 V and 85 C. The fold sinks are 8 um wide at 15 um length, which keeps their VDSAT near 65 mV at that fold and the open-loop gain above 70 dB.
 
@@ -55,7 +59,7 @@ doc/datasheet.md holds every figure of the last runs, each tagged model, extract
 
 Every row is met except the gf row, which misses at slow_cold (-49.5 mV against 0 on the extracted core) and is out of reach for this topology by analysis, with its attempts in signoff/pending. The core alone (`signoff run signoff/megcharge_core.toml`) is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS and has 70.7 dB of open-loop gain at worst (slow_cold).
 
-The drift bench holds the output level under a sustained tone. From the operating point a cosine at 0.3 V peak output is switched on and run for 3 s at 32 points a cycle, with ngspice's reltol at 1e-5 because the level moves with a mean current of femtoamperes. The cycle means after the first are fitted with one exponential approach, and the run gives no figure unless the record holds five of its time constants (the slowest, 0.45 s at slow_cold and 1 kHz, fits 6.7 times). The row holds the last cycle mean less the operating point within 30 mV at 100 Hz and 1 kHz. At 85 C the level moves by about 2 mV. At 27 C and -40 C it moves more (-20.1 mV at tt and 1 kHz, +10.3 mV at slow_cold and 100 Hz). What sets the larger walk there was not investigated.
+The drift bench holds the output level under a sustained tone. From the operating point a cosine at 0.3 V peak output is switched on and run for 3 s at 32 points a cycle, with ngspice's reltol at 1e-5 because the level moves with a mean current of femtoamperes (1e-4 at slow_cold, where the transient's operating point fails at 1e-5; the log and the post say which). With the servo the level moves in two modes: the feedback network's approach (0.1 to 0.3 s) and the servo's return, which overshoots by a few mV at 100 Hz. The cycle means after the first are fitted with one exponential approach, or, where no one exponential follows them, those of the record's last third. The level has settled when the record holds five fitted time constants or the last third spans less than 0.1 mV. At 1 kHz at the hot corners the servo's return is still under way at the end of the record ({DRIFT_LEFT}), and the row then counts the farther from the operating point of the last cycle mean and the fitted final level. `make drift-record` runs the record for 10 s there ({DRIFT_RECORD}). The row holds that level less the operating point within 30 mV at 100 Hz and 1 kHz: {DRIFT_FIGS}. The servo's pair does not follow the tone's troughs at its 15 pA tail, so under a tone it holds the output some 15 to 23 mV above the tap at the hot corners.
 
 ## Model
 
@@ -74,15 +78,16 @@ The model bench (`tclsh tools/model.tcl`, bench model) runs benches/model_fit.sp
 
 ## Control block
 
-rtl/megcharge_ctrl.sv holds settle_n low after reset and releases it after a fixed count of the always-on clock.
+rtl/megcharge_ctrl.sv holds settle_n low after reset and releases it after a fixed count of the always-on clock, and then holds the servo at its fast rate for a second fixed count.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | always-on 32.768 kHz clock |
 | rst_n | input | asynchronous reset, active low |
 | settle_n | output | low from the assertion of reset to the end of the count, then high until the next reset |
+| servo_fast | output | high from the edge on which settle_n rises for FAST_CYCLES = 2048 edges (62.5 ms), then low until the next reset |
 
-Reset clears the block at once. Its release passes through two flip-flops, so the count starts on a whole cycle, and settle_n rises on the 66th rising edge of clk after rst_n rises (two edges of release and HOLD_CYCLES = 64 counts), or 2.01 ms. A stopped clock stops the count, and settle_n stays low until the clock runs again and the count ends. settle_n comes straight from a flip-flop.
+Reset clears the block at once. Its release passes through two flip-flops, so the count starts on a whole cycle, and settle_n rises on the 66th rising edge of clk after rst_n rises (two edges of release and HOLD_CYCLES = 64 counts), or 2.01 ms. A stopped clock stops the count, and settle_n stays low until the clock runs again and the count ends. servo_fast rises on the edge on which settle_n rises and falls 2048 edges later; it cannot rise again before the next reset. Both outputs come straight from flip-flops.
 
 The bench ctrl (`tclsh tools/ctrl.tcl`) runs the self-checking testbench around the model (benches/ctrl_tb.sv) and the reset test (benches/ctrl_reset_tb.sv) in Icarus and prints failures and unknown_outputs. The bench ctrl_flow (`tclsh flow/run.tcl`, or `make flow`) hardens the block with the kit's stock OpenROAD flow for sky130hd on a 50 um square die with a 39.6 by 38.1 um core: 30 standard cells beside taps and fill (9 flip-flops, 14 logic cells, 4 clock buffers and 3 buffers from timing repair), at 33% utilisation. Timing is repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and the routed block is then timed with its extracted parasitics at each corner alone with a 5% derate. Hold slack is 0.61 ns at the slow corner and 0.15 ns at the fast one. Setup slack exceeds 15 us at both, because each port is given half a period outside the block. The route has no DRC, antenna, slew, capacitance or fanout violation. Both corners read the one set of parasitics that the flow extracts with the platform's OpenRCX rules.
 
@@ -95,14 +100,15 @@ The bench ctrl (`tclsh tools/ctrl.tcl`) runs the self-checking testbench around 
 | inn | analog | sensor node (virtual ground at 0.4 VDD) |
 | out | analog | output, 0.4 VDD at rest, 0.3 V peak full scale |
 | settle_n | input | active low, held low through power-up and then driven to VDD; at least 0.16 ms from the start of a 100 us supply ramp (the control block gives 2.01 ms after its reset) |
+| servo_fast | input | high runs the DC servo at its fast rate; the control block drives it high for 62.5 ms from the rise of settle_n and low after that, where the servo margin at rest and under a tone is signed off |
 
 With settle_n low, lvt PMOS switches short inn to out and vcm to the divider tap. With it high, an NMOS clamp holds the midpoint of the inn-to-out switch pair at vdiv, so every slow node starts at its operating point. The control block (see below) drives it.
 
-In the startup bench, settle_n comes from the control block through d_cosim (compiled with Verilator by `make ctrl`; the design notes say why not Icarus there). The block is clocked by a 32.768 kHz pulse with 50 ns edges for the first 10 ms, well past its release, and reset by a power-on reset that rises 50 us after the end of the 100 us supply ramp. settle_n rises 2.14 ms after the ramp starts and reaches the channel with a 1 us edge through 1 kOhm.
+In the startup bench, settle_n and servo_fast come from the control block through d_cosim (compiled with Verilator by `make ctrl`; the design notes say why not Icarus there). The block is clocked by a 32.768 kHz pulse with 50 ns edges for 2200 cycles (67.1 ms), past the end of the fast window, and reset by a power-on reset that rises 50 us after the end of the 100 us supply ramp. settle_n rises 2.14 ms after the ramp starts and reaches the channel with a 1 us edge through 1 kOhm.
 
-Runs of the startup bench over the hold time on the first extracted core, before Rf was rebuilt for the hot end, at every corner and with a PWL source in place of the block, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. Those runs used a largest time step of 100 us, which overstated the settling after the release (see the design notes). A hold of 0.16 ms was run again with a 2 us largest step, and settled in 0.8, 30.9, 6.3 and 5.9 ms at tt, slow_cold, fast_hot and fast_hot_low_supply. The 0.14 ms hold that failed at slow_cold was not run again, and none of these hold runs was repeated on the present core. The block's 2.01 ms is well above them.
+Runs of the startup bench over the hold time on the first extracted core, before Rf was rebuilt for the hot end, at every corner and with a PWL source in place of the block, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. Those runs used a largest time step of 100 us, which overstated the settling after the release (see the design notes). A hold of 0.16 ms was run again with a 2 us largest step, and settled in 0.8, 30.9, 6.3 and 5.9 ms at tt, slow_cold, fast_hot and fast_hot_low_supply. The 0.14 ms hold that failed at slow_cold was not run again, and none of these hold runs was repeated on the present core. The bench then started every node that has a starting point for the operating-point search (inn, out, vcm, vdiv) at 0.4 VDD rather than at 0 V, which the start-up bench now corrects (design notes, "Start-up bench started from the starting points"), so these figures may be short. The block's 2.01 ms is well above them.
 
-If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core of that earlier design, not repeated since, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 18.5 ms at worst (fast_hot), and settle_n is not needed.
+If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core of that earlier design, not repeated since, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Those runs also started vcm, inn, out and vdiv at 0.4 VDD, so they understate the time. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 18.5 ms at worst (fast_hot), and settle_n is not needed.
 
 ## Use
 
@@ -124,6 +130,7 @@ make test
 | `make sweeps` | THD against amplitude and long spectra from the model at every corner, with the parameters that the channel sign-off fitted (`make pex` or `make test` first), and the tone bench at slow_cold at 0.1, 0.3 and 0.45 V peak at 1 kHz, into build/sweeps/ and doc/sweeps.md |
 | `make flow` | the control block through the stock OpenROAD flow, results in build/flow/ |
 | `make bias-sweep` | the ac bench at fast_hot and 70 C with ibias at 90, 100 and 110 nA, into build/bias-sweep/ |
+| `make drift-record` | the drift bench at fast_hot and fast_hot_low_supply with a 10 s record, into build/drift-record/, for the level at 1 kHz that is still moving at the end of the sign-off's 3 s record |
 | `make plots` | redraws doc/plots/ from the channel sign-off's model runs and the sweeps, and runs nothing |
 | `make datasheet` | doc/datasheet.md and its plots from the last runs as they are: build/signoff/megcharge (`make pex` or `make test`), build/signoff/megcharge_core (`make layout` or `make test`), build/bias-sweep (`make bias-sweep`) and build/sweeps (`make sweeps`). It runs none of them and stops with one line naming a run that is missing |
 | `make check-datasheet` | after the sign-off runs, the bias sweep and the sweeps of this tree, then build/datasheet.md with its plots in build/plots/, leaving doc/ alone |
@@ -134,20 +141,21 @@ make test
 
 signoff/pending lists what is not met, and CI prints it. At present:
 
-- The gf row misses at slow_cold (-49.5 mV against 0) and is out of reach by analysis, with its three attempts in the row.
-- The supply rejection stretch row (40 dB) is missed at fast_hot (39.9 dB).
-- The DC level at 85 C still rests on the injector's leakage cancelling the inn well's, which the kit gives no common spread.
-- The bias block and the reference are schematics, and the second gain range and the two-sensor select are not built.
+- The gf row misses at slow_cold (-49.4 mV against 0) and is out of reach by analysis, with its three attempts in the row.
+- The supply rejection stretch row (40 dB) is missed at every corner ({PSRR_RANGE} dB), since the servo's output and gate line add coupling from the supply onto inn.
+- The bias block, the reference and the servo's pair, integrator and converter are schematics (only the servo's output and sink on inn are drawn), and the second gain range and the two-sensor select are not built.
+- {CROSSINGS_OPEN}
+- The design review's open cases on the servo: a reset without a power cycle lets the servo integrate while settle_n is low (B11), and the pair's mirror leaves the level under a 100 Hz tone some 15 to 23 mV above the operating point at the hot corners (B3), within the 30 mV row.
 - The tone bench still prints its older drift estimate (slope of the cycle means times the small-signal time constant), which doc/sweeps.md shows and no row reads.
-- The model's curvature is fitted at 0.3 V peak and does not follow the transistors at 0.1 and 0.45 V (doc/sweeps.md).
+- The model's curvature is fitted at 0.3 V peak and does not follow the transistors at 0.1 and 0.45 V (doc/sweeps.md). The model has no servo and no drift under a tone: its level is the fitted operating point.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block (bias, OTA, feedback network, common-mode reference), the core cell and the top cell |
+| spice/ | one subcircuit a block (bias, OTA, feedback network, common-mode reference, DC servo), the core cell and the top cell |
 | layout/ | the Magic script that draws the core, and the script for its picture |
-| benches/ | ngspice decks, the sensor model, the bench-side well diodes and the crossing corners |
+| benches/ | ngspice decks, the sensor model, the bench-side well diodes and leakage copies, and the crossing corners |
 | model/ | the real-number model |
 | rtl/ | the control block |
 | flow/ | the control block's configuration for the stock OpenROAD flow, and the script that runs and times it |

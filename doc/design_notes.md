@@ -370,3 +370,38 @@ The injector is gone. A slow servo of out - vdiv (which vcm equals at DC) return
 - **Failure.** With every leakage on inn doubled, one of 30 mismatch samples at fast_hot (a different one after each change of the servo) gave out - vcm near 80 mV with vdiv, vcm, inn and out all above the supply (vdiv 2.17 V), and the row had no figure.
 - **Cause.** Under the sign-off's HSPICE compatibility mode the first Newton iteration fails from the nodesets, and dynamic gmin stepping ends on a point where the res_xhigh_po divider sits above the supply. The same deck run without that mode found the true point. Tighter abstol alone (1e-14 to 1e-16) did not help. Source stepping alone finds the true point there, but fails the operating point at slow_cold.
 - **Fix.** Operating points run at abstol 1e-15 and vntol 1e-9, because the servo's DC loop sets out from pA currents and the default tolerances left its level a few mV from the tight solution (4.4 against 7.3 mV for one sample). The ac and offset decks check the divider tap after the operating point and, if it is more than 0.1 V off, solve again with source stepping alone. The DC window in the post still fails a level that stays off. In the offset run at fast_hot with every leakage doubled one sample of 30 took the second solve, and all 30 gave a level (3.75 mV sigma). The tone runs at tt took 134 s against 122 s at the default tolerances, with the same THD.
+
+## Sign of the servo's leakage copy
+
+- **Failure.** The reader of the servo found that the bench-side copy of the servo output's drain took current from inn when scaled above one, so the rows at twice that leakage tested the wrong direction.
+- **Cause.** The bench-side copy's current source was reversed. The copy's drain current leaves the copy node, so the controlled source must take (scale - 1) times that current out of ground and into inn; it did the opposite.
+- **Fix.** The source's nodes swapped. With the sign corrected, out - vcm reads -1.74 to +2.90 mV at fast_hot and fast_hot_low_supply with that leakage at half and twice (ac bench, one run each, extracted core), and the combination of the servo's leakage at twice with the sink's and the well's at half reads -17.3 mV at fast_hot.
+
+## Level under a tone with two modes
+
+- **Failure.** With the servo, 7 of 24 drift runs at fast_hot and fast_hot_low_supply with a leakage at half or twice gave no figure: at 1 kHz the record of 3 s held 3.2 to 4.9 fitted time constants, and at 100 Hz with two leakages off their value the cycle means followed no one exponential (1.1 to 1.5 mV rms about a fit that moved 10 to 28 mV).
+- **Cause.** The level now moves in two modes: the Rf-Cf pole's approach of about 0.1 to 0.3 s, and the servo's return, which at 100 Hz overshoots by a few mV and at 1 kHz is still under way at the end of the record (0.07 mV in the last 0.1 s at fast_hot_low_supply).
+- **Fix.** A level that one exponential does not follow over the whole record is read from the record's last third: settled if those cycle means span less than 0.1 mV or hold five time constants of a fit to them, and still moving otherwise, if the record holds at least two. A level still moving counts at the farther from the operating point of its last cycle mean and that fit's final level, and the post prints what is left. In the same runs every case now gives a figure, from +0.48 to +23.96 mV, with 0.17 to 0.53 mV left at 1 kHz. `make drift-record` runs the record for 10 s.
+
+## Drift deck at a combined leakage
+
+- **Failure.** At fast_hot with the servo's leakage at twice and the inn well's at half, the drift deck's operating point passed, and the transient's own operating point, solved at reltol 1e-5, failed in gmin and source stepping.
+- **Outcome.** Not fixed. No row runs that combination, and the ac deck's source-stepping retry was not added to the drift deck's transient.
+
+## Phase margin beyond one turn
+
+- **Failure.** A loop probe at the first cut of the servo read a margin of 445.9 deg.
+- **Cause.** The unwrapped phase of the loop gain may gain whole turns before the crossing, and the margin was 180 deg plus that phase.
+- **Fix.** The margin is given in (-180, 180], with a test of a loop that gains a turn before its crossing.
+
+## Start-up bench started from the starting points
+
+- **Failure.** In the clean-clone sign-off of the servo's first drawn landing, the start-up run at slow_cold gave no figure: the output walked 22 mV below its operating point in the first 90 ms after the release and was still 21 mV off at the end of the 150 ms record. fast_hot and fast_hot_low_supply read 62.6 and 82.7 ms.
+- **Cause.** With uic, ngspice starts every node that has a .nodeset at that value. The fixture's starting points for the operating-point search put inn, out, vcm and vdiv at 0.4 VDD and srv and vsv at 0.15 V and VDD - 0.25 V at t = 0, with the supply still at 0 V. The supply ramp then lifted vsv, a high-impedance node at -40 C, 0.46 V above the supply, where the output device's drain conducted into inn for the whole record. Every start-up run since the starting points were added began that way.
+- **Fix.** The start-up bench sets .ic of 0 V on every node that has a starting point. From a true 0 V start the start-up row reads 1.42, 2.8, 39.0 and 70.7 ms at tt, slow_cold, fast_hot and fast_hot_low_supply (one scratch run each of the sign-off's decks, extracted core).
+
+## Drift record at slow_cold
+
+- **Failure.** In the same sign-off both drift runs at slow_cold gave no figure: the transient's own operating point failed in gmin and source stepping, while the deck's first operating point, at the default reltol, converged.
+- **Tried.** Scratch runs of the 100 Hz deck at slow_cold. The transient's operating point failed at reltol 3e-5 and 1e-5 with each of: abstol 1e-12 and vntol 1e-6; gmin 1e-15 from the start; 1000 and 3000 DC iterations; 200 gmin and source steps; pivtol 1e-22; rshunt 1e16; starting points at the cold operating point (srv 0.344 V, vsv 1.308 V). The transient fallback of the operating point landed at 0.07 V on out, which the post refused. Stopping the record after 1 ms at the default and resuming at 1e-5 did not change the tolerance (18.35 mV at fast_hot against 18.33 at the default and 18.50 at 1e-5).
+- **Fix.** Below 0 C the drift deck runs the record at reltol 1e-4, where the transient's operating point converges, and the post prints the reltol that the record used. A retry after a failed transient would leave ngspice's error in the log, which voids the run. The post still requires the record to start at the deck's operating point. At 1e-4 the slow_cold record gives +10.25 mV at 100 Hz and -4.45 mV at 1 kHz (scratch runs of the sign-off's decks, extracted core), against +10.3 and -4.0 mV at 1e-5 in the last sign-off that ran slow_cold before the servo.

@@ -24,7 +24,7 @@ Every figure below names the run that made it.
 | inn | analog | sensor node, a virtual ground at 0.4 VDD |
 | out | analog | output, 0.4 VDD at rest, 0.3 V peak full scale, 2 pF load |
 | settle_n | input | active low; low from power-up for 0.16 ms or more, then at VDD |
-| servo_fast | input | high runs the DC servo's integrator about ten times faster, for its acquisition after settle_n rises; low otherwise |
+| servo_fast | input | high runs the DC servo's integrator 16 times faster, for its acquisition after settle_n rises; low otherwise |
 
 The control block (rtl/megcharge_ctrl.sv) drives settle_n and servo_fast.
 
@@ -70,7 +70,7 @@ Every THD row of the channel run, at 0.3 V peak output (1 kHz where no tone freq
 
 {{point_table megcharge [rows_on megcharge tone.thd_db]}}
 
-Under a sustained tone the saturated Rf rectifies, and the output's DC level walks with the large-signal time constant of the feedback network. The drift bench switches a tone at 0.3 V peak output on at the operating point and records 3 s, at least five of the time constants that it fits to the cycle means. The drift row judges the last cycle mean less the operating point at 100 Hz and 1 kHz (channel run):
+Under a sustained tone the saturated Rf rectifies, and the output's DC level walks with the large-signal time constant of the feedback network, while the slow servo pulls it back toward the divider tap as far as its pair, which does not follow the tone's troughs, allows. The drift bench switches a tone at 0.3 V peak output on at the operating point and records 3 s. It fits one exponential approach to the cycle means, and where the two modes (the feedback network's and the servo's) follow no one exponential, it fits the record's last third. A level settles when the record holds five of the fitted time constants or the last third spans less than 0.1 mV. A level still moving counts at the farther from the operating point of its last cycle mean and the fitted final level, and at 1 kHz at the hot corners it is still moving: `make drift-record` runs the bench for 10 s there. The drift row judges that level less the operating point at 100 Hz and 1 kHz (channel run):
 
 {{point_table megcharge tone_drift}}
 
