@@ -99,10 +99,12 @@ model-check: gds
 # to check the fitted curvature. tone_hz is given so that the rows at their own tone frequency
 # (thd_100hz) do not run the bench again at each amplitude. Its exit status is ignored, because the
 # thd row's limit belongs to 0.3 V and 0.45 V misses it; sweeps.tcl fails unless every amplitude has
-# its figures.
+# its figures. The rows at half and twice each leakage on inn would run the bench again at each of
+# their points, so the sweep pins every leakage to its value and those points fold into the nominal one.
+NOMINAL_LEAKAGE = --at leak_well=1 --at leak_servo=1 --at leak_sink=1
 MODEL_RUNS = build/signoff/megcharge/spec/model
 MODEL_RUNS_FOUND = @test -d $(MODEL_RUNS) || { echo "sweeps: no model runs in $(MODEL_RUNS) (make pex makes them)" >&2; exit 1; }
-TONE_SWEEP = signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --at tone_hz=1k --samples 0 -j $(JOBS) --out build/sweeps/transistors
+TONE_SWEEP = signoff sim signoff/megcharge.toml tone --corner slow_cold --at out_peak=0.1,0.3,0.45 --at tone_hz=1k $(NOMINAL_LEAKAGE) --samples 0 -j $(JOBS) --out build/sweeps/transistors
 SWEEPS = tclsh tools/sweeps.tcl $(MODEL_RUNS) build/sweeps/transistors slow_cold build/sweeps
 
 sweeps: gds
@@ -121,7 +123,7 @@ bias-sweep: gds
 # At 1 kHz and the hot corners the servo's slow return leaves the level still moving at the end of
 # the drift bench's 3 s record, where the row counts the farther of the last cycle mean and the
 # level fitted to the record's last third. This runs the drift bench there with a 10 s record.
-DRIFT_RECORD = signoff sim signoff/megcharge.toml drift --corner fast_hot,fast_hot_low_supply --at record_s=10 --samples 0 -j $(JOBS) --out build/drift-record
+DRIFT_RECORD = signoff sim signoff/megcharge.toml drift --corner fast_hot,fast_hot_low_supply --at record_s=10 $(NOMINAL_LEAKAGE) --samples 0 -j $(JOBS) --out build/drift-record
 
 drift-record: gds
 	$(DRIFT_RECORD)

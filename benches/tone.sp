@@ -14,6 +14,12 @@ Vplate plate 0 dc 0 ac 1 sin(0 1m {tone_hz})
 Vtarget target 0 dc {out_peak}
 Vtone tone 0 dc {tone_hz}
 
+* LEAKAGE SCALES, printed so that a reader of the runs can tell the nominal run from the rows'
+* runs at half and twice a leakage
+Vleak_well scale_well 0 dc {leak_well}
+Vleak_servo scale_servo 0 dc {leak_servo}
+Vleak_sink scale_sink 0 dc {leak_sink}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,6 +35,12 @@ let target = v(target)
 let tone = v(tone)
 echo "target_peak_v = $&target"
 echo "tone_hz = $&tone"
+let scale_well = v(scale_well)
+let scale_servo = v(scale_servo)
+let scale_sink = v(scale_sink)
+echo "leak_well = $&scale_well"
+echo "leak_servo = $&scale_servo"
+echo "leak_sink = $&scale_sink"
 set target = $&target
 set tone = $&tone
 

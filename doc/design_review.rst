@@ -237,7 +237,7 @@ The landed redesign of Rf for the hot end was run again on the extracted core at
      - The DC level at 85 C rests on two unlike leakages cancelling: the inn well's (0.150 pA at fast_hot) and the injector's (0.147 pA). With the well's leakage doubled, out - vcm was +33 to +35 mV at rest at four corners.
      - serious
      - The injector is gone. A slow servo of out - vdiv returns inn's current through the drain of a standard-VT PMOS on inn, and a sink in the inn well keeps the current that it must return positive with each leakage at half and twice (design notes, "DC level held by a servo"). The bench-side well diodes take their area from a parameter, and the servo's output and sink each have a bench-side copy of their drawn drain.
-     - dc_out_leak_well, dc_out_leak_servo and dc_out_leak_sink at fast_hot and fast_hot_low_supply with each leakage at half and twice: {H1_DC}. tone_drift_leak_* at 100 Hz: {H1_DRIFT}. thd_leak_* at 100 Hz and 1 kHz: {H1_THD}.
+     - dc_out_leak_well, dc_out_leak_servo and dc_out_leak_sink at fast_hot and fast_hot_low_supply with each leakage at half and twice: +1.27 to +3.94 mV over the twelve points, +3.94 mV at worst (fast_hot_low_supply, inn well doubled) (clean-clone CI run of commit 4623607). tone_drift_leak_* at 100 Hz: +14.9 to +23.3 mV, +23.3 mV at worst (fast_hot_low_supply, inn well doubled). thd_leak_* at 100 Hz and 1 kHz: -51.6 dB at worst (fast_hot, 100 Hz, inn well doubled).
    * - H2
      - The drawn follower shared diffusions, so gf carried 1.71 um^2 and 8.1 um of junction edge against 3.36 um^2 and 28 um on vgr, and at 85 C the output half of Rf saturated at about twice the input half's current. The 100 Hz THD read -48.1 dB at fast_hot.
      - serious
@@ -258,21 +258,36 @@ The landed redesign of Rf for the hot end was run again on the extracted core at
      - minor
      - No kit diode device sits on inn, vcm, gf or the Rf midpoint. The benches' well diodes are the parasitic well model with its anode at ground.
      - dc_out at every corner (1.3 mV at worst, fast_hot); design notes, "Kit diodes on a high-impedance node".
+
+Review of the revised plan for the hot DC level
+-----------------------------------------------
+
+One more reader, who had no part in the revision, broke the two proposed ways of holding the hot DC level with short operating-point and .ac runs at ff, 1.98 V, 85 C and hand calculation. Its cases are numbered S1 to S5 in that review, apart from the second review's S1 to S4 above. The buffered well was dropped from the plan, and the servo was built. Figures in the last column are from the clean-clone CI run of commit 4623607 (``signoff run signoff/megcharge.toml``, core extracted, capacitance only, the bias block, the reference and the servo's pair, integrator and converter as schematics), unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
    * - S1
      - With the input half's well driven from a unity buffer of inn, the buffer's offset reaches the output about 8.4 times, and a buffer matched as the OTA adds about 20 mV of output sigma.
      - serious
      - No buffered well: the input half's well stays on inn.
-     - offset_sigma at every corner: {S_OFFSET}.
+     - offset_sigma at every corner: 1.88, 2.15, 3.69 and 3.67 mV at tt, slow_cold, fast_hot and fast_hot_low_supply (clean-clone CI run of commit 4623607).
    * - S2
      - A buffered well turns the junctions of the input half's stack into sources in the chain: the DC transresistance rises about four times and the offset multiplier from 1.29 to 2.11, even with an ideal buffer.
      - serious
      - As S1.
-     - offset_sigma as S1; offset_sigma_leak at fast_hot with every leakage on inn doubled: {S_OFFSET_LEAK}. The rows at half and twice each leakage as H1.
+     - offset_sigma as S1; offset_sigma_leak at fast_hot with every leakage on inn doubled: 3.73 mV. The rows at half and twice each leakage as H1.
    * - S3
      - A servo of out - vcm closes its loop around the Rf-Cf pole, which falls to about 1.4 Hz under a 0.3 V tone at fast_hot. One speed fast enough to return the walk after the release leaves 14 deg of margin under the tone.
      - serious
      - Two speeds: servo_fast from the control block raises the servo's tail 16 times for 2048 clock cycles (62.5 ms) after settle_n rises, and the slow servo crosses 0 dB near 0.5 Hz at rest when hot. The output device's conductance on inn is its output conductance in saturation, far below Rf's.
-     - servo_margin under a sustained 100 Hz tone at 0.3 V peak, every corner: {S3_TONE}. servo_margin_rest: {S3_REST}. servo_margin_fast (at rest, servo_fast high): {S3_FAST}. startup: {S3_STARTUP}. overload_recovery: {S3_OVERLOAD}. The low gain range is not built, so its margin was not run.
+     - servo_margin under a sustained 100 Hz tone at 0.3 V peak, every corner: 63.6 and 63.4 deg at fast_hot and fast_hot_low_supply, 180 at tt and slow_cold, where the loop gain stays below 0 dB (clean-clone CI run of commit 4623607). servo_margin_rest: 85.5 deg at worst (fast_hot_low_supply). servo_margin_fast (at rest, servo_fast high): 47.8 deg at worst (fast_hot). startup: 1.42, 2.8, 39.0 and 70.7 ms at tt, slow_cold, fast_hot and fast_hot_low_supply, from 0 V on every node. overload_recovery: 12.9 ms at worst (fast_hot). The low gain range is not built, so its margin was not run.
    * - S4
      - A range change steps the output by a multiple of the offset between out and fx's hold level.
      - serious
@@ -282,7 +297,7 @@ The landed redesign of Rf for the hot end was run again on the extracted core at
      - No row combined mismatch with doubled junction leakage, and no row saw a servo's loop or ringing.
      - serious
      - The offset row at fast_hot with every leakage on inn doubled, the servo's loop gain under the tone, and a drift bench that reads a level with two modes (the Rf-Cf pole's approach and the servo's return) from the last third of its record. The range-change step is not built.
-     - offset_sigma_leak and servo_margin as above. tone_drift at 100 Hz and 1 kHz, every corner: {S5_DRIFT}.
+     - offset_sigma_leak and servo_margin as above. tone_drift at 100 Hz and 1 kHz, every corner: -23.7 and -20.4 mV at tt (100 Hz and 1 kHz), +10.2 and -4.4 mV at slow_cold, +18.5 and +16.5 mV at fast_hot, +19.5 and +17.9 mV at fast_hot_low_supply (clean-clone CI run of commit 4623607); at 1 kHz at the hot corners the level is still moving at the end of the 3 s record (0.16 and 0.49 mV left by the fit) and counts at its fitted final level.
 
 Review of the servo before it was drawn
 ---------------------------------------
@@ -304,23 +319,23 @@ One reader who had no part in the servo took commit 103841f (the reworked servo 
    * - B2
      - At ss, 1.62 V, 85 C (a crossing, not a sign-off corner) the servo's output is held below the pair's tail: out - vcm +33 mV with the sink's leakage doubled, the level under a tone +33 mV and an overload recovery of 355 ms.
      - serious
-     - {B2}
+     - Partly rerun. At that crossing (slow_hot in make crossings, extracted core) out - vcm reads 12.5 mV with the sink's leakage doubled and 15.6 mV with the inn well's doubled, within the 20 mV row. The level under a tone and the overload recovery were not run there, because the crossings run holds neither the drift nor the overload bench.
    * - B3
      - The pair's mirror is not saturated in the tone's troughs, so the slow servo's mean moves and the level under a 100 Hz tone sits about +22 mV off the operating point. Two stacked long mirror units gave +1.8 and +2.1 mV with an offset sigma of 4.0 mV.
      - moderate
-     - Open. The mirror was shrunk to 1/4, and the level under a 100 Hz tone reads up to {B3} with a leakage at half or twice, within the 30 mV row. The stacked mirror was not tried on the present design.
+     - Open. The mirror was shrunk to 1/4, and the level under a 100 Hz tone reads up to 23.3 mV with a leakage at half or twice, within the 30 mV row. The stacked mirror was not tried on the present design.
    * - B4
      - Start-up at 85 C at tt and ss took 0.3 to 1.9 s.
      - serious
-     - {B4}
+     - Open at the crossings. At the sign-off corners the start-up row reads 70.7 ms at worst. In make crossings (extracted core) out is still 93.5 mV (ss, 1.62 V, 85 C) and 16.6 mV (tt, 1.62 V, 85 C) off its operating point at the end of the 150 ms record: the servo starts from the supply ramp's lift of srv, below what inn needs there, and its fast window ends at 62.5 ms. Listed in signoff/pending under crossings.
    * - B5
      - With servo_fast high the margin under a 100 Hz tone is about 30 deg.
      - moderate
-     - {B5}
+     - Not measured on the present design. The servo bench reads the loop under the tone from sines at 0.1 to 1.6 Hz, below the fast loop's crossing near 5 to 6 Hz, and with servo_fast high it reads the loop at rest only (servo_margin_fast, 47.8 deg at worst).
    * - B6
      - The loop, headroom and start-up benches did not run with the servo at that commit, and the phase margin was not brought within one turn (the loop read 445.9 deg).
      - serious
-     - The benches carry the servo (loop phase margin {B6} at worst). The margin is now given in (-180, 180], with a test of a loop that gains a whole turn before its crossing.
+     - The benches carry the servo (loop phase margin 84.4 deg at worst). The margin is now given in (-180, 180], with a test of a loop that gains a whole turn before its crossing.
    * - B7
      - With the low-side leakages combined (servo output at twice, sink and inn well at half) out - vcm read -35 mV.
      - moderate
@@ -328,7 +343,7 @@ One reader who had no part in the servo took commit 103841f (the reworked servo 
    * - B8
      - The servo pair's offset adds to the channel's: about 4 mV of output sigma.
      - moderate
-     - The pair is 8/4 lvt: offset_sigma {S_OFFSET_WORST} at worst, {S_OFFSET_LEAK} with every leakage doubled.
+     - The pair is 8/4 lvt: offset_sigma 3.69 mV at worst, 3.73 mV with every leakage doubled.
    * - B9
      - The servo's output and gate line bring supply ripple onto inn.
      - moderate

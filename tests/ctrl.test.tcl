@@ -97,7 +97,9 @@ case ctrl_command_without_folder_fails {
 # Outputs reset only on a clock edge are unknown for the 4.5 stopped and running periods before the
 # first rising edge: one sample as reset is asserted and 36 on the grid of eight a period.
 case ctrl_command_sync_reset_unknown {
-    lassign [run_ctrl [list [new_folder] [file join $::cases ctrl_sync_reset.sv]]] code output errors
+    set sync [list "always_ff @(posedge clk or negedge rst_n)\n    if (!rst_n) begin" \
+        "always_ff @(posedge clk)\n    if (!rst_n) begin"]
+    lassign [run_ctrl [list [new_folder] [edited_rtl $sync]]] code output errors
     same $code 0 "exit status ($errors)"
     same [figure_of $output unknown_outputs] 37 unknown_outputs
     holds {[figure_of $output failures] > 0} "failures above zero"

@@ -29,7 +29,7 @@ proc small_chart {} {
 
 proc tone_run {folder corner target figures} {
     set run [file join $folder transistors spec tone $corner]
-    write [file join $run run.log] "target_peak_v = $target\n"
+    write [file join $run run.log] "target_peak_v = $target\nleak_well = 1\nleak_servo = 1\nleak_sink = 1\n"
     write [file join $run post.log] $figures
 }
 

@@ -1,8 +1,8 @@
 source [file join $root tools sweeps.tcl]
 
-proc tone_run {folder corner target figures} {
+proc tone_run {folder corner target figures {well 1} {servo 1} {sink 1}} {
     set run [file join $folder spec tone $corner]
-    write [file join $run run.log] "target_peak_v = $target\n"
+    write [file join $run run.log] "target_peak_v = $target\nleak_well = $well\nleak_servo = $servo\nleak_sink = $sink\n"
     write [file join $run post.log] $figures
 }
 
@@ -28,7 +28,7 @@ case sweeps_transistor_points_by_amplitude {
 case sweeps_transistor_points_without_target_fails {
     set folder [new_folder]
     tone_run $folder slow_cold 0.3 "thd_db = -61\n"
-    write [file join $folder spec tone slow_cold run.log] "no amplitude here\n"
+    write [file join $folder spec tone slow_cold run.log] "no amplitude here\nleak_well = 1\nleak_servo = 1\nleak_sink = 1\n"
     fails {sweeps::transistor_points $folder} "*no target amplitude*"
 }
 
@@ -38,6 +38,24 @@ case sweeps_transistor_points_twice_at_one_amplitude_fails {
     tone_run $folder slow_cold_out_peak_0.3 0.3 "thd_db = -61.6\ndrift_mv = -1.0\n"
     tone_run $folder slow_cold_out_peak_0.3_tone_hz_100 0.3 "thd_db = -59.8\ndrift_mv = -0.6\n"
     fails {sweeps::transistor_points $folder} "*two tone runs*amplitude 0.3 V*"
+}
+
+# The rows at half and twice a leakage run the bench at each amplitude too
+case sweeps_transistor_points_skip_scaled_leakage {
+    set folder [new_folder]
+    tone_run $folder slow_cold_out_peak_0.3 0.3 "thd_db = -61.6\ndrift_mv = -1.0\n"
+    tone_run $folder slow_cold_leak_sink_2_out_peak_0.3 0.3 "thd_db = -50.0\ndrift_mv = -4.0\n" 1 1 2
+    tone_run $folder slow_cold_leak_well_0.5_out_peak_0.3 0.3 "thd_db = -52.0\ndrift_mv = -3.0\n" 0.5 1 1
+    set points [sweeps::transistor_points $folder]
+    same [llength $points] 1 "points"
+    near [measure::figure [lindex $points 0 1] thd_db] -61.6 1e-12 "THD of the nominal run"
+}
+
+case sweeps_transistor_points_without_scales_fails {
+    set folder [new_folder]
+    tone_run $folder slow_cold 0.3 "thd_db = -61\n"
+    write [file join $folder spec tone slow_cold run.log] "target_peak_v = 0.3\nleak_well = 1\n"
+    fails {sweeps::transistor_points $folder} "*prints no leak_servo*"
 }
 
 case sweeps_transistor_points_none_fails {

@@ -63,12 +63,26 @@ proc sweeps::long_spectrum {parameters folder} {
 
 # TRANSISTOR POINTS
 
-# Figures of each run of the tone bench under a folder of signoff sim: {out_peak {figures}}
+# Figures of each run of the tone bench under a folder of signoff sim: {out_peak {figures}}.
+# The rows at half and twice a leakage on inn run the bench too; only runs whose printed
+# leakage scales are all 1 count.
 proc sweeps::transistor_points {folder} {
     set points [list]
     foreach log [lsort [glob -nocomplain -directory $folder -types f */tone/*/post.log]] {
-        set figures [measure::read_figures $log]
         set text [measure::read_text [file join [file dirname $log] run.log]]
+        set nominal 1
+        foreach scale {leak_well leak_servo leak_sink} {
+            if {![regexp -line "^$scale = (\\S+)" $text -> value]} {
+                error "[file dirname $log] prints no $scale"
+            }
+            if {[measure::number $value $scale] != 1.0} {
+                set nominal 0
+            }
+        }
+        if {!$nominal} {
+            continue
+        }
+        set figures [measure::read_figures $log]
         if {![regexp -line {^target_peak_v = (\S+)} $text -> target]} {
             error "[file dirname $log] has no target amplitude"
         }

@@ -25,9 +25,9 @@ megcharge is a microwatt read-out channel for a capacitive MEMS microphone in SK
 
 Mid-band gain is Cs/Cf, or 20 dB. Each half of Rf is two 0.42/1 um pfet_01v8 units, the unit of the replica, followed at the midpoint end by a 0.42/0.5 um pfet_01v8_lvt unit. The replica runs at 0.32 pA a unit, so a half saturates near 0.16 pA at 27 C. The lvt unit conducts far more than the standard units at the same gate voltage, so it adds no resistance, and its junction on the midpoint leaks a fifth of a standard one. The input half has static gates, because inn does not move, and its own well on inn, so no junction of the stack conducts from inn to a fixed node. The output half has its gates on gf, which a copy of the replica (the follower) holds one VSG below the output, and its well on the output. The follower's 28 units are drawn with isolated drains of the replica unit's junction, because when hot the drains on gf and on vgr take a large share of their sinks' current, and both halves run at one VSG only if those junctions match. The output swing therefore appears across Rf as drain-source voltage only, and the element conducts the same current in both directions. With static gates on the output half, the element conducts exponentially on the positive half-cycles, and the planted fault that does this (tests/faults) fails the THD row.
 
-When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as its channel. The replica's drains on vgr leak in step with them and take a growing share of the fixed sink current from the replica's channel, so Rf's saturated current stays near 0.16 to 0.25 pA from -40 to 85 C and the lower edge between {EDGE_RANGE} Hz at every corner. A small saturated current keeps the distortion low at the bottom of the band, because Rf then carries a small share of the feedback current.
+When hot, the junctions of Rf's own nodes conduct in the saturated direction about as much as its channel. The replica's drains on vgr leak in step with them and take a growing share of the fixed sink current from the replica's channel, so Rf's saturated current stays near 0.16 to 0.25 pA from -40 to 85 C and the lower edge between 4.1 and 6.5 Hz at every corner. A small saturated current keeps the distortion low at the bottom of the band, because Rf then carries a small share of the feedback current.
 
-At 85 C Rf is about 3e11 Ohm, so every tenth of a pA on inn is worth about 30 mV at the output, and the inn well leaks 0.32 pA at fast_hot. No DC level rests on two leakages cancelling: a slow servo of out - vdiv (which vcm equals at DC) returns inn's current. An lvt PMOS pair with a 15 pA tail integrates the difference on 40 pF, an lvt converter and a 20:2 current divider turn that level into a gate voltage vsv, and two 0.42/4 um standard-VT PMOS fingers with their drain on inn return the current. A PMOS in the inn well with its drain at vss sinks a current of the same junction model, so that the current the servo returns stays positive with each leakage at half and at twice its value. The servo's output conductance on inn is far below Rf's. It runs at 16 times its rate while servo_fast is high, for 62.5 ms after settle_n rises, and its margin then is {FAST_MARGIN} deg at worst. After that its loop crosses 0 dB near 0.5 Hz when hot, with {REST_MARGIN} deg of margin at rest and {TONE_MARGIN} deg under a sustained 0.3 V tone at 100 Hz, at worst over the corners. The design notes give the reasons for each part. With each leakage on inn (the well, the servo's output drain, the sink's drain) at half and at twice its value, out - vcm stays within {LEAK_DC} mV at fast_hot and fast_hot_low_supply on the extracted core.
+At 85 C Rf is about 3e11 Ohm, so every tenth of a pA on inn is worth about 30 mV at the output, and the inn well leaks 0.32 pA at fast_hot. No DC level rests on two leakages cancelling: a slow servo of out - vdiv (which vcm equals at DC) returns inn's current. An lvt PMOS pair with a 15 pA tail integrates the difference on 40 pF, an lvt converter and a 20:2 current divider turn that level into a gate voltage vsv, and two 0.42/4 um standard-VT PMOS fingers with their drain on inn return the current. A PMOS in the inn well with its drain at vss sinks a current of the same junction model, so that the current the servo returns stays positive with each leakage at half and at twice its value. The servo's output conductance on inn is far below Rf's. It runs at 16 times its rate while servo_fast is high, for 62.5 ms after settle_n rises, and its margin then is 47.8 deg at worst. After that its loop crosses 0 dB near 0.5 Hz when hot, with 85.5 deg of margin at rest and 63.4 deg under a sustained 0.3 V tone at 100 Hz, at worst over the corners. The design notes give the reasons for each part. With each leakage on inn (the well, the servo's output drain, the sink's drain) at half and at twice its value, out - vcm stays within 3.9 mV at fast_hot and fast_hot_low_supply on the extracted core.
 
 The OTA's fold sits at 0.14 V, set by the standard-VT diode of vbnc, so that the NMOS output cascode stays saturated at the 0.35 V trough of a 0.3 V tone at 1.62 V and 85 C. The fold sinks are 8 um wide at 15 um length, which keeps their VDSAT near 65 mV at that fold and the open-loop gain above 70 dB.
 
@@ -35,31 +35,38 @@ The OTA and the feedback network are drawn as one core cell (layout/megcharge_co
 
 ## Results
 
-doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet` from the last runs as they are. CI writes the same document from its own runs into build/datasheet.md, so a figure that the template names and the runs lack fails CI. The headline figures below come from `signoff run signoff/megcharge.toml` in the clean-clone CI run of commit ff8558d on 2026-12-23, with the core (OTA and feedback network) from its extracted layout, capacitance only, and the bias and reference blocks as schematics.
+doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet` from the last runs as they are. CI writes the same document from its own runs into build/datasheet.md, so a figure that the template names and the runs lack fails CI. The headline figures below come from `signoff run signoff/megcharge.toml` in the clean-clone CI run of commit 4623607 on 2026-12-24, with the core (OTA, feedback network, and the servo's output and sink on inn) from its extracted layout, capacitance only, and the bias block, the reference and the rest of the servo as schematics.
 
 | Figure | Limit | Worst | Corner |
 |---|---|---|---|
-| Gain at 1 kHz (dB) | 18.5 to 21.5 | 18.76 and 21.06 | fast_hot_low_supply, fast_hot |
-| Upper -3 dB edge (kHz) | 20 or more | 42.7 | fast_hot |
+| Gain at 1 kHz (dB) | 18.5 to 21.5 | 18.75 and 21.05 | fast_hot_low_supply, fast_hot |
+| Upper -3 dB edge (kHz) | 20 or more | 41.8 | fast_hot |
 | Lower -3 dB edge at -40, 27 and 70 C (Hz) | 20 or less | 6.3 | fast_hot at -40 C |
-| Lower -3 dB edge at 85 C (Hz) | 40 or less | 7.2 | fast_hot |
-| Lower edge over mismatch, mean plus 3 sigma, 70 C and 85 C (Hz) | 20 and 40 (project rows) | 8.0 and 8.4 | fast_hot |
-| Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 486 | fast_hot |
-| THD at 0.3 V peak out, 1 kHz (dB) | -50 or less | -62.3 | fast_hot_low_supply |
-| THD at 0.3 V peak out, 100 Hz (dB) | -50 or less (project row) | -52.1 | fast_hot |
-| THD at 0.3 V peak out, 5 kHz (dB) | -50 or less (project row) | -52.5 | fast_hot_low_supply |
-| Level under a 0.3 V tone less the operating point, 100 Hz and 1 kHz (mV) | within 30 (project row) | -20.1 | tt, 1 kHz |
-| Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 2.37 | fast_hot |
+| Lower -3 dB edge at 85 C (Hz) | 40 or less | 6.4 | fast_hot |
+| Lower edge over mismatch, mean plus 3 sigma, 70 C and 85 C (Hz) | 20 and 40 (project rows) | 7.8 and 7.9 | fast_hot |
+| Output noise, 20 Hz to 20 kHz (uVrms) | 1000 (stretch 600) | 495 | fast_hot |
+| THD at 0.3 V peak out, 1 kHz (dB) | -50 or less | -62.7 | fast_hot_low_supply |
+| THD at 0.3 V peak out, 100 Hz (dB) | -50 or less (project row) | -52.0 | fast_hot |
+| THD at 0.3 V peak out, 5 kHz (dB) | -50 or less (project row) | -52.9 | fast_hot_low_supply |
+| Level under a 0.3 V tone less the operating point, 100 Hz and 1 kHz (mV) | within 30 (project row) | -23.7 | tt, 100 Hz |
+| Output offset sigma, 30 fixed-seed samples (mV) | 5 or less | 3.69 | fast_hot |
+| Output offset sigma with every leakage on inn doubled (mV) | 5 or less (project row) | 3.73 | fast_hot |
+| out - vcm at the operating point (mV) | within 20 (project row) | 2.5 | fast_hot_low_supply |
+| out - vcm with each leakage on inn at half and twice, 85 C (mV) | within 20 (project rows) | 3.9 | fast_hot_low_supply, inn well doubled |
+| Level under a 100 Hz tone with each leakage at half and twice (mV) | within 30 (project rows) | 23.3 | fast_hot_low_supply, inn well doubled |
+| THD at 100 Hz and 1 kHz with each leakage at half and twice (dB) | -50 or less (project rows) | -51.6 | fast_hot, 100 Hz, inn well doubled |
+| Servo phase margin under a 100 Hz tone, at rest, and at rest with servo_fast high (deg) | 45 or more (project rows) | 63.4, 85.5 and 47.8 | fast_hot_low_supply, fast_hot_low_supply, fast_hot |
 | Quiescent power (uW) | 14 or less | 10.95 | tt |
-| Phase margin (deg) | 60 or more | 84.3 | fast_hot_low_supply |
-| Start-up from a 100 us ramp, control block in the loop (ms) | 100 or less | 0.62 | fast_hot_low_supply |
+| Phase margin (deg) | 60 or more | 84.4 | fast_hot_low_supply |
+| Start-up from a 100 us ramp, control block in the loop (ms) | 100 or less | 70.7 | fast_hot_low_supply |
+| Recovery from an overload (ms) | 100 or less (project row) | 12.9 | fast_hot |
 | Model against transistors, 1 kHz gain (dB) | 0.3 or less | 0.009 | fast_hot |
 | Headroom, hand-written netlists (mV) | 50 or more (project row) | 72.6 | slow_cold |
-| Supply rejection at 1 kHz (dB) | 40 (stretch) | 39.9 | fast_hot |
+| Supply rejection at 1 kHz (dB) | 40 (stretch) | 36.0 | fast_hot |
 
-Every row is met except the gf row, which misses at slow_cold (-49.5 mV against 0 on the extracted core) and is out of reach for this topology by analysis, with its attempts in signoff/pending. The core alone (`signoff run signoff/megcharge_core.toml`) is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS and has 70.7 dB of open-loop gain at worst (slow_cold).
+Every row is met except the gf row, which misses at slow_cold (-49.4 mV against 0 on the extracted core) and is out of reach for this topology by analysis, with its attempts in signoff/pending, and the supply rejection stretch row, which misses at every corner (35.97 to 37.71 dB). The core alone (`signoff run signoff/megcharge_core.toml`) is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS and has 70.7 dB of open-loop gain at worst (slow_cold).
 
-The drift bench holds the output level under a sustained tone. From the operating point a cosine at 0.3 V peak output is switched on and run for 3 s at 32 points a cycle, with ngspice's reltol at 1e-5 because the level moves with a mean current of femtoamperes (1e-4 at slow_cold, where the transient's operating point fails at 1e-5; the log and the post say which). With the servo the level moves in two modes: the feedback network's approach (0.1 to 0.3 s) and the servo's return, which overshoots by a few mV at 100 Hz. The cycle means after the first are fitted with one exponential approach, or, where no one exponential follows them, those of the record's last third. The level has settled when the record holds five fitted time constants or the last third spans less than 0.1 mV. At 1 kHz at the hot corners the servo's return is still under way at the end of the record ({DRIFT_LEFT}), and the row then counts the farther from the operating point of the last cycle mean and the fitted final level. `make drift-record` runs the record for 10 s there ({DRIFT_RECORD}). The row holds that level less the operating point within 30 mV at 100 Hz and 1 kHz: {DRIFT_FIGS}. The servo's pair does not follow the tone's troughs at its 15 pA tail, so under a tone it holds the output some 15 to 23 mV above the tap at the hot corners.
+The drift bench holds the output level under a sustained tone. From the operating point a cosine at 0.3 V peak output is switched on and run for 3 s at 32 points a cycle, with ngspice's reltol at 1e-5 because the level moves with a mean current of femtoamperes (1e-4 below 0 C, that is at slow_cold, where the transient's operating point fails at 1e-5; the log and the post say which). With the servo the level moves in two modes: the feedback network's approach (0.1 to 0.3 s) and the servo's return, which overshoots by a few mV at 100 Hz. The cycle means after the first are fitted with one exponential approach, or, where no one exponential follows them, those of the record's last third. The level has settled when the record holds five fitted time constants or the last third spans less than 0.1 mV. At 1 kHz at the hot corners the servo's return is still under way at the end of the record (the fit to the last third leaves 0.16 mV to go at fast_hot and 0.49 mV at fast_hot_low_supply), and the row then counts the farther from the operating point of the last cycle mean and the fitted final level. `make drift-record` runs the record for 10 s there (its run on this design, extracted core, settled within the 10 s: +16.48 and +17.86 mV at 1 kHz at fast_hot and fast_hot_low_supply, against the +16.49 and +17.87 mV that the 3 s record counts, and +18.49 and +19.44 mV at 100 Hz). The row holds that level less the operating point within 30 mV at 100 Hz and 1 kHz: -23.7 and -20.4 mV at tt (100 Hz and 1 kHz), +10.2 and -4.4 mV at slow_cold, +18.5 and +16.5 mV at fast_hot, +19.5 and +17.9 mV at fast_hot_low_supply. At tt and slow_cold the servo returns almost nothing, and the walk there comes from Rf itself; what sets its size was not investigated. The servo's pair does not follow the tone's troughs at its 15 pA tail, so under a tone it holds the output some 15 to 23 mV above the tap at the hot corners.
 
 ## Model
 
@@ -108,7 +115,7 @@ In the startup bench, settle_n and servo_fast come from the control block throug
 
 Runs of the startup bench over the hold time on the first extracted core, before Rf was rebuilt for the hot end, at every corner and with a PWL source in place of the block, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. Those runs used a largest time step of 100 us, which overstated the settling after the release (see the design notes). A hold of 0.16 ms was run again with a 2 us largest step, and settled in 0.8, 30.9, 6.3 and 5.9 ms at tt, slow_cold, fast_hot and fast_hot_low_supply. The 0.14 ms hold that failed at slow_cold was not run again, and none of these hold runs was repeated on the present core. The bench then started every node that has a starting point for the operating-point search (inn, out, vcm, vdiv) at 0.4 VDD rather than at 0 V, which the start-up bench now corrects (design notes, "Start-up bench started from the starting points"), so these figures may be short. The block's 2.01 ms is well above them.
 
-If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core of that earlier design, not repeated since, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Those runs also started vcm, inn, out and vdiv at 0.4 VDD, so they understate the time. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 18.5 ms at worst (fast_hot), and settle_n is not needed.
+If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core of that earlier design, not repeated since, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Those runs may also have started vcm, inn, out and vdiv at 0.4 VDD (the bench did from the commit that added the starting points), which would understate the time. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 12.9 ms at worst (fast_hot), and settle_n is not needed.
 
 ## Use
 
@@ -142,9 +149,9 @@ make test
 signoff/pending lists what is not met, and CI prints it. At present:
 
 - The gf row misses at slow_cold (-49.4 mV against 0) and is out of reach by analysis, with its three attempts in the row.
-- The supply rejection stretch row (40 dB) is missed at every corner ({PSRR_RANGE} dB), since the servo's output and gate line add coupling from the supply onto inn.
+- The supply rejection stretch row (40 dB) is missed at every corner (35.97 to 37.71 dB), since the servo's output and gate line add coupling from the supply onto inn.
 - The bias block, the reference and the servo's pair, integrator and converter are schematics (only the servo's output and sink on inn are drawn), and the second gain range and the two-sensor select are not built.
-- {CROSSINGS_OPEN}
+- `make crossings`, run once outside CI on this design, leaves two cases open (signoff/pending): start-up at 85 C and 1.62 V at ss and tt, where out is still 93.5 and 16.6 mV off its operating point at the end of the 150 ms record, and the transient benches at ss, 1.98 V, 85 C with low passives, whose operating point failed.
 - The design review's open cases on the servo: a reset without a power cycle lets the servo integrate while settle_n is low (B11), and the pair's mirror leaves the level under a 100 Hz tone some 15 to 23 mV above the operating point at the hot corners (B3), within the 30 mV row.
 - The tone bench still prints its older drift estimate (slope of the cycle means times the small-signal time constant), which doc/sweeps.md shows and no row reads.
 - The model's curvature is fitted at 0.3 V peak and does not follow the transistors at 0.1 and 0.45 V (doc/sweeps.md). The model has no servo and no drift under a tone: its level is the fitted operating point.

@@ -126,7 +126,7 @@ The gain is the sensor's capacitance over Cf. The sensor is off chip and does no
 
 ## Using settle_n
 
-At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises, and then holds servo_fast high for 2048 edges, while the servo runs 16 times faster to return the leakage that the release leaves on inn. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the first extracted core, outside CI, before Rf was rebuilt for the hot end. Those runs were not repeated.
+At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises, and then holds servo_fast high for 2048 edges, while the servo runs 16 times faster to return the leakage that the release leaves on inn. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in {{lindex [worst megcharge startup] 0}} ms at worst ({{lindex [worst megcharge startup] 1}}), and a plate step after the release gives {{fig megcharge startup_gain slow_cold %.2f}} to {{fig megcharge startup_gain fast_hot %.2f}} dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the first extracted core, outside CI, before Rf was rebuilt for the hot end. Those runs were not repeated, and they may have started inn, out, vcm and vdiv at 0.4 VDD rather than at 0 V, as the start-up bench did until it set every node with a starting point to 0 V, so the hold they found may be short.
 
 Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core of an earlier design outside CI, not repeated since. Until then the channel sits away from its operating point.
 
