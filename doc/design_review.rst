@@ -237,7 +237,7 @@ The landed redesign of Rf for the hot end was run again on the extracted core at
      - The DC level at 85 C rests on two unlike leakages cancelling: the inn well's (0.150 pA at fast_hot) and the injector's (0.147 pA). With the well's leakage doubled, out - vcm was +33 to +35 mV at rest at four corners.
      - serious
      - The injector is gone. A slow servo of out - vdiv returns inn's current through the drain of a standard-VT PMOS on inn, and a sink in the inn well keeps the current that it must return positive with each leakage at half and twice (design notes, "DC level held by a servo"). The bench-side well diodes take their area from a parameter, and the servo's output and sink each have a bench-side copy of their drawn drain.
-     - dc_out_leak_well, dc_out_leak_servo and dc_out_leak_sink at fast_hot and fast_hot_low_supply with each leakage at half and twice: +1.27 to +3.94 mV over the twelve points, +3.94 mV at worst (fast_hot_low_supply, inn well doubled) (clean-clone CI run of commit 4623607). tone_drift_leak_* at 100 Hz: +14.9 to +23.3 mV, +23.3 mV at worst (fast_hot_low_supply, inn well doubled). thd_leak_* at 100 Hz and 1 kHz: -51.6 dB at worst (fast_hot, 100 Hz, inn well doubled).
+     - dc_out_leak_well, dc_out_leak_servo and dc_out_leak_sink at fast_hot and fast_hot_low_supply with each leakage at half and twice: +1.27 to +3.94 mV over the twelve points, +3.94 mV at worst (fast_hot_low_supply, inn well doubled) (clean-clone CI run of commit 48f20ab). tone_drift_leak_* at 100 Hz: +14.9 to +23.3 mV, +23.3 mV at worst (fast_hot_low_supply, inn well doubled). thd_leak_* at 100 Hz and 1 kHz: -51.6 dB at worst (fast_hot, 100 Hz, inn well doubled).
    * - H2
      - The drawn follower shared diffusions, so gf carried 1.71 um^2 and 8.1 um of junction edge against 3.36 um^2 and 28 um on vgr, and at 85 C the output half of Rf saturated at about twice the input half's current. The 100 Hz THD read -48.1 dB at fast_hot.
      - serious
@@ -262,7 +262,7 @@ The landed redesign of Rf for the hot end was run again on the extracted core at
 Review of the revised plan for the hot DC level
 -----------------------------------------------
 
-One more reader, who had no part in the revision, broke the two proposed ways of holding the hot DC level with short operating-point and .ac runs at ff, 1.98 V, 85 C and hand calculation. Its cases are numbered S1 to S5 in that review, apart from the second review's S1 to S4 above. The buffered well was dropped from the plan, and the servo was built. Figures in the last column are from the clean-clone CI run of commit 4623607 (``signoff run signoff/megcharge.toml``, core extracted, capacitance only, the bias block, the reference and the servo's pair, integrator and converter as schematics), unless a run is named.
+One more reader, who had no part in the revision, broke the two proposed ways of holding the hot DC level with short operating-point and .ac runs at ff, 1.98 V, 85 C and hand calculation. Its cases are numbered S1 to S5 in that review, apart from the second review's S1 to S4 above. The buffered well was dropped from the plan, and the servo was built. Figures in the last column are from the clean-clone CI run of commit 48f20ab (``signoff run signoff/megcharge.toml``, core extracted, capacitance only, the bias block, the reference and the servo's pair, integrator and converter as schematics), unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ One more reader, who had no part in the revision, broke the two proposed ways of
      - With the input half's well driven from a unity buffer of inn, the buffer's offset reaches the output about 8.4 times, and a buffer matched as the OTA adds about 20 mV of output sigma.
      - serious
      - No buffered well: the input half's well stays on inn.
-     - offset_sigma at every corner: 1.88, 2.15, 3.69 and 3.67 mV at tt, slow_cold, fast_hot and fast_hot_low_supply (clean-clone CI run of commit 4623607).
+     - offset_sigma at every corner: 1.88, 2.15, 3.69 and 3.67 mV at tt, slow_cold, fast_hot and fast_hot_low_supply (clean-clone CI run of commit 48f20ab).
    * - S2
      - A buffered well turns the junctions of the input half's stack into sources in the chain: the DC transresistance rises about four times and the offset multiplier from 1.29 to 2.11, even with an ideal buffer.
      - serious
@@ -287,7 +287,7 @@ One more reader, who had no part in the revision, broke the two proposed ways of
      - A servo of out - vcm closes its loop around the Rf-Cf pole, which falls to about 1.4 Hz under a 0.3 V tone at fast_hot. One speed fast enough to return the walk after the release leaves 14 deg of margin under the tone.
      - serious
      - Two speeds: servo_fast from the control block raises the servo's tail 16 times for 2048 clock cycles (62.5 ms) after settle_n rises, and the slow servo crosses 0 dB near 0.5 Hz at rest when hot. The output device's conductance on inn is its output conductance in saturation, far below Rf's.
-     - servo_margin under a sustained 100 Hz tone at 0.3 V peak, every corner: 63.6 and 63.4 deg at fast_hot and fast_hot_low_supply, 180 at tt and slow_cold, where the loop gain stays below 0 dB (clean-clone CI run of commit 4623607). servo_margin_rest: 85.5 deg at worst (fast_hot_low_supply). servo_margin_fast (at rest, servo_fast high): 47.8 deg at worst (fast_hot). startup: 1.42, 2.8, 39.0 and 70.7 ms at tt, slow_cold, fast_hot and fast_hot_low_supply, from 0 V on every node. overload_recovery: 12.9 ms at worst (fast_hot). The low gain range is not built, so its margin was not run.
+     - servo_margin under a sustained 100 Hz tone at 0.3 V peak, every corner: 63.6 and 63.4 deg at fast_hot and fast_hot_low_supply, 180 at tt and slow_cold, where the loop gain stays below 0 dB (clean-clone CI run of commit 48f20ab). servo_margin_rest: 85.5 deg at worst (fast_hot_low_supply). servo_margin_fast (at rest, servo_fast high): 47.8 deg at worst (fast_hot). startup: 1.42, 2.8, 39.0 and 70.7 ms at tt, slow_cold, fast_hot and fast_hot_low_supply, from 0 V on every node. overload_recovery: 12.9 ms at worst (fast_hot). The low gain range is not built, so its margin was not run.
    * - S4
      - A range change steps the output by a multiple of the offset between out and fx's hold level.
      - serious
@@ -297,7 +297,7 @@ One more reader, who had no part in the revision, broke the two proposed ways of
      - No row combined mismatch with doubled junction leakage, and no row saw a servo's loop or ringing.
      - serious
      - The offset row at fast_hot with every leakage on inn doubled, the servo's loop gain under the tone, and a drift bench that reads a level with two modes (the Rf-Cf pole's approach and the servo's return) from the last third of its record. The range-change step is not built.
-     - offset_sigma_leak and servo_margin as above. tone_drift at 100 Hz and 1 kHz, every corner: -23.7 and -20.4 mV at tt (100 Hz and 1 kHz), +10.2 and -4.4 mV at slow_cold, +18.5 and +16.5 mV at fast_hot, +19.5 and +17.9 mV at fast_hot_low_supply (clean-clone CI run of commit 4623607); at 1 kHz at the hot corners the level is still moving at the end of the 3 s record (0.16 and 0.49 mV left by the fit) and counts at its fitted final level.
+     - offset_sigma_leak and servo_margin as above. tone_drift at 100 Hz and 1 kHz, every corner: -23.7 and -20.4 mV at tt (100 Hz and 1 kHz), +10.2 and -4.4 mV at slow_cold, +18.5 and +16.5 mV at fast_hot, +19.5 and +17.9 mV at fast_hot_low_supply (clean-clone CI run of commit 48f20ab); at 1 kHz at the hot corners the level is still moving at the end of the 3 s record (0.16 and 0.49 mV left by the fit) and counts at its fitted final level.
 
 Review of the servo before it was drawn
 ---------------------------------------

@@ -35,7 +35,7 @@ The OTA and the feedback network are drawn as one core cell (layout/megcharge_co
 
 ## Results
 
-doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet` from the last runs as they are. CI writes the same document from its own runs into build/datasheet.md, so a figure that the template names and the runs lack fails CI. The headline figures below come from `signoff run signoff/megcharge.toml` in the clean-clone CI run of commit 4623607 on 2026-12-24, with the core (OTA, feedback network, and the servo's output and sink on inn) from its extracted layout, capacitance only, and the bias block, the reference and the rest of the servo as schematics.
+doc/datasheet.md holds every figure of the last runs, each tagged model, extracted or logic, with the plots and the design choices that SKY130 forces. It is written by `make datasheet` from the last runs as they are. CI writes the same document from its own runs into build/datasheet.md, so a figure that the template names and the runs lack fails CI. The headline figures below come from `signoff run signoff/megcharge.toml` in the clean-clone CI run of commit 48f20ab on 2026-12-24 (CI green in 1467 s), with the core (OTA, feedback network, and the servo's output and sink on inn) from its extracted layout, capacitance only, and the bias block, the reference and the rest of the servo as schematics.
 
 | Figure | Limit | Worst | Corner |
 |---|---|---|---|
@@ -96,7 +96,7 @@ rtl/megcharge_ctrl.sv holds settle_n low after reset and releases it after a fix
 
 Reset clears the block at once. Its release passes through two flip-flops, so the count starts on a whole cycle, and settle_n rises on the 66th rising edge of clk after rst_n rises (two edges of release and HOLD_CYCLES = 64 counts), or 2.01 ms. A stopped clock stops the count, and settle_n stays low until the clock runs again and the count ends. servo_fast rises on the edge on which settle_n rises and falls 2048 edges later; it cannot rise again before the next reset. Both outputs come straight from flip-flops.
 
-The bench ctrl (`tclsh tools/ctrl.tcl`) runs the self-checking testbench around the model (benches/ctrl_tb.sv) and the reset test (benches/ctrl_reset_tb.sv) in Icarus and prints failures and unknown_outputs. The bench ctrl_flow (`tclsh flow/run.tcl`, or `make flow`) hardens the block with the kit's stock OpenROAD flow for sky130hd on a 50 um square die with a 39.6 by 38.1 um core: 30 standard cells beside taps and fill (9 flip-flops, 14 logic cells, 4 clock buffers and 3 buffers from timing repair), at 33% utilisation. Timing is repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and the routed block is then timed with its extracted parasitics at each corner alone with a 5% derate. Hold slack is 0.61 ns at the slow corner and 0.15 ns at the fast one. Setup slack exceeds 15 us at both, because each port is given half a period outside the block. The route has no DRC, antenna, slew, capacitance or fanout violation. Both corners read the one set of parasitics that the flow extracts with the platform's OpenRCX rules.
+The bench ctrl (`tclsh tools/ctrl.tcl`) runs the self-checking testbench around the model (benches/ctrl_tb.sv) and the reset test (benches/ctrl_reset_tb.sv) in Icarus and prints failures and unknown_outputs. The bench ctrl_flow (`tclsh flow/run.tcl`, or `make flow`) hardens the block with the kit's stock OpenROAD flow for sky130hd on a 50 um square die with a 39.6 by 38.1 um core: 67 standard cells beside taps and fill (21 flip-flops, 37 logic cells, 4 clock buffers and 5 buffers and delay cells from timing repair), at 71% utilisation (the clean-clone CI run of commit 48f20ab). Timing is repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and the routed block is then timed with its extracted parasitics at each corner alone with a 5% derate. Hold slack is 0.64 ns at the slow corner and 0.16 ns at the fast one. Setup slack exceeds 15 us at both, because each port is given half a period outside the block. The route has no DRC, antenna, slew, capacitance or fanout violation. Both corners read the one set of parasitics that the flow extracts with the platform's OpenRCX rules.
 
 ## Ports of the top cell
 

@@ -332,7 +332,7 @@ The injector is gone. A slow servo of out - vdiv (which vcm equals at DC) return
 
 - **Failure.** Started from srv = 0, the servo let the walk after the release saturate Rf, and the loop, a double integrator while Rf is saturated, rang between +175 and -158 mV at fast_hot.
 - **Cause.** With an exponential converter the servo covers a decade of current at the rate that the Rf-Cf pole allows, about 30 ms a decade at 45 deg.
-- **Fix.** The start level from the supply ramp, the fast rate for a fixed count, and a converter softened by the stack. The start-up row reads 30.5 ms at fast_hot on the extracted core with eight fast units, and 42.7 ms at fast_hot and 73.5 ms at fast_hot_low_supply with the five that the fast margin allows (startup bench, one corner a run). At tt and slow_cold, where the servo returns almost nothing, it reads 0.3 ms. Those runs started srv and vsv at their starting points rather than at 0 V (see "Start-up bench started from the starting points"); from 0 V the row reads 1.42, 2.8, 39.0 and 70.7 ms at tt, slow_cold, fast_hot and fast_hot_low_supply (clean-clone CI run of commit 4623607).
+- **Fix.** The start level from the supply ramp, the fast rate for a fixed count, and a converter softened by the stack. The start-up row reads 30.5 ms at fast_hot on the extracted core with eight fast units, and 42.7 ms at fast_hot and 73.5 ms at fast_hot_low_supply with the five that the fast margin allows (startup bench, one corner a run). At tt and slow_cold, where the servo returns almost nothing, it reads 0.3 ms. Those runs started srv and vsv at their starting points rather than at 0 V (see "Start-up bench started from the starting points"); from 0 V the row reads 1.42, 2.8, 39.0 and 70.7 ms at tt, slow_cold, fast_hot and fast_hot_low_supply (clean-clone CI run of commit 48f20ab).
 
 ## Time step of the start-up record
 
@@ -345,7 +345,7 @@ The injector is gone. A slow servo of out - vdiv (which vcm equals at DC) return
 - **Failure.** With the servo, the level under a 0.3 V tone at 100 Hz settles 21.3 mV above the operating point at fast_hot (schematic), against -2.2 mV with the injector.
 - **Cause.** The slow pair and its mirror cannot follow the tone's troughs at 15 pA, so the pair's mean current is zero with out's mean above the tap. With servo_fast held high the same run moved less than 2 mV.
 - **Tried.** The pair's well moved from the tail to vdd (21.3 mV), then the mirror shrunk from 2/8 to 1/4 (15.7 mV, offset sigma 3.6 mV over 10 samples at fast_hot).
-- **Outcome.** Within the 30 mV row. In the clean-clone CI run of commit 4623607 (extracted core) tone_drift at 100 Hz reads +18.5 mV at fast_hot and +19.5 mV at fast_hot_low_supply, and +23.3 mV at worst with a leakage at half or twice (inn well doubled, fast_hot_low_supply). A mirror of two stacked long units, which the servo's reader tried on an earlier commit (+1.8 and +2.1 mV, offset sigma 4.0 mV), was not tried on this design.
+- **Outcome.** Within the 30 mV row. In the clean-clone CI run of commit 48f20ab (extracted core) tone_drift at 100 Hz reads +18.5 mV at fast_hot and +19.5 mV at fast_hot_low_supply, and +23.3 mV at worst with a leakage at half or twice (inn well doubled, fast_hot_low_supply). A mirror of two stacked long units, which the servo's reader tried on an earlier commit (+1.8 and +2.1 mV, offset sigma 4.0 mV), was not tried on this design.
 
 ## Fast margin of the servo
 

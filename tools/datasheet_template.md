@@ -10,7 +10,7 @@ Every figure below names the run that made it.
 
 | Run | Command | Netlists | Verdict |
 |---|---|---|---|
-| channel | `signoff run signoff/megcharge.toml` {{provenance megcharge}} | core (OTA and feedback network) extracted from its layout, capacitance only; bias and reference blocks as schematics with estimated wire loads; model rows from the real-number model in Icarus, fitted on those netlists at each corner; logic rows from Icarus and the OpenROAD flow | SIGNOFF {{verdict megcharge}} |
+| channel | `signoff run signoff/megcharge.toml` {{provenance megcharge}} | core (OTA, feedback network, and the servo's output and sink on inn) extracted from its layout, capacitance only; bias block and reference as schematics with estimated wire loads, and the rest of the servo as a schematic; model rows from the real-number model in Icarus, fitted on those netlists at each corner; logic rows from Icarus and the OpenROAD flow | SIGNOFF {{verdict megcharge}} |
 | core | `signoff run signoff/megcharge_core.toml` {{provenance megcharge_core}} | core extracted, DRC and LVS | SIGNOFF {{verdict megcharge_core}} |
 | sweeps | `make sweeps` | model at each corner with the parameters fitted in the channel run, and the tone bench on the extracted core at slow_cold | doc/sweeps.md |
 | bias sweep | `make bias-sweep` | ac bench on the extracted core at fast_hot and 70 C, ibias at 90, 100 and 110 nA | below |
@@ -62,7 +62,7 @@ Core run, on the extracted core alone:
 
 {{results_table megcharge_core}}
 
-The core cell (OTA and feedback network) is {{reported megcharge_core megcharge_core.area_um2 %.0f}} um^2, DRC-clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (core run). A p-tap ring and an n-well ring at vdd enclose the input pair, both halves of Rf, the inner settle switch, the servo's output and sink, Cf and the whole inn route, and every line that crosses them does so on metal2.
+The core cell (OTA, feedback network, and the servo's output and sink) is {{reported megcharge_core megcharge_core.area_um2 %.0f}} um^2, DRC-clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (core run). A p-tap ring and an n-well ring at vdd enclose the input pair, both halves of Rf, the inner settle switch, the servo's output and sink, Cf and the whole inn route, and every line that crosses them does so on metal2.
 
 ## Distortion and drift under a tone
 
