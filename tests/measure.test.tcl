@@ -470,7 +470,7 @@ case phase_margin_unwraps_past_180 {
 
 # Two inverted all-pass sections with their corner at 1 Hz leave the gain unchanged and add
 # 4 atan(f / 1 Hz) of phase, which the unwrapped phase carries to nearly a whole turn by the
-# crossing. The margin is then the two poles' one less the lead still missing from 360 deg.
+# crossing. The margin is then the two poles' one less the phase still missing from 360 deg.
 case phase_margin_wraps_whole_turns {
     set freqs [log_sweep 1.0 6 100]
     set plain [lmap f $freqs { two_pole_gain $f }]

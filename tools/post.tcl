@@ -178,8 +178,8 @@ proc post::bench_loop {} {
 }
 
 # The servo's loop at rest from the .ac run, and under the tone from the injected sines, read
-# over the window of whole cycles after the lead. Where the servo returns almost nothing (cold),
-# its loop gain stays below 0 dB and the margin is given as 180.
+# over the window of whole cycles after the first lead_s seconds. Where the servo returns almost
+# nothing (cold), its loop gain stays below 0 dB and the margin is given as 180.
 proc post::bench_servo {} {
     variable inject_hz
     set table [table servo_rest.txt]
