@@ -137,8 +137,8 @@ The landed first cut was run again over mismatch at every corner and read block 
    * - L5
      - Without a settle pulse vcm reaches its level through Rref only, and no run gave the shortest hold that works.
      - moderate
-     - Runs of the startup bench over the hold time at every corner, and with settle_n never asserted.
-     - A hold of 0.16 ms from the start of the 100 us ramp is the shortest that met the startup row at every corner on the extracted core (0.14 ms failed at slow_cold). Never asserted, vcm needed 3.3 to 7.0 s (schematic core). Both are in the README's port section.
+     - settle_n is held for the control block's count, and the ports tables give that hold.
+     - The control block's hold (66 clock edges after rst_n rises, 2.01 ms) meets the startup row at the four sign-off corners. A release 0.16 ms after the start of a 100 us ramp fails it at slow_cold, fast_hot and fast_hot_low_supply. Never asserted, vcm needed 3.3 to 7.0 s (schematic core of an earlier design). Both are in the README's port section.
    * - L6
      - make sim ran through a 596-line runner of its own with a TOML parser.
      - moderate
@@ -327,7 +327,7 @@ One reader who had no part in the servo took commit 103841f (the reworked servo 
    * - B4
      - Start-up at 85 C at tt and ss took 0.3 to 1.9 s.
      - serious
-     - Open at the crossings. At the sign-off corners the start-up row reads 70.7 ms at worst. In make crossings (extracted core) out is still 93.5 mV (ss, 1.62 V, 85 C) and 16.6 mV (tt, 1.62 V, 85 C) off its operating point at the end of the 150 ms record: the servo starts from the supply ramp's lift of srv, below what inn needs there, and its fast window ends at 62.5 ms. Listed in signoff/pending under crossings.
+     - Open. At the four sign-off corners the start-up row reads 70.7 ms at worst. Start-up misses the 100 ms row at 85 C on ss and tt devices at every supply of the range, because the servo starts from the supply ramp's lift of srv, below what inn needs there, and its fast window ends at 62.5 ms. In make crossings (extracted core) out is still 93.5 mV (ss, 1.62 V) and 16.6 mV (tt, 1.62 V) off its operating point at the end of the 150 ms record, and start-up also fails at ss, 1.98 V with either passives and at tt, 1.8 V. Listed in signoff/pending under crossings.
    * - B5
      - With servo_fast high the margin under a 100 Hz tone is about 30 deg.
      - moderate

@@ -58,8 +58,8 @@ doc/datasheet.md holds every figure of the last runs, each tagged model, extract
 | Servo phase margin under a 100 Hz tone, at rest, and at rest with servo_fast high (deg) | 45 or more (project rows) | 63.4, 85.5 and 47.8 | fast_hot_low_supply, fast_hot_low_supply, fast_hot |
 | Quiescent power (uW) | 14 or less | 10.95 | tt |
 | Phase margin (deg) | 60 or more | 84.4 | fast_hot_low_supply |
-| Start-up from a 100 us ramp, control block in the loop (ms) | 100 or less | 70.7 | fast_hot_low_supply |
-| Recovery from an overload (ms) | 100 or less (project row) | 12.9 | fast_hot |
+| Start-up from a 100 us ramp, control block in the loop, four sign-off corners (ms) | 100 or less | 70.7 | fast_hot_low_supply |
+| Recovery from a 5 ms knock of -0.1 V at the plate that follows a 5 ms knock of +0.1 V by 25 ms (ms) | 100 or less (project row) | 12.9 | fast_hot |
 | Model against transistors, 1 kHz gain (dB) | 0.3 or less | 0.009 | fast_hot |
 | Headroom, hand-written netlists (mV) | 50 or more (project row) | 72.6 | slow_cold |
 | Supply rejection at 1 kHz (dB) | 40 (stretch) | 36.0 | fast_hot |
@@ -104,18 +104,20 @@ The bench ctrl (`tclsh tools/ctrl.tcl`) runs the self-checking testbench around 
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | input | 100 nA sunk from vdd into the block |
-| inn | analog | sensor node (virtual ground at 0.4 VDD) |
+| inn | analog | sensor node (virtual ground at 0.4 VDD). It connects to the sensor alone, with no ESD structure, pad leakage or other path that carries current, and the sensor's own leakage is taken as zero, because the servo returns only the channel's own leakage on inn (at 85 C every tenth of a pA on inn is worth about 30 mV at the output) |
 | out | analog | output, 0.4 VDD at rest, 0.3 V peak full scale |
-| settle_n | input | active low, held low through power-up and then driven to VDD; at least 0.16 ms from the start of a 100 us supply ramp (the control block gives 2.01 ms after its reset) |
+| settle_n | input | active low, held low through power-up and then driven to VDD. The hold is the control block's, 66 rising edges of the 32.768 kHz clock after rst_n rises (2.01 ms), with rst_n released once the supply is valid. A release 0.16 ms after the start of a 100 us supply ramp fails the start-up row at slow_cold, fast_hot and fast_hot_low_supply |
 | servo_fast | input | high runs the DC servo at its fast rate; the control block drives it high for 62.5 ms from the rise of settle_n and low after that, where the servo margin at rest and under a tone is signed off |
 
 With settle_n low, lvt PMOS switches short inn to out and vcm to the divider tap. With it high, an NMOS clamp holds the midpoint of the inn-to-out switch pair at vdiv, so every slow node starts at its operating point. The control block (see below) drives it.
 
 In the startup bench, settle_n and servo_fast come from the control block through d_cosim (compiled with Verilator by `make ctrl`; the design notes say why not Icarus there). The block is clocked by a 32.768 kHz pulse with 50 ns edges for 2200 cycles (67.1 ms), past the end of the fast window, and reset by a power-on reset that rises 50 us after the end of the 100 us supply ramp. settle_n rises 2.14 ms after the ramp starts and reaches the channel with a 1 us edge through 1 kOhm.
 
-Runs of the startup bench over the hold time on the first extracted core, before Rf was rebuilt for the hot end, at every corner and with a PWL source in place of the block, found 0.16 ms from the start of the ramp (60 us after VDD is valid) to be the shortest hold that meets the startup row everywhere. Those runs used a largest time step of 100 us, which overstated the settling after the release (see the design notes). A hold of 0.16 ms was run again with a 2 us largest step, and settled in 0.8, 30.9, 6.3 and 5.9 ms at tt, slow_cold, fast_hot and fast_hot_low_supply. The 0.14 ms hold that failed at slow_cold was not run again, and none of these hold runs was repeated on the present core. The bench then started every node that has a starting point for the operating-point search (inn, out, vcm, vdiv) at 0.4 VDD rather than at 0 V, which the start-up bench now corrects (design notes, "Start-up bench started from the starting points"), so these figures may be short. The block's 2.01 ms is well above them.
+The control block's hold meets the startup row at the four sign-off corners. With a 100 us ramp and settle_n released 0.16 ms after its start, vcm and inn have not reached their levels, and the rest of their rise reaches the output through the noise gain, to be returned by Rf's saturated current and the servo. The start-up row then fails at slow_cold, fast_hot and fast_hot_low_supply.
 
-If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core of that earlier design, not repeated since, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Those runs may also have started vcm, inn, out and vdiv at 0.4 VDD (the bench did from the commit that added the starting points), which would understate the time. Until then the channel sits away from its operating point. After an overload the output returns within 10 mV by itself, in 12.9 ms at worst (fast_hot), and settle_n is not needed.
+If settle_n is never asserted (tied to the supply), vcm reaches its level through Rref alone. In runs of the startup bench with the schematic core of an earlier design, not repeated since, vcm came within 10 mV of its operating point after 7.0 s at tt, 4.2 s at slow_cold and 3.3 s at fast_hot_low_supply, and the output after 5.7, 2.9 and 3.0 s. The fast_hot run of that length did not finish. Those runs may also have started vcm, inn, out and vdiv at 0.4 VDD (the bench did from the commit that added the starting points), which would understate the time. Until then the channel sits away from its operating point.
+
+The overload bench steps the plate by +0.1 V for 5 ms and, 25 ms after the end of that knock, by -0.1 V for 5 ms, with settle_n high throughout. Counted from the end of the second knock, the output returns within 10 mV of its operating point by itself in 12.9 ms at worst (fast_hot). A single knock and a longer overload take longer, and the bench does not measure them.
 
 ## Use
 
@@ -151,7 +153,7 @@ signoff/pending lists what is not met, and CI prints it. At present:
 - The gf row misses at slow_cold (-49.4 mV against 0) and is out of reach by analysis, with its three attempts in the row.
 - The supply rejection stretch row (40 dB) is missed at every corner (35.97 to 37.71 dB), since the servo's output and gate line add coupling from the supply onto inn.
 - The bias block, the reference and the servo's pair, integrator and converter are schematics (only the servo's output and sink on inn are drawn), and the second gain range and the two-sensor select are not built.
-- `make crossings`, run once outside CI on this design, leaves two cases open (signoff/pending): start-up at 85 C and 1.62 V at ss and tt, where out is still 93.5 and 16.6 mV off its operating point at the end of the 150 ms record, and the transient benches at ss, 1.98 V, 85 C with low passives, whose operating point failed.
+- Start-up misses the 100 ms row at 85 C on ss and tt devices at every supply of the range, because the servo starts from the supply ramp's lift of srv, below what inn's leakage needs there, and its fast window ends first. In `make crossings`, run once outside CI on this design, out is still 93.5 mV (ss, 1.62 V) and 16.6 mV (tt, 1.62 V) off its operating point at the end of the 150 ms record. Start-up also fails at ss and 1.98 V with high and with low passives and at tt and 1.8 V. `make crossings` holds neither the high-passive point at ss and 1.98 V nor tt at 1.8 V, and at the low-passive point the operating point of its tone, headroom, servo and start-up transients failed (cause not found). The gain after start-up holds.
 - The design review's open cases on the servo: a reset without a power cycle lets the servo integrate while settle_n is low (B11), and the pair's mirror leaves the level under a 100 Hz tone some 15 to 23 mV above the operating point at the hot corners (B3), within the 30 mV row.
 - The tone bench still prints its older drift estimate (slope of the cycle means times the small-signal time constant), which doc/sweeps.md shows and no row reads.
 - The model's curvature is fitted at 0.3 V peak and does not follow the transistors at 0.1 and 0.45 V (doc/sweeps.md). The model has no servo and no drift under a tone: its level is the fitted operating point.

@@ -21,9 +21,9 @@ Every figure below names the run that made it.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | input | 100 nA sunk from vdd into the block |
-| inn | analog | sensor node, a virtual ground at 0.4 VDD |
+| inn | analog | sensor node, a virtual ground at 0.4 VDD. It connects to the sensor alone, with no ESD structure, pad leakage or other path that carries current, and the sensor's own leakage is taken as zero, because the servo returns only the channel's own leakage on inn (at 85 C every tenth of a pA on inn is worth about 30 mV at the output) |
 | out | analog | output, 0.4 VDD at rest, 0.3 V peak full scale, 2 pF load |
-| settle_n | input | active low; low from power-up for 0.16 ms or more, then at VDD |
+| settle_n | input | active low, low from power-up for the control block's hold, 66 rising edges of the 32.768 kHz clock after rst_n rises (2.01 ms), with rst_n released once the supply is valid, then at VDD. A release 0.16 ms after the start of a 100 us supply ramp fails the start-up row at slow_cold, fast_hot and fast_hot_low_supply |
 | servo_fast | input | high runs the DC servo's integrator 16 times faster, for its acquisition after settle_n rises; low otherwise |
 
 The control block (rtl/megcharge_ctrl.sv) drives settle_n and servo_fast.
@@ -42,7 +42,7 @@ The control block (rtl/megcharge_ctrl.sv) drives settle_n and servo_fast.
 | Supply | 1.62 to 1.98 V, 1.8 V typical |
 | Temperature | -40 to 85 C |
 | Bias current | 100 nA into ibias |
-| Sensor | 1 pF sense capacitor with 2 pF to ground, far plate driven through 1 kOhm |
+| Sensor | 1 pF sense capacitor with 2 pF to ground, far plate driven through 1 kOhm, no leakage of its own, and nothing else on inn (no ESD structure or pad leakage) |
 | Load | 2 pF |
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
@@ -206,8 +206,10 @@ The gain is the sensor's capacitance over Cf. The sensor is off chip and does no
 
 ## Using settle_n
 
-At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises, and then holds servo_fast high for 2048 edges, while the servo runs 16 times faster to return the leakage that the release leaves on inn. In the channel run the startup bench, with the control block in the loop through d_cosim and its 32.768 kHz clock, settles within 10 mV in 70.675 ms at worst (fast_hot_low_supply), and a plate step after the release gives 18.75 to 21.05 dB of gain. A hold of 0.16 ms from the start of a 100 us supply ramp also met the startup row at every corner, in runs of the startup bench with a PWL source in place of the block on the first extracted core, outside CI, before Rf was rebuilt for the hot end. Those runs were not repeated, and they may have started inn, out, vcm and vdiv at 0.4 VDD rather than at 0 V, as the start-up bench did until it set every node with a starting point to 0 V, so the hold they found may be short.
+At power-up every slow node of the channel (the sensor node, the output and the filtered reference) would otherwise reach its level through a pseudo-resistor, in seconds. With settle_n low, switches short inn to the output and the reference to its divider tap, so the channel starts at its operating point once settle_n is released. The control block holds settle_n low for 66 clock edges after rst_n rises, and then holds servo_fast high for 2048 edges, while the servo runs 16 times faster to return the leakage that the release leaves on inn. In the channel run, at the four sign-off corners, the startup bench with the control block in the loop through d_cosim and its 32.768 kHz clock settles within 10 mV in 70.675 ms at worst (fast_hot_low_supply), and a plate step after the release gives 18.75 to 21.05 dB of gain. At 85 C on slow and typical devices, outside those corners, start-up misses the 100 ms row at every supply of the range even with the control block's hold, because the servo starts below the current that inn's leakage needs and its fast window ends first.
+
+A release of settle_n 0.16 ms after the start of a 100 us supply ramp leaves vcm and inn short of their levels, and the rest of their rise reaches the output through the noise gain. The startup row then fails at slow_cold, fast_hot and fast_hot_low_supply.
 
 Without settle_n (tied to VDD), vcm reached its level through the reference's pseudo-resistor alone, in 3.3 to 7.0 s, in runs of the startup bench on the schematic core of an earlier design outside CI, not repeated since. Until then the channel sits away from its operating point.
 
-settle_n is not needed after an overload. After the plate has been stepped by +0.1 V and then -0.1 V for 5 ms each, the output returns within 10 mV of its operating point in 12.865 ms at worst (fast_hot, channel run).
+The overload bench steps the plate by +0.1 V for 5 ms and, 25 ms after the end of that knock, by -0.1 V for 5 ms, with settle_n high throughout. Counted from the end of the second knock, the output returns within 10 mV of its operating point by itself in 12.865 ms at worst (fast_hot, channel run). A single knock and a longer overload take longer, and the bench does not measure them.

@@ -93,7 +93,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 ## Crossings of the ranges
 
-`make crossings` runs the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. The first run, on the first core, left two headroom items open (below). The run on the present design (redrawn core, rebuilt Rf, new vbpc) held every row except the 100 Hz THD at the slow, 85 C, 1.98 V, low-passive point and gf at the trough at the cold points, the mechanisms of the two open rows.
+When the table below was made, `make crossings` ran the ac, loop, tone, startup and headroom benches once on the extracted core at six points outside the sign-off corners (benches/crossings.toml): slow process at -40 C with low passives, slow at 85 C and 1.62 V with high passives, slow at 85 C and 1.98 V with low passives, fast at -40 C and 1.62 V with low passives, and fast at -40 C and at 85 C, both at 1.98 V with high passives. The first run, on the first core, left two headroom items open (below). The run on the redrawn core with the rebuilt Rf and the new vbpc held every row except the 100 Hz THD at the slow, 85 C, 1.98 V, low-passive point and gf at the trough at the cold points, the mechanisms of the two open rows. A seventh crossing (tt, 1.62 V, 85 C) and the servo bench came later, and the run on the servo design is summarised in the pending list.
 
 | Row | Worst at the crossings | Where |
 |---|---|---|
